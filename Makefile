@@ -1,0 +1,24 @@
+CELLS := lna_bias lna_stage1 lna_stage2 lna_buffer lna_modesw lna_detector
+XSCHEM := xschem -n -s -q -x --rcfile xschem/xschemrc --tcl 'set undo_type memory; set top_is_subckt 1'
+
+.PHONY: all netlists ctrl test signoff tt clean
+
+all: netlists ctrl
+
+netlists: $(CELLS:%=build/xschem/%.spice)
+
+build/xschem/%.spice: xschem/%.sch xschem/xschemrc
+	@mkdir -p build/xschem $(HOME)/.xschem
+	$(XSCHEM) -o build/xschem -N $*.spice $<
+	@grep -q '^\.subckt $* ' $@ || { echo "no subcircuit $* in $@"; rm -f $@; exit 1; }
+
+-include rtl/lna_ctrl.mk
+
+test: all
+	python3 -m pytest -q tests
+
+signoff: all
+	signoff run signoff/lna.toml
+
+clean:
+	rm -rf build

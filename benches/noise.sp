@@ -1,0 +1,24 @@
+noise: noise figure of each single-output mode, source resistor noiseless
+.param en_a=1 en_b=0 source_noisy=0
+.include benches/lna_bench.spice
+
+vsup vsup 0 {vdd}
+vs vs 0 dc 0 ac 1
+vctl_en_a ctl_en_a_n 0 {vdd*(1-en_a)}
+vctl_en_b ctl_en_b_n 0 {vdd*(1-en_b)}
+vctl_test_en ctl_test_en_n 0 {vdd}
+vctl_det_sel ctl_det_sel_n 0 {vdd}
+
+.control
+noise v(out_a) vs lin 13 400meg 1g 1
+setplot noise1
+write noise_a.raw all
+
+alterparam en_a=0
+alterparam en_b=1
+reset
+noise v(out_b) vs lin 13 400meg 1g 1
+setplot noise3
+write noise_b.raw all
+.endc
+.end
