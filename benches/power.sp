@@ -15,7 +15,6 @@ vctl_det_sel ctl_det_sel_n 0 {vdd}
 tran 100p 200n 0 1n
 let v_vdd = v(vsup)
 let i_vdd = -i(vsup)
-settype voltage i_vdd
 write power.raw v_vdd i_vdd
 .endc
 .end

@@ -1,0 +1,2 @@
+class MeasurementError(ValueError):
+    """A figure cannot be taken from the data that a bench wrote."""

@@ -1,0 +1,30 @@
+`default_nettype none
+
+module lna_ctrl (
+  input  logic en_a,
+  input  logic en_b,
+  input  logic test_en,
+  input  logic det_sel,
+  output logic off_a,
+  output logic off_b,
+  output logic det_on,
+  output logic det_on_b,
+  output logic sel_a,
+  output logic sel_b
+);
+
+  // output buffer switches
+  assign off_a = ~en_a;
+  assign off_b = ~en_b;
+
+  // detector transmission gate
+  assign det_on   = test_en;
+  assign det_on_b = ~det_on;
+
+  // detector follower bias
+  assign sel_a = test_en & ~det_sel;
+  assign sel_b = test_en & det_sel;
+
+endmodule
+
+`default_nettype wire
