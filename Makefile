@@ -1,7 +1,7 @@
 CELLS := lna_bias lna_stage1 lna_stage2 lna_buffer lna_modesw lna_detector
 XSCHEM := xschem -n -s -q -x --rcfile xschem/xschemrc --tcl 'set undo_type memory; set top_is_subckt 1'
 
-.PHONY: all netlists ctrl test signoff check tt clean
+.PHONY: all netlists ctrl test signoff check tt calibration clean
 
 all: netlists ctrl
 
@@ -27,8 +27,13 @@ check: test signoff
 TT_BENCHES := ac noise twotone power function detector stability startup
 
 tt: all
-	@for bench in $(TT_BENCHES); do signoff sim signoff/lna.toml $$bench --corner tt --samples 0 | head -n 1 || exit 1; done
+	@for bench in $(TT_BENCHES); do signoff sim signoff/lna.toml $$bench --corner tt | head -n 1 || exit 1; done
 	@for bench in $(TT_BENCHES); do tail -n +3 build/signoff/lna.sim.$$bench/spec/table.md; done
+
+# typical detector calibration, committed as lna/calibration.json
+calibration: all
+	-signoff sim signoff/lna.toml detector --corner tt --samples 0 | head -n 1
+	python3 -m lna.calibrate build/signoff/lna.sim.detector/spec/detector/tt --corner tt
 
 clean:
 	rm -rf build

@@ -23,7 +23,13 @@ C {devices/lab_pin.sym} 400 30 0 0 {name=l6 lab=ng}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 500 0 0 0 {name=C4 model=cap_mim_m3_1 W=50 L=50 MF=1 spiceprefix=X}
 C {devices/lab_pin.sym} 500 -30 0 0 {name=l7 lab=rf_in}
 C {devices/lab_pin.sym} 500 30 0 0 {name=l8 lab=ng}
-T {dc block, 4 x 5 pf: 20 pf keeps s11 at 0.4 ghz} 200 50 0 0 0.2 0.2 {}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 600 0 0 0 {name=C5 model=cap_mim_m3_1 W=50 L=50 MF=1 spiceprefix=X}
+C {devices/lab_pin.sym} 600 -30 0 0 {name=l28 lab=rf_in}
+C {devices/lab_pin.sym} 600 30 0 0 {name=l29 lab=ng}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 700 0 0 0 {name=C6 model=cap_mim_m3_1 W=50 L=50 MF=1 spiceprefix=X}
+C {devices/lab_pin.sym} 700 -30 0 0 {name=l30 lab=rf_in}
+C {devices/lab_pin.sym} 700 30 0 0 {name=l31 lab=ng}
+T {dc block, 6 x 5 pf: 31 pf keeps s11 at 0.4 ghz} 200 50 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 200 200 0 0 {name=MN W=400 L=0.25 nf=40 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 220 170 0 1 {name=l9 lab=out1}
 C {devices/lab_pin.sym} 180 200 0 0 {name=l10 lab=ng}
@@ -36,10 +42,10 @@ C {devices/lab_pin.sym} 180 400 0 0 {name=l14 lab=pg}
 C {devices/lab_pin.sym} 220 430 0 1 {name=l15 lab=out1}
 C {devices/lab_pin.sym} 220 400 0 1 {name=l16 lab=vdd}
 T {80 x the vbp unit (5/0.2 at 100 ua): 8 ma} 240 420 0 0 0.2 0.2 {}
-C {sky130_fd_pr/res_generic_po.sym} 500 200 0 0 {name=RF1 W=2 L=18 model=res_generic_po spiceprefix=X mult=1}
+C {sky130_fd_pr/res_generic_po.sym} 500 200 0 0 {name=RF1 W=2 L=20 model=res_generic_po spiceprefix=X mult=1}
 C {devices/lab_pin.sym} 500 170 0 0 {name=l17 lab=fb}
 C {devices/lab_pin.sym} 500 230 0 0 {name=l18 lab=ng}
-T {rf1 about 460 ohm: match with gm1 rs = 4, stage gain 8; fb is tied to out1 at the top, a loop-break point for the stability testbench} 520 220 0 0 0.2 0.2 {}
+T {rf1 about 510 ohm: match with gm1 rs = 4, stage gain 9; fb is tied to out1 at the top, a loop-break point for the stability testbench} 520 220 0 0 0.2 0.2 {}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 500 400 0 0 {name=CP model=cap_mim_m3_1 W=40 L=40 MF=1 spiceprefix=X}
 C {devices/lab_pin.sym} 500 370 0 0 {name=l19 lab=ng}
 C {devices/lab_pin.sym} 500 430 0 0 {name=l20 lab=pg}

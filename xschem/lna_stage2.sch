@@ -40,10 +40,10 @@ C {devices/lab_pin.sym} 500 370 0 0 {name=l15 lab=pg}
 C {devices/lab_pin.sym} 500 430 0 0 {name=l16 lab=vbp2}
 C {devices/lab_pin.sym} 480 400 0 0 {name=l17 lab=vss}
 T {about 20 kohm from vbp2} 520 420 0 0 0.2 0.2 {}
-C {sky130_fd_pr/res_generic_po.sym} 800 200 0 0 {name=RL W=1 L=3 model=res_generic_po spiceprefix=X mult=1}
+C {sky130_fd_pr/res_generic_po.sym} 800 200 0 0 {name=RL W=1 L=2.5 model=res_generic_po spiceprefix=X mult=1}
 C {devices/lab_pin.sym} 800 170 0 0 {name=l18 lab=out2}
 C {devices/lab_pin.sym} 800 230 0 0 {name=l19 lab=nl}
-T {load about 160 ohm sets the stage gain near 1.6} 820 220 0 0 0.2 0.2 {}
+T {load about 140 ohm sets the stage gain near 1.5} 820 220 0 0 0.2 0.2 {}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 800 400 0 0 {name=CL model=cap_mim_m3_1 W=60 L=60 MF=1 spiceprefix=X}
 C {devices/lab_pin.sym} 800 370 0 0 {name=l20 lab=nl}
 C {devices/lab_pin.sym} 800 430 0 0 {name=l21 lab=vss}

@@ -1,0 +1,40 @@
+# Input IP3 below -12 dBm at the slow corners
+
+## Failure
+
+The first full signoff run gave an input IP3 of -14.2 dBm at ss_cold and -14.0 dBm at
+ss_hot (dual mode, -30 dBm tones at 800 and 900 MHz), against at least -12 dBm, while tt
+gave -10.7 to -10.1 dBm over the mismatch samples. The intercepts of the inner nodes at
+ss_cold, from a copy of the twotone deck that also saved out1, out2a and gate_a, were:
+
+| Node | IP3 referred to the input |
+|---|---|
+| out1 | +2.1 dBm |
+| out2a | -10.3 dBm |
+| out_a | -13.5 dBm |
+
+Stage 2 and the follower both limit at 1.62 V. The follower sink carried only 0.3 mA, while
+the 400 fF load alone asks for about 0.2 mA of peak current at 900 MHz, so the follower
+current swung strongly over each cycle.
+
+## Attempts
+
+1. Follower sink raised to 0.6 mA and its gate divider to 0.83 of the switched supply.
+   ss_cold moved to -12.25 dBm. Dual power at ff, 1.8 V, 27 C rose to 25.1 mW.
+2. RF1 raised to about 510 ohm and the stage-2 load lowered to 2.5 squares (see
+   input-match-ff.md). ss_cold moved to -11.8 dBm and ss_hot to -12.7 dBm, with tt at
+   -9.9 dBm.
+3. Stage-2 load lowered further to 2 squares. ss_hot reached -12.0 dBm, but the gain fell by
+   1.3 dB and the noise figure at ss_hot rose to 4.06 dB, past its own limit, so this step
+   was taken back.
+
+Two side trials did not help: a stage-2 nfet of twice the width lowered out2 and gave
+-14.7 dBm at ss_cold, and a divider in the stage-2 dc feedback (out2 at 1.1 Vgs) gave only
+0.6 dB for 0.7 dB of gain.
+
+## State
+
+The row stays on the pending list. The remaining lever is more stage-2 current at the slow
+corners, which the dual power at ff (25.1 mW against 27 mW) leaves little room for, unless
+the reference loses some of its proportional-to-temperature slope. All figures come from
+`signoff sim signoff/lna.toml twotone --corner CORNER --samples 0` on the schematic.
