@@ -86,5 +86,7 @@ yet, and the entry is on the pending list (signoff/pending).
      - serious
      - The detector bench reads out_a with only en_a set and det_sel = 0, then out_b with
        only en_b set and det_sel = 1, so a wrong selection reads an output that is off.
-     - Covered: detector bench (row detector). Waits: a planted crossed selection, with
-       the other planted faults.
+     - Covered: detector bench (row detector), and the planted fault
+       tests/faults/crossed_detector_select.patch, which crosses sel_a and sel_b in the top
+       level and must fail that row. A reading that does not move is read as the
+       voltmeter's 0.1 mV resolution, so it predicts a gain far below the true one.

@@ -16,6 +16,8 @@ READING_TEMPERATURE = 27.0
 VT = BOLTZMANN * (zero_Celsius + READING_TEMPERATURE) / CHARGE
 CALIBRATION = Path(__file__).with_name("calibration.json")
 RUNS = {"a": "detector_a.raw", "b": "detector_b.raw"}
+# the tester reads the step with a voltmeter of 0.1 mv resolution
+RESOLUTION = 0.1e-3
 
 
 def log_i0(x):
@@ -92,7 +94,9 @@ def figures(folder, calibration=CALIBRATION):
     for output, name in RUNS.items():
         reading, output_amplitude, source = measure(Path(folder) / name, output)
         true = 20 * np.log10(2 * output_amplitude / source)
-        predicted = 20 * np.log10(2 * amplitude(reading, k) / source)
+        # a step under the voltmeter's resolution, or of the wrong sign, is read
+        # as the resolution, so a dead or unselected output predicts far too low
+        predicted = 20 * np.log10(2 * amplitude(max(reading, RESOLUTION), k) / source)
         result[f"det_step_{output}_mv"] = reading * 1e3
         result[f"gain_true_{output}_db"] = true
         result[f"gain_pred_{output}_db"] = predicted

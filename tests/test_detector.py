@@ -36,12 +36,12 @@ def test_negative_step_has_no_solution():
         detector.amplitude(-1e-3, K)
 
 
-def write_run(path, gain_db, k=K, offset=0.35, output="a", tone_at=40e-9):
+def write_run(path, gain_db, k=K, offset=0.35, output="a", tone_at=40e-9, moves=1.0):
     time = np.arange(0, 90e-9, 2e-12)
     tone = np.clip((time - tone_at) / 100e-12 + 0.5, 0, 1)
     source = 0.02 * np.sin(2 * np.pi * 900e6 * time) * tone
     selected = 10 ** (gain_db / 20) * source / 2
-    rise = detector.step(10 ** (gain_db / 20) * 0.01, k)
+    rise = moves * detector.step(10 ** (gain_db / 20) * 0.01, k)
     reading = offset + rise * (1 - np.exp(-np.clip(time - tone_at, 0, None) / 1.5e-9))
     reading = reading + 1e-3 * np.sin(2 * np.pi * 900e6 * time) * (time > tone_at)
     outputs = {"a": selected, "b": selected}
@@ -87,6 +87,16 @@ def test_worst_file_either_order(tmp_path, worse):
               for name in ("a", "b")}
     assert result["gain_error_db"] == errors[worse]
     assert errors[worse] == pytest.approx(20 * np.log10(1.25), abs=0.02)
+
+
+@pytest.mark.parametrize("moves", [0.0, -0.02])
+def test_reading_that_does_not_move_predicts_far_too_low(tmp_path, moves):
+    folder = write_folder(tmp_path)
+    write_run(folder / "detector_a.raw", 18.0, output="a", moves=moves)
+    result = detector.figures(folder, write_calibration(tmp_path))
+    assert np.isfinite(result["gain_error_db"])
+    assert result["gain_pred_a_db"] < result["gain_true_a_db"] - 10
+    assert result["gain_error_db"] > 10
 
 
 def test_calibration_solves_k_exactly(tmp_path):
