@@ -92,12 +92,12 @@ C {devices/lab_pin.sym} 820 970 0 1 {name=l52 lab=vbp2}
 C {devices/lab_pin.sym} 780 1000 0 0 {name=l53 lab=vbn}
 C {devices/lab_pin.sym} 820 1030 0 1 {name=l54 lab=vss}
 C {devices/lab_pin.sym} 820 1000 0 1 {name=l55 lab=vss}
-C {sky130_fd_pr/pfet_01v8.sym} 800 800 0 0 {name=MP5 W=10 L=0.15 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8.sym} 800 800 0 0 {name=MP5 W=20 L=0.15 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 820 770 0 1 {name=l56 lab=vdd}
 C {devices/lab_pin.sym} 780 800 0 0 {name=l57 lab=vbp2}
 C {devices/lab_pin.sym} 820 830 0 1 {name=l58 lab=vbp2}
 C {devices/lab_pin.sym} 820 800 0 1 {name=l59 lab=vdd}
-T {vbp2 unit for stage 2: low vov for the out2 swing} 840 820 0 0 0.2 0.2 {}
+T {vbp2 unit for stage 2, 20/0.15: low vov for the out2 swing} 840 820 0 0 0.2 0.2 {}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 1100 800 0 0 {name=CN model=cap_mim_m3_1 W=20 L=20 MF=1 spiceprefix=X}
 C {devices/lab_pin.sym} 1100 770 0 0 {name=l60 lab=vbn}
 C {devices/lab_pin.sym} 1100 830 0 0 {name=l61 lab=vss}

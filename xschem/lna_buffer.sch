@@ -30,12 +30,12 @@ C {devices/lab_pin.sym} 180 400 0 0 {name=l10 lab=gate}
 C {devices/lab_pin.sym} 220 430 0 1 {name=l11 lab=out}
 C {devices/lab_pin.sym} 220 400 0 1 {name=l12 lab=vss}
 T {gm near 6 ms for a gain of 0.7 into 1 kohm; l = 0.3 against flicker noise} 240 420 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 200 600 0 0 {name=MS W=60 L=1 nf=6 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 200 600 0 0 {name=MS W=50 L=1 nf=5 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 220 570 0 1 {name=l13 lab=out}
 C {devices/lab_pin.sym} 180 600 0 0 {name=l14 lab=vbn}
 C {devices/lab_pin.sym} 220 630 0 1 {name=l15 lab=vss}
 C {devices/lab_pin.sym} 220 600 0 1 {name=l16 lab=vss}
-T {6 x the vbn unit: 0.6 ma, so the follower current swings little on the 400 ff load} 240 620 0 0 0.2 0.2 {}
+T {5 x the vbn unit: 0.5 ma, so the follower current swings little on the 400 ff load} 240 620 0 0 0.2 0.2 {}
 C {devices/capa.sym} 800 400 0 0 {name=CW1 value=10f m=1}
 C {devices/lab_pin.sym} 800 370 0 0 {name=l17 lab=out}
 C {devices/lab_pin.sym} 800 430 0 0 {name=l18 lab=vss}

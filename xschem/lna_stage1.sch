@@ -42,7 +42,7 @@ C {devices/lab_pin.sym} 180 400 0 0 {name=l14 lab=pg}
 C {devices/lab_pin.sym} 220 430 0 1 {name=l15 lab=out1}
 C {devices/lab_pin.sym} 220 400 0 1 {name=l16 lab=vdd}
 T {80 x the vbp unit (5/0.2 at 100 ua): 8 ma} 240 420 0 0 0.2 0.2 {}
-C {sky130_fd_pr/res_generic_po.sym} 500 200 0 0 {name=RF1 W=2 L=20 model=res_generic_po spiceprefix=X mult=1}
+C {sky130_fd_pr/res_generic_po.sym} 500 200 0 0 {name=RF1 W=2 L=22 model=res_generic_po spiceprefix=X mult=1}
 C {devices/lab_pin.sym} 500 170 0 0 {name=l17 lab=fb}
 C {devices/lab_pin.sym} 500 230 0 0 {name=l18 lab=ng}
 T {rf1 about 510 ohm: match with gm1 rs = 4, stage gain 9; fb is tied to out1 at the top, a loop-break point for the stability testbench} 520 220 0 0 0.2 0.2 {}

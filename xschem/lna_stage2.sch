@@ -15,22 +15,22 @@ C {sky130_fd_pr/cap_mim_m3_1.sym} 200 0 0 0 {name=CN model=cap_mim_m3_1 W=20 L=2
 C {devices/lab_pin.sym} 200 -30 0 0 {name=l1 lab=out1}
 C {devices/lab_pin.sym} 200 30 0 0 {name=l2 lab=ng}
 T {0.8 pf, ten times the nmos gate} 220 20 0 0 0.2 0.2 {}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 500 0 0 0 {name=CP model=cap_mim_m3_1 W=20 L=20 MF=1 spiceprefix=X}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 500 0 0 0 {name=CP model=cap_mim_m3_1 W=30 L=30 MF=1 spiceprefix=X}
 C {devices/lab_pin.sym} 500 -30 0 0 {name=l3 lab=out1}
 C {devices/lab_pin.sym} 500 30 0 0 {name=l4 lab=pg}
-T {0.8 pf, five times the pmos gate} 520 20 0 0 0.2 0.2 {}
+T {1.85 pf, five times the pmos gate} 520 20 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 200 200 0 0 {name=MN W=32 L=0.25 nf=4 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 220 170 0 1 {name=l5 lab=out2}
 C {devices/lab_pin.sym} 180 200 0 0 {name=l6 lab=ng}
 C {devices/lab_pin.sym} 220 230 0 1 {name=l7 lab=vss}
 C {devices/lab_pin.sym} 220 200 0 1 {name=l8 lab=vss}
 T {self-biased at 1.2 ma, gm2 with the pmos 12 ms} 240 220 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 200 400 0 0 {name=MP W=120 L=0.15 nf=12 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8.sym} 200 400 0 0 {name=MP W=240 L=0.15 nf=24 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 220 370 0 1 {name=l9 lab=vdd}
 C {devices/lab_pin.sym} 180 400 0 0 {name=l10 lab=pg}
 C {devices/lab_pin.sym} 220 430 0 1 {name=l11 lab=out2}
 C {devices/lab_pin.sym} 220 400 0 1 {name=l12 lab=vdd}
-T {12 x the vbp2 unit (10/0.15): low vov keeps out2 swing linear} 240 420 0 0 0.2 0.2 {}
+T {12 x the vbp2 unit (20/0.15): low vov keeps the out2 swing linear at 1.62 v} 240 420 0 0 0.2 0.2 {}
 C {sky130_fd_pr/res_generic_po.sym} 500 200 0 0 {name=RF2 W=1 L=24 model=res_generic_po spiceprefix=X mult=1}
 C {devices/lab_pin.sym} 500 170 0 0 {name=l13 lab=fb}
 C {devices/lab_pin.sym} 500 230 0 0 {name=l14 lab=ng}
@@ -40,10 +40,10 @@ C {devices/lab_pin.sym} 500 370 0 0 {name=l15 lab=pg}
 C {devices/lab_pin.sym} 500 430 0 0 {name=l16 lab=vbp2}
 C {devices/lab_pin.sym} 480 400 0 0 {name=l17 lab=vss}
 T {about 20 kohm from vbp2} 520 420 0 0 0.2 0.2 {}
-C {sky130_fd_pr/res_generic_po.sym} 800 200 0 0 {name=RL W=1 L=2.5 model=res_generic_po spiceprefix=X mult=1}
+C {sky130_fd_pr/res_generic_po.sym} 800 200 0 0 {name=RL W=1 L=2 model=res_generic_po spiceprefix=X mult=1}
 C {devices/lab_pin.sym} 800 170 0 0 {name=l18 lab=out2}
 C {devices/lab_pin.sym} 800 230 0 0 {name=l19 lab=nl}
-T {load about 140 ohm sets the stage gain near 1.5} 820 220 0 0 0.2 0.2 {}
+T {load about 120 ohm sets the stage gain near 1.5} 820 220 0 0 0.2 0.2 {}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 800 400 0 0 {name=CL model=cap_mim_m3_1 W=60 L=60 MF=1 spiceprefix=X}
 C {devices/lab_pin.sym} 800 370 0 0 {name=l20 lab=nl}
 C {devices/lab_pin.sym} 800 430 0 0 {name=l21 lab=vss}

@@ -28,13 +28,21 @@ current swung strongly over each cycle.
    1.3 dB and the noise figure at ss_hot rose to 4.06 dB, past its own limit, so this step
    was taken back.
 
+4. The stage-2 pfet took a lower overdrive: the vbp2 unit is 20/0.15 (was 10/0.15) and the
+   stage-2 pfet 240/0.15, 12 units as before, with its coupling MIM at 1.85 pF. Inner-node
+   intercepts had shown that at 1.62 V the pfet, not the nfet, left the saturation region on
+   the upward peaks of out2 (0.69 V of source-drain voltage against 0.59 V of overdrive plus
+   gate swing at ss_hot). The stage-2 load fell to 2 squares to keep the gain. ss_cold moved
+   to -8.8 dBm and ss_hot to -10.3 dBm, and tt to -7.4 dBm. RF1 was then raised to 2/22 um
+   for the noise figure at ss_hot, which left ss_cold at -9.2 dBm and ss_hot at -10.7 dBm.
+   The follower sink went back to 0.5 mA to hold the dual power at ff, 1.8 V, 27 C at
+   25.7 mW.
+
 Two side trials did not help: a stage-2 nfet of twice the width lowered out2 and gave
 -14.7 dBm at ss_cold, and a divider in the stage-2 dc feedback (out2 at 1.1 Vgs) gave only
 0.6 dB for 0.7 dB of gain.
 
-## State
-
-The row stays on the pending list. The remaining lever is more stage-2 current at the slow
-corners, which the dual power at ff (25.1 mW against 27 mW) leaves little room for, unless
-the reference loses some of its proportional-to-temperature slope. All figures come from
-`signoff sim signoff/lna.toml twotone --corner CORNER --samples 0` on the schematic.
+All figures come from `signoff sim signoff/lna.toml twotone --corner CORNER --samples 0` on
+the schematic, except the inner-node intercepts, which come from a copy of the same deck that
+saved out1, out2a and gate_a as well. The over-mismatch results are those of the signoff run
+given in the README.
