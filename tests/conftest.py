@@ -73,3 +73,14 @@ def printed_figures(stdout):
         if equals:
             figures[name] = float(value)
     return figures
+
+
+@pytest.fixture(scope="session")
+def kit_noise_names(tmp_path_factory):
+    """A .noise run of kit devices, made afresh by tests/cases/make_noise_names.py."""
+    sys.path.insert(0, str(CASES))
+    try:
+        import make_noise_names
+    finally:
+        sys.path.remove(str(CASES))
+    return make_noise_names.make(tmp_path_factory.mktemp("noise_names"))

@@ -3,7 +3,7 @@ import shutil
 import numpy as np
 import pytest
 
-from conftest import CASES, printed_figures, run_ngspice, run_post, write_raw
+from conftest import printed_figures, run_ngspice, run_post, write_raw
 from lna import MeasurementError
 from lna import noise
 from lna.raw import read_plot
@@ -102,8 +102,8 @@ def test_device_totals_and_shares(runs):
         assert shares[group] == pytest.approx(share, abs=1e-4)
 
 
-def test_kit_device_names():
-    plot = read_plot(CASES / "noise_names.raw", "noise")
+def test_kit_device_names(kit_noise_names):
+    plot = read_plot(kit_noise_names, "noise")
     assert sorted(noise.devices(plot)) == [
         "m.xmn.msky130_fd_pr__nfet_01v8", "r.xr1.r0", "r.xr2.rbody",
         "r.xr2.rhead"]

@@ -1,4 +1,4 @@
-"""Regenerate noise_names.raw, a .noise run of kit devices (needs $PDK_ROOT)."""
+"""Write noise_names.raw, a .noise run of kit devices (needs $PDK_ROOT), into a folder."""
 
 import os
 import shutil
@@ -26,15 +26,16 @@ write noise_names.raw all
 """
 
 
-def main():
-    here = Path(__file__).resolve().parent
+def make(target):
+    target = Path(target)
     with tempfile.TemporaryDirectory() as folder:
         deck = Path(folder) / "noise_names.sp"
         deck.write_text(DECK.format(pdk=os.environ["PDK_ROOT"]))
         subprocess.run(["ngspice", "-b", deck.name], cwd=folder, check=True,
                        capture_output=True)
-        shutil.copy(Path(folder) / "noise_names.raw", here / "noise_names.raw")
+        shutil.copy(Path(folder) / "noise_names.raw", target / "noise_names.raw")
+    return target / "noise_names.raw"
 
 
 if __name__ == "__main__":
-    main()
+    make(Path.cwd())
