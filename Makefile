@@ -27,6 +27,7 @@ check: test signoff
 TT_BENCHES := ac noise twotone power function detector stability startup
 
 tt: all
+	@for bench in $(TT_BENCHES); do signoff sim signoff/lna.toml $$bench --corner tt --samples 0 | head -n 1 || exit 1; done
 	@for bench in $(TT_BENCHES); do signoff sim signoff/lna.toml $$bench --corner tt | head -n 1 || exit 1; done
 	@for bench in $(TT_BENCHES); do tail -n +3 build/signoff/lna.sim.$$bench/spec/table.md; done
 

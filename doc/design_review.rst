@@ -20,8 +20,8 @@ yet, and the entry is on the pending list (signoff/pending).
      - Nothing set the stage-2 gain, so the total came out at 26 to 32 dB and out2 swung
        past its linear range (IIP3 near -19 dBm).
      - serious
-     - Gain split of about 8 (stage 1, from rf_in), 1.5 (stage 2, about 160 ohm load) and
-       0.7 (buffer). No series input resistor.
+     - Gain split of about 10 (stage 1, from rf_in), 1.4 (stage 2, about 120 ohm load)
+       and 0.7 (buffer), 18.8 dB in all at tt. No series input resistor.
      - Covered: twotone bench (row iip3) at every corner; the ac bench prints the gain of
        out1, out2 and the buffers.
    * - DR2
@@ -29,7 +29,7 @@ yet, and the entry is on the pending list (signoff/pending).
        4.1 to 4.6 dB at ss_hot.
      - serious
      - Exact terms budgeted; stage 1 at about 7 mA with gm1 near 110 mS and RF1 about
-       460 ohm; longer gates against the kit's flicker noise (doc/notes/noise-flicker.md).
+       560 ohm; longer gates against the kit's flicker noise (doc/notes/noise-flicker.md).
      - Covered: noise bench (row nf) at every corner, with the shares of RF1, stage 1 and
        the second stages.
    * - DR3

@@ -45,7 +45,7 @@ T {80 x the vbp unit (5/0.2 at 100 ua): 8 ma} 240 420 0 0 0.2 0.2 {}
 C {sky130_fd_pr/res_generic_po.sym} 500 200 0 0 {name=RF1 W=2 L=22 model=res_generic_po spiceprefix=X mult=1}
 C {devices/lab_pin.sym} 500 170 0 0 {name=l17 lab=fb}
 C {devices/lab_pin.sym} 500 230 0 0 {name=l18 lab=ng}
-T {rf1 about 510 ohm: match with gm1 rs = 4, stage gain 9; fb is tied to out1 at the top, a loop-break point for the stability testbench} 520 220 0 0 0.2 0.2 {}
+T {rf1 about 560 ohm: match with gm1 rs = 4, stage gain 10; fb is tied to out1 at the top, a loop-break point for the stability testbench} 520 220 0 0 0.2 0.2 {}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 500 400 0 0 {name=CP model=cap_mim_m3_1 W=40 L=40 MF=1 spiceprefix=X}
 C {devices/lab_pin.sym} 500 370 0 0 {name=l19 lab=ng}
 C {devices/lab_pin.sym} 500 430 0 0 {name=l20 lab=pg}

@@ -38,24 +38,29 @@ column covers the eight fixed-seed mismatch samples of the rows that have them.
 
 | Row | Limit | Typical | Mismatch range at tt | Bench |
 |---|---|---|---|---|
-| gain, each active output, every mode | at least 14 dB | 18.5 dB | 17.6 to 18.9 dB | ac |
-| S11, every mode | at most -9 dB | -15.0 dB | -15.3 to -14.9 dB | ac |
-| noise figure, single-output modes | at most 4.0 dB | 3.45 dB | 3.38 to 3.62 dB | noise |
-| input IP3, dual mode | at least -12 dBm | -9.9 dBm | -10.2 to -10.0 dBm | twotone |
-| isolation at 1 GHz, single-output modes | at least 30 dB | 42.4 dB | 41.2 to 42.3 dB | ac |
-| detector gain error (calibrated at this corner) | at most 1.5 dB | 0.0004 dB | 0.011 to 0.073 dB | detector |
-| dual-mode power at 1.8 V, 27 C | at most 27 mW | 21.4 mW | 20.2 to 21.9 mW | power |
-| upper -3 dB corner (stretch) | at least 2.0 GHz | 1.60 GHz | | ac |
-| input IP3 (stretch) | at least -8 dBm | -9.9 dBm | | twotone |
-| whole circuit with its logic, every mode change | at least 14 dB | 19.1 dB | | function |
-| phase margin, every loop, source and open input | at least 45 deg | 74.0 deg | | stability |
+| gain, each active output, every mode | at least 14 dB | 18.8 dB | 17.9 to 19.2 dB | ac |
+| S11, every mode | at most -9 dB | -17.1 dB | -17.3 to -16.4 dB | ac |
+| noise figure, single-output modes | at most 4.0 dB | 3.26 dB | 3.18 to 3.44 dB | noise |
+| input IP3, dual mode | at least -12 dBm | -7.8 dBm | -8.4 to -7.6 dBm | twotone |
+| isolation at 1 GHz, single-output modes | at least 30 dB | 41.9 dB | 40.6 to 41.8 dB | ac |
+| detector gain error (calibrated at this corner) | at most 1.5 dB | 0.00 dB | 0.017 to 0.080 dB | detector |
+| dual-mode power at 1.8 V, 27 C | at most 27 mW | 21.5 mW | 20.3 to 22.0 mW | power |
+| upper -3 dB corner (stretch) | at least 2.0 GHz | 1.31 GHz | | ac |
+| input IP3 (stretch) | at least -8 dBm | -7.8 dBm | | twotone |
+| whole circuit with its logic, every mode change | at least 14 dB | 19.7 dB | | function |
+| phase margin, every loop, source and open input | at least 45 deg | 71.5 deg | | stability |
 | start-up settling after the supply ramp | at most 5 us | 0.39 us | | startup |
 
-The rows of the model, the logic bench and the logic flow have no figure yet. Over the
-corners of signoff/lna.limits.toml the input IP3 misses at ss_cold and ss_hot, and the noise
-figure and S11 are close to their limits at ss_hot and ff_cold. These rows and every part of
-the specification that is not built yet stand in signoff/pending with their reasons, and
-doc/notes/ holds each design failure met so far.
+Over the corners of signoff/lna.limits.toml (tt, ss_cold, ss_hot and ff_cold, each with
+eight mismatch samples) every binding row on transistors is met on the schematic in the
+signoff run of this revision: the gain stays at or above 17.4 dB, S11 at or below -13.0 dB,
+the noise figure at or below 3.96 dB (ss_hot), the input IP3 at or above -11.9 dBm (ss_hot),
+the isolation at or above 38.0 dB, the detector error at or below 0.21 dB and the dual power
+at or below 25.5 mW (ff with low resistors, 1.8 V, 27 C). The noise figure and the input IP3
+at ss_hot are the closest to their limits. The upper -3 dB corner (1.16 to 1.50 GHz) misses
+its stretch goal at every corner. The rows of the model, the logic bench and the logic flow
+have no figure yet. They and every part of the specification that is not built yet stand in
+signoff/pending with their reasons, and doc/notes/ holds each design failure met so far.
 
 ## Use
 
@@ -114,4 +119,9 @@ amplitude follows from the committed typical calibration in lna/calibration.json
 | tests/ | pytest suite, tests/cases/ (inputs the project writes) |
 | doc/ | design_review.rst, notes/ (design failures with cause and fix) |
 
-The CI run time of this revision is given in doc/ci-time.md.
+## CI run time
+
+A whole `bash .ci/run` of this revision took 14.7 minutes of wall time and 91 minutes of CPU
+on 8 cores, about 5 of those minutes in the planted fault, which reruns the detector row at
+every corner and sample. On a machine of 2 cores it is expected to take about three times
+as long.

@@ -46,3 +46,8 @@ All figures come from `signoff sim signoff/lna.toml twotone --corner CORNER --sa
 the schematic, except the inner-node intercepts, which come from a copy of the same deck that
 saved out1, out2a and gate_a as well. The over-mismatch results are those of the signoff run
 given in the README.
+
+## State
+
+After attempt 4 the row is met at every corner over the mismatch samples of the signoff run
+given in the README. The worst sample is -11.9 dBm at ss_hot, so the margin there is small.

@@ -16,6 +16,7 @@ corner that still matters at 0.4 GHz.
 - The stage-2 nfet is 32/0.25 and the follower 40/0.3. The longer gates cut the flicker
   terms roughly by the area ratio.
 
-The noise bench then gives 3.6 dB at tt (the figure is in the README table), with the
-shares of RF1, stage 1 and the second stages printed beside it. The sizing runs were plain
+The noise bench then gave 3.6 dB at tt, with the shares of RF1, stage 1 and the second
+stages printed beside it. Later changes for the corners (input-match-ff.md and
+iip3-slow-corners.md) brought it to the figure in the README table. The sizing runs were plain
 ngspice runs of the cells at tt and were not kept.

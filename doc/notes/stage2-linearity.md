@@ -20,3 +20,6 @@ stage-2 pfet is 12 of those units (120/0.15) at an overdrive near 0.35 V. The st
 was also lowered to about 160 ohm, which brought the total gain from 21.5 to about 19 dB.
 The twotone bench now gives about -10.3 dBm at tt. Stage 1 keeps the smaller pfet unit,
 because the larger unit would have doubled the capacitance at the input gate.
+
+At 1.62 V this was still not enough, and the vbp2 unit was widened once more (see
+iip3-slow-corners.md).
