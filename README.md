@@ -51,6 +51,11 @@ column covers the eight fixed-seed mismatch samples of the rows that have them.
 | phase margin, every loop, source and open input | at least 45 deg | 71.5 deg | | stability |
 | start-up settling after the supply ramp | at most 5 us | 0.39 us | | startup |
 
+![Gain and S11 at tt in every mode](doc/plots/ac_tt.png)
+
+The plot is drawn by doc/plots/make_plots.py from the typical ac run that `make tt` leaves
+in build/.
+
 Over the corners of signoff/lna.limits.toml (tt, ss_cold, ss_hot and ff_cold, each with
 eight mismatch samples) every binding row on transistors is met on the schematic in the
 signoff run of this revision: the gain stays at or above 17.4 dB, S11 at or below -13.0 dB,
@@ -121,7 +126,7 @@ amplitude follows from the committed typical calibration in lna/calibration.json
 
 ## CI run time
 
-A whole `bash .ci/run` of this revision took 14.7 minutes of wall time and 91 minutes of CPU
-on 8 cores, about 5 of those minutes in the planted fault, which reruns the detector row at
-every corner and sample. On a machine of 2 cores it is expected to take about three times
-as long.
+A whole `bash .ci/run` of this revision's circuits took 11.5 minutes of wall time and
+79 minutes of CPU on 8 cores, about 4 of those minutes in the planted fault, which reruns the
+detector row at every corner and sample. On a machine of 2 cores it is expected to take
+about three times as long.
