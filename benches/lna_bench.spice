@@ -1,25 +1,9 @@
-* shared testbench surroundings of lna_top: source, pad, loads, supply and mode pin drivers
-* the bench defines vsup (supply source at node vsup), the source emf at node vs and
-* the inverted mode levels at nodes ctl_en_a_n, ctl_en_b_n, ctl_test_en_n, ctl_det_sel_n
+* lna_top in its testbench surroundings, driven from 50 ohm behind the pad
+* the bench sets source_noisy (0 makes the source resistor noiseless)
 
 .include spice/lna_top.spice
 .include build/ctrl/lna_ctrl.spice
+.include benches/surroundings.spice
 
-rsup vsup vdd 0.5
 rsrc vs rf_in 50 noisy={source_noisy}
-cpad rf_in 0 200f
-
-xdrv_en_a ctl_en_a_n 0 0 vdd vdd en_a sky130_fd_sc_hd__inv_1
-xdrv_en_b ctl_en_b_n 0 0 vdd vdd en_b sky130_fd_sc_hd__inv_1
-xdrv_test_en ctl_test_en_n 0 0 vdd vdd test_en sky130_fd_sc_hd__inv_1
-xdrv_det_sel ctl_det_sel_n 0 0 vdd vdd det_sel sky130_fd_sc_hd__inv_1
-
 xdut rf_in out_a out_b det_out en_a en_b test_en det_sel vdd 0 lna_top
-
-* mixer inputs and the voltmeter on the test pin
-rload_a out_a 0 1k
-cload_a out_a 0 400f
-rload_b out_b 0 1k
-cload_b out_b 0 400f
-rmeter det_out 0 10meg
-cmeter det_out 0 10p

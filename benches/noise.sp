@@ -14,11 +14,13 @@ noise v(out_a) vs lin 13 400meg 1g 1
 setplot noise1
 write noise_a.raw all
 
+* drop the plots of mode a, so mode b is written from noise1 again
+destroy all
 alterparam en_a=0
 alterparam en_b=1
 reset
 noise v(out_b) vs lin 13 400meg 1g 1
-setplot noise3
+setplot noise1
 write noise_b.raw all
 .endc
 .end

@@ -22,26 +22,15 @@ iprobe_rf2a 0 out2a dc 0 ac {i_rf2a}
 vprobe_rf2b out2b fb2b dc 0 ac {v_rf2b}
 iprobe_rf2b 0 out2b dc 0 ac {i_rf2b}
 
-* surroundings as in every bench
+* surroundings as in every bench, the source resistor set by rsource
+.include benches/surroundings.spice
 vsup vsup 0 {vdd}
-rsup vsup vdd 0.5
 vs vs 0 0
 rsrc vs rf_in {rsource}
-cpad rf_in 0 200f
 vctl_en_a ctl_en_a_n 0 {vdd*(1-en_a)}
 vctl_en_b ctl_en_b_n 0 {vdd*(1-en_b)}
 vctl_test_en ctl_test_en_n 0 {vdd}
 vctl_det_sel ctl_det_sel_n 0 {vdd}
-xdrv_en_a ctl_en_a_n 0 0 vdd vdd en_a sky130_fd_sc_hd__inv_1
-xdrv_en_b ctl_en_b_n 0 0 vdd vdd en_b sky130_fd_sc_hd__inv_1
-xdrv_test_en ctl_test_en_n 0 0 vdd vdd test_en sky130_fd_sc_hd__inv_1
-xdrv_det_sel ctl_det_sel_n 0 0 vdd vdd det_sel sky130_fd_sc_hd__inv_1
-rload_a out_a 0 1k
-cload_a out_a 0 400f
-rload_b out_b 0 1k
-cload_b out_b 0 400f
-rmeter det_out 0 10meg
-cmeter det_out 0 10p
 
 .control
 * open input: 1 gohm in place of the source resistor

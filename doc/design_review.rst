@@ -61,7 +61,8 @@ yet, and the entry is on the pending list (signoff/pending).
        power row at 25 to 30 mW.
      - moderate
      - Weak-inversion beta multiplier on the narrowest res_high_po: +13.9% at ff, 1.8 V,
-       27 C (doc/notes/reference-spread.md). Typical dual power about 20 mW.
+       27 C (doc/notes/reference-spread.md). Typical dual power 21.5 mW, 25.5 mW at most
+       at ff with low resistors.
      - Covered: power bench (row power) at every process corner at 1.8 V and 27 C; the
        block bench benches/blocks/stage1_bias.sp prints the reference current.
    * - DR7

@@ -1,0 +1,11 @@
+# Testbench faults met while writing the benches
+
+Each of these gave a wrong or missing figure before it was found, so each bench now avoids it.
+
+| Fault | Cause | Fix |
+|---|---|---|
+| The noise bench printed the same noise figure for both outputs | After `reset` the second .noise run is written to new plots (noise3, noise4), and `setplot noise1` wrote the plot of output a twice | The bench destroys the plots of output a after writing them, so output b is written from noise1 again. Each file was checked to carry the noise of its own follower |
+| The stability bench wrote files named rf1_ | ngspice reads `$mode_` and `$source_v` in `rf1_$mode_$source_v.raw` as variable names | Variables in file names are written `{$mode}` |
+| A mode chosen by `if "$mode" eq "b"` in the control language kept the settings of dual mode | `eq` compares expressions, and a word that names a vector or node is read as that vector | Modes are chosen from the numeric loop variables en_a and en_b |
+| The start-up post found an extra bias node in the operating point | ngspice writes the first node of an operating point as its scale vector | The bias nodes are those of the transient, and the operating point must hold each of them |
+| The power post found no vector i_vdd | `write` names a current vector i(i_vdd) | The raw reader also accepts the bare name when exactly one v() or i() vector matches it |
