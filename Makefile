@@ -1,9 +1,9 @@
-CELLS := lna_bias lna_stage1 lna_stage2 lna_buffer lna_modesw lna_detector
+CELLS := lna_decap lna_bias lna_stage1 lna_stage2 lna_buffer lna_modesw lna_detector
 XSCHEM := xschem -n -s -q -x --rcfile xschem/xschemrc --tcl 'set undo_type memory; set top_is_subckt 1'
 
 .PHONY: all netlists ctrl test signoff check tt calibration clean
 
-all: netlists ctrl
+all: netlists ctrl build/benches/lna_top_probed.spice
 
 netlists: $(CELLS:%=build/xschem/%.spice)
 
@@ -13,6 +13,11 @@ build/xschem/%.spice: xschem/%.sch xschem/xschemrc
 	@grep -q '^\.subckt $* ' $@ || { echo "no subcircuit $* in $@"; rm -f $@; exit 1; }
 
 -include rtl/lna_ctrl.mk
+include benches/sweeps.mk
+
+build/benches/lna_top_probed.spice: benches/probe_top.py spice/lna_top.spice build/xschem/lna_stage1.spice build/xschem/lna_stage2.spice
+	@mkdir -p build/benches
+	python3 benches/probe_top.py spice/lna_top.spice --cells build/xschem -o $@
 
 test: all
 	python3 -m pytest -q tests

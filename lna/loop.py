@@ -2,7 +2,7 @@ from pathlib import Path
 
 import numpy as np
 
-from lna import MeasurementError
+from lna import MeasurementError, kick
 from lna.raw import read_plot
 
 
@@ -40,7 +40,7 @@ def phase_margin(frequency, gain):
     return float(180.0 + np.interp(at, log_f, phase[index:index + 2]))
 
 
-def figures(folder):
+def margin_figures(folder):
     folder = Path(folder)
     voltage = {path.name[:-len("_v.raw")] for path in folder.glob("*_v.raw")}
     current = {path.name[:-len("_i.raw")] for path in folder.glob("*_i.raw")}
@@ -55,3 +55,7 @@ def figures(folder):
                                     read_plot(folder / f"{name}_i.raw", "ac"))
         result[f"pm_{name}_deg"] = phase_margin(frequency, gain)
     return {"pm_min_deg": min(result.values()), **result}
+
+
+def figures(folder):
+    return {**margin_figures(folder), **kick.figures(folder)}

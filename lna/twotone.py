@@ -11,6 +11,13 @@ PERIOD = 10e-9
 RS = 50.0
 TONE_MATCH_DB = 0.5
 TONE_CLEARANCE_DB = 20.0
+OUTPUTS = ("a", "b")
+
+# records at -40 dbm per tone and 10 db lower
+RECORDS = {"": "twotone.raw", "_low": "twotone_low.raw"}
+LEVEL_STEP_DB = 10.0
+LEVEL_STEP_TOLERANCE_DB = 0.1
+INTERCEPT_SHIFT_MAX_DB = 0.3
 
 
 def dbm(emf):
@@ -18,11 +25,16 @@ def dbm(emf):
 
 
 def window(time):
-    periods = int(np.floor((time[-1] - time[0]) / PERIOD + 1e-9))
+    """Whole 10 ns periods from the first period boundary inside the record."""
+    # the same 1 fs that resample() allows at the ends of a record
+    slack = 1e-15
+    start = np.ceil((time[0] - slack) / PERIOD) * PERIOD
+    periods = int(np.floor((time[-1] - start + slack) / PERIOD))
     if periods < 1:
-        raise MeasurementError(f"record of {(time[-1] - time[0]) * 1e9:.2f} ns "
-                               "is shorter than one 10 ns period")
-    return time[-1] - periods * PERIOD, time[-1]
+        raise MeasurementError(f"record from {time[0] * 1e9:.3f} to "
+                               f"{time[-1] * 1e9:.3f} ns holds no whole 10 ns "
+                               "period between period boundaries")
+    return start, start + periods * PERIOD
 
 
 def bins(resolution, frequencies):
@@ -52,17 +64,57 @@ def intercept(amplitudes, resolution, pin):
     return float(min(lower, upper))
 
 
-def figures(folder):
-    plot = read_plot(Path(folder) / "twotone.raw", "tran")
+def record_figures(path):
+    """Tone level and the intercept of each output in one record."""
+    path = Path(path)
+    if not path.is_file():
+        raise MeasurementError(f"{path.name} is missing from {path.parent}")
+    plot = read_plot(path, "tran")
     time = timebase(plot)
     start, stop = window(time)
     source, resolution = spectrum(time, plot.real("vs"), start, stop)
     pin = source_power(source, resolution)
     result = {}
-    for output in ("a", "b"):
+    for output in OUTPUTS:
         amplitudes, _ = spectrum(time, plot.real(f"out_{output}"), start, stop)
         with np.errstate(divide="ignore", invalid="ignore"):
-            result[f"iip3_{output}_dbm"] = intercept(amplitudes, resolution, pin)
+            result[output] = intercept(amplitudes, resolution, pin)
     if not all(np.isfinite(value) for value in result.values()):
-        raise MeasurementError("an output holds no tone or no IM3 product")
-    return {"iip3_min_dbm": min(result.values()), **result, "pin_dbm": pin}
+        raise MeasurementError(f"{path.name}: an output holds no tone "
+                               "or no IM3 product")
+    return pin, result
+
+
+def figures(folder):
+    pins, intercepts = {}, {}
+    for suffix, name in RECORDS.items():
+        pins[suffix], intercepts[suffix] = record_figures(Path(folder) / name)
+
+    step = pins[""] - pins["_low"]
+    if abs(step - LEVEL_STEP_DB) > LEVEL_STEP_TOLERANCE_DB:
+        raise MeasurementError(f"tones at {pins['']:.2f} and "
+                               f"{pins['_low']:.2f} dBm are not "
+                               f"{LEVEL_STEP_DB:.0f} dB apart")
+
+    shifts = {output: abs(intercepts[""][output] - intercepts["_low"][output])
+              for output in OUTPUTS}
+    worst = max(OUTPUTS, key=lambda output: shifts[output])
+    if shifts[worst] > INTERCEPT_SHIFT_MAX_DB:
+        levels = ", ".join(
+            f"out_{output} {intercepts[''][output]:.2f} dBm at "
+            f"{pins['']:.1f} dBm and {intercepts['_low'][output]:.2f} dBm at "
+            f"{pins['_low']:.1f} dBm" for output in OUTPUTS)
+        raise MeasurementError(
+            f"intercept of out_{worst} moves by {shifts[worst]:.2f} dB over "
+            f"{step:.1f} dB of tone level, more than "
+            f"{INTERCEPT_SHIFT_MAX_DB} dB, so the tones are outside the cubic "
+            f"range ({levels})")
+
+    result = {"iip3_min_dbm": min(intercepts[""].values())}
+    for suffix in RECORDS:
+        for output in OUTPUTS:
+            result[f"iip3_{output}{suffix}_dbm"] = intercepts[suffix][output]
+    result["iip3_shift_max_db"] = shifts[worst]
+    result["pin_dbm"] = pins[""]
+    result["pin_low_dbm"] = pins["_low"]
+    return result

@@ -8,6 +8,7 @@ from conftest import printed_figures, run_ngspice, run_post, write_raw
 from lna import MeasurementError
 from lna import loop
 from lna.raw import read_plot
+from test_kick import write_modes
 
 PROBE = """vprobe %(x)s %(y)s dc 0 ac %(v)s
 iprobe 0 %(x)s dc 0 ac %(i)s
@@ -171,7 +172,7 @@ def test_no_crossover_gives_180(runs):
 def test_gain_above_one_at_the_top_fails(tmp_path):
     folder = simulate(tmp_path, "short", two_pole(), top="1e6")
     with pytest.raises(MeasurementError, match="top of the sweep"):
-        loop.figures(folder)
+        loop.margin_figures(folder)
 
 
 def test_positive_feedback_fails():
@@ -188,7 +189,7 @@ def test_worst_loop_either_name(runs, tmp_path, names):
     for run in ("v", "i"):
         shutil.copy(runs / f"two_pole_{run}.raw", tmp_path / f"{worse}_{run}.raw")
         shutil.copy(runs / f"low_{run}.raw", tmp_path / f"{better}_{run}.raw")
-    result = loop.figures(tmp_path)
+    result = loop.margin_figures(tmp_path)
     assert result[f"pm_{better}_deg"] == 180.0
     assert result["pm_min_deg"] == result[f"pm_{worse}_deg"]
     assert result["pm_min_deg"] == pytest.approx(analytic_margin(two_pole_gain), abs=1)
@@ -199,12 +200,12 @@ def test_unpaired_run_fails(runs, tmp_path):
     shutil.copy(runs / "two_pole_i.raw", tmp_path / "rf1_dual_src_i.raw")
     shutil.copy(runs / "low_v.raw", tmp_path / "rf2b_b_open_v.raw")
     with pytest.raises(MeasurementError, match="rf2b_b_open"):
-        loop.figures(tmp_path)
+        loop.margin_figures(tmp_path)
 
 
 def test_empty_folder_fails(tmp_path):
     with pytest.raises(MeasurementError, match="no loop runs"):
-        loop.figures(tmp_path)
+        loop.margin_figures(tmp_path)
 
 
 def test_different_sweeps_fail(runs, tmp_path):
@@ -215,15 +216,24 @@ def test_different_sweeps_fail(runs, tmp_path):
                                         "ip": current["ip"]},
               plotname="AC Analysis")
     with pytest.raises(MeasurementError, match="different sweeps"):
-        loop.figures(tmp_path)
+        loop.margin_figures(tmp_path)
 
 
 def test_cli(runs, tmp_path):
     for run in ("v", "i"):
         shutil.copy(runs / f"two_pole_{run}.raw", tmp_path / f"rf1_dual_src_{run}.raw")
+    write_modes(tmp_path, {"dual": 4e-9, "a": 8e-9, "b": 4e-9})
     run = run_post("stability", tmp_path)
     assert run.returncode == 0, run.stderr
-    assert set(printed_figures(run.stdout)) == {"pm_min_deg", "pm_rf1_dual_src_deg"}
+    figures = printed_figures(run.stdout)
+    assert set(figures) == {"pm_min_deg", "pm_rf1_dual_src_deg", "kick_decay_max",
+                            "kick_decay_dual", "kick_decay_a", "kick_decay_b"}
+    assert figures["kick_decay_max"] == pytest.approx(np.exp(-2), rel=2e-3)
+
+    (tmp_path / "kick_b.raw").unlink()
+    run = run_post("stability", tmp_path)
+    assert run.returncode != 0 and printed_figures(run.stdout) == {}
+    write_modes(tmp_path, {"b": 4e-9})
     (tmp_path / "rf1_dual_src_i.raw").unlink()
     run = run_post("stability", tmp_path)
     assert run.returncode != 0 and printed_figures(run.stdout) == {}

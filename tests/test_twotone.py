@@ -6,32 +6,46 @@ from lna import MeasurementError
 from lna import twotone
 from lna.raw import read_plot
 
+# the bench step, at -30 dbm and 10 db lower as in benches/twotone.sp
 DECK = """two tones through known polynomials
-v1 vs mid dc 0 sin(0 %(low)g 800meg)
-v2 mid 0 dc 0 sin(0 %(high)g 900meg)
+.param level=1
+v1 vs mid dc 0 sin(0 {%(low)g*level} 800meg)
+v2 mid 0 dc 0 sin(0 {%(high)g*level} 900meg)
 ba out_a 0 v = %(out_a)s
 bb out_b 0 v = %(out_b)s
 .control
 set num_threads=1
-tran 2p %(stop)s 0 2p
+tran 5p %(stop)s %(start)s 5p
 write twotone.raw v(vs) v(out_a) v(out_b)
+alterparam level=%(step)s
+reset
+tran 5p %(stop)s %(start)s 5p
+write twotone_low.raw v(vs) v(out_a) v(out_b)
 .endc
 .end
 """
 
 CUBIC_A = (5.0, -40.0)
 CUBIC_B = (4.0, -100.0)
+LOW = 10 ** (-10 / 20)
+STRONG_FIFTH = -5000.0
+WEAK_FIFTH = -1000.0
 
 
 def polynomial(a1, a3, extra=""):
     return f"{a1}*v(vs) + {a3}*v(vs)*v(vs)*v(vs){extra}"
 
 
+def fifth(a5):
+    return f" + {a5}*v(vs)*v(vs)*v(vs)*v(vs)*v(vs)"
+
+
 def simulate(folder, low=0.02, high=0.02, out_a=polynomial(*CUBIC_A),
-             out_b=polynomial(*CUBIC_B), stop="45n"):
+             out_b=polynomial(*CUBIC_B), stop="45n", start="0", step=LOW):
     folder.mkdir(exist_ok=True)
     run_ngspice(folder, DECK % {"low": low, "high": high, "out_a": out_a,
-                                "out_b": out_b, "stop": stop})
+                                "out_b": out_b, "stop": stop, "start": start,
+                                "step": step})
     return folder
 
 
@@ -50,6 +64,18 @@ def exact(a1, a3, low, high):
     return min(estimates)
 
 
+def sampled(coefficients, low, high):
+    """Intercept of a polynomial from one exactly sampled 10 ns period."""
+    count = 4096
+    time = np.arange(count) * 10e-9 / count
+    tones = low * np.sin(2 * np.pi * 800e6 * time) + high * np.sin(2 * np.pi * 900e6 * time)
+    output = sum(value * tones ** power for power, value in enumerate(coefficients, 1))
+    amplitudes = 2 * np.abs(np.fft.rfft(output)) / count
+    pin = (dbm(low) + dbm(high)) / 2
+    return min(pin + 10 * np.log10(amplitudes[8] / amplitudes[7]),
+               pin + 10 * np.log10(amplitudes[9] / amplitudes[10]))
+
+
 def intercept(a1, a3):
     return 10 * np.log10(4 * a1 / (3 * abs(a3)) / 400 / 1e-3)
 
@@ -57,11 +83,27 @@ def intercept(a1, a3):
 def test_known_polynomial(tmp_path):
     result = twotone.figures(simulate(tmp_path))
     assert result["pin_dbm"] == pytest.approx(-30.0, abs=1e-4)
+    assert result["pin_low_dbm"] == pytest.approx(-40.0, abs=1e-4)
     assert result["iip3_a_dbm"] == pytest.approx(exact(*CUBIC_A, 0.02, 0.02), abs=0.01)
     assert result["iip3_b_dbm"] == pytest.approx(exact(*CUBIC_B, 0.02, 0.02), abs=0.01)
     assert result["iip3_a_dbm"] == pytest.approx(intercept(*CUBIC_A), abs=0.1)
     assert result["iip3_b_dbm"] == pytest.approx(intercept(*CUBIC_B), abs=0.1)
     assert result["iip3_min_dbm"] == result["iip3_b_dbm"]
+
+
+def test_known_polynomial_at_the_lower_level(tmp_path):
+    result = twotone.figures(simulate(tmp_path))
+    level = 0.02 * LOW
+    assert result["iip3_a_low_dbm"] == pytest.approx(exact(*CUBIC_A, level, level), abs=0.05)
+    assert result["iip3_b_low_dbm"] == pytest.approx(exact(*CUBIC_B, level, level), abs=0.05)
+    shift = exact(*CUBIC_B, level, level) - exact(*CUBIC_B, 0.02, 0.02)
+    assert shift == pytest.approx(0.09, abs=0.01)
+    assert result["iip3_shift_max_db"] == pytest.approx(shift, abs=0.01)
+
+
+def test_sampled_reference_matches_the_closed_form():
+    assert sampled((5.0, 0.0, -40.0), 0.02, 0.018) == pytest.approx(
+        exact(*CUBIC_A, 0.02, 0.018), abs=1e-6)
 
 
 def test_worst_output_either_order(tmp_path):
@@ -76,7 +118,7 @@ def test_unequal_tones_either_way(tmp_path):
     straight = twotone.figures(simulate(tmp_path / "straight", low, high))
     swapped = twotone.figures(simulate(tmp_path / "swapped", high, low))
     assert straight["iip3_a_dbm"] == pytest.approx(exact(*CUBIC_A, low, high), abs=0.01)
-    for name in ("iip3_a_dbm", "iip3_b_dbm", "pin_dbm"):
+    for name in ("iip3_a_dbm", "iip3_b_dbm", "pin_dbm", "iip3_a_low_dbm"):
         assert swapped[name] == pytest.approx(straight[name], abs=1e-3)
 
 
@@ -87,16 +129,94 @@ def test_other_products_are_not_taken(tmp_path):
     assert result["iip3_a_dbm"] == pytest.approx(exact(*CUBIC_A, 0.02, 0.02), abs=0.01)
 
 
-def test_whole_periods_at_the_end(tmp_path):
+# window placement
+def test_window_from_a_boundary_to_the_last_whole_period():
+    assert twotone.window(np.array([0.0, 3.7e-9, 47.5e-9])) == pytest.approx(
+        (0.0, 40e-9))
+    assert twotone.window(np.array([19.9e-9, 20e-9, 50e-9])) == pytest.approx(
+        (20e-9, 50e-9))
+
+
+def test_window_after_a_late_first_point():
+    start, stop = twotone.window(np.array([20.00014e-9, 30e-9, 50e-9]))
+    assert (start, stop) == pytest.approx((30e-9, 50e-9))
+    start, stop = twotone.window(np.array([29.99e-9, 40e-9, 59.9e-9]))
+    assert (start, stop) == pytest.approx((30e-9, 50e-9))
+
+
+def test_record_cut_just_after_a_boundary(tmp_path):
+    folder = simulate(tmp_path, stop="50n", start="19.9n")
+    plot = read_plot(folder / "twotone.raw")
+    assert 19.9e-9 <= plot.scale[0] < 20e-9
+    assert twotone.window(plot.scale) == pytest.approx((20e-9, 50e-9))
+
+    keep = plot.scale >= 20.00014e-9
+    write_raw(folder / "twotone.raw", {"time": plot.scale[keep],
+                                       "vs": plot["vs"][keep],
+                                       "out_a": plot["out_a"][keep],
+                                       "out_b": plot["out_b"][keep]})
+    cut = read_plot(folder / "twotone.raw")
+    assert twotone.window(cut.scale) == pytest.approx((30e-9, 50e-9))
+    result = twotone.figures(folder)
+    assert result["iip3_a_dbm"] == pytest.approx(exact(*CUBIC_A, 0.02, 0.02), abs=0.01)
+
+
+def test_short_record_keeps_whole_periods(tmp_path):
     short = twotone.figures(simulate(tmp_path, stop="13.7n"))
     assert short["iip3_a_dbm"] == pytest.approx(exact(*CUBIC_A, 0.02, 0.02), abs=0.01)
-    assert twotone.window(np.array([0.0, 3.7e-9, 47.5e-9])) == pytest.approx(
-        (7.5e-9, 47.5e-9))
 
 
 def test_record_shorter_than_a_period(tmp_path):
-    with pytest.raises(MeasurementError, match="shorter"):
+    with pytest.raises(MeasurementError, match="no whole 10 ns period"):
         twotone.figures(simulate(tmp_path, stop="9n"))
+    with pytest.raises(MeasurementError, match="no whole 10 ns period"):
+        twotone.window(np.array([0.5e-9, 10.4e-9]))
+
+
+# cubic range
+def test_fifth_order_term_fails(tmp_path):
+    coefficients = (5.0, 0.0, -40.0, 0.0, STRONG_FIFTH)
+    moved = sampled(coefficients, 0.02, 0.02) - sampled(coefficients[:3], 0.02, 0.02)
+    assert moved < -0.3
+    folder = simulate(tmp_path, out_a=polynomial(*CUBIC_A, fifth(STRONG_FIFTH)))
+    with pytest.raises(MeasurementError, match="out_a moves by 0.7"):
+        twotone.figures(folder)
+
+
+def test_fifth_order_term_of_either_sign_fails(tmp_path):
+    folder = simulate(tmp_path, out_b=polynomial(*CUBIC_A, fifth(-0.6 * STRONG_FIFTH)))
+    with pytest.raises(MeasurementError, match="out_b moves by 0.5"):
+        twotone.figures(folder)
+
+
+@pytest.mark.parametrize("weak", ["a", "b"])
+def test_weak_fifth_order_term_passes(tmp_path, weak):
+    coefficients = (5.0, 0.0, -40.0, 0.0, WEAK_FIFTH)
+    level = 0.02 * LOW
+    shift = sampled(coefficients, level, level) - sampled(coefficients, 0.02, 0.02)
+    assert 0.15 < shift < 0.3
+    outputs = {"out_a": polynomial(*CUBIC_A), "out_b": polynomial(*CUBIC_A)}
+    outputs[f"out_{weak}"] = polynomial(*CUBIC_A, fifth(WEAK_FIFTH))
+    result = twotone.figures(simulate(tmp_path, **outputs))
+    assert result["iip3_shift_max_db"] == pytest.approx(shift, abs=0.02)
+    assert result[f"iip3_{weak}_dbm"] == pytest.approx(
+        sampled(coefficients, 0.02, 0.02), abs=0.01)
+    assert result[f"iip3_{weak}_low_dbm"] == pytest.approx(
+        sampled(coefficients, level, level), abs=0.02)
+
+
+def test_missing_lower_record_fails(tmp_path):
+    folder = simulate(tmp_path)
+    (folder / "twotone_low.raw").unlink()
+    with pytest.raises(MeasurementError, match="twotone_low.raw"):
+        twotone.figures(folder)
+
+
+def test_lower_record_at_the_wrong_level_fails(tmp_path):
+    with pytest.raises(MeasurementError, match="not 10 dB apart"):
+        twotone.figures(simulate(tmp_path, step=1.0))
+    with pytest.raises(MeasurementError, match="not 10 dB apart"):
+        twotone.figures(simulate(tmp_path, step=0.1))
 
 
 @pytest.mark.parametrize("low, high", [(0.02, 0.0), (0.02, 0.018)])
@@ -122,8 +242,17 @@ def test_cli(tmp_path):
     run = run_post("twotone", folder)
     assert run.returncode == 0, run.stderr
     figures = printed_figures(run.stdout)
-    assert set(figures) == {"iip3_min_dbm", "iip3_a_dbm", "iip3_b_dbm", "pin_dbm"}
-    blob = (folder / "twotone.raw").read_bytes()
-    (folder / "twotone.raw").write_bytes(blob.replace(b"No. Points:", b"Points:"))
+    assert set(figures) == {"iip3_min_dbm", "iip3_a_dbm", "iip3_b_dbm",
+                            "iip3_a_low_dbm", "iip3_b_low_dbm",
+                            "iip3_shift_max_db", "pin_dbm", "pin_low_dbm"}
+    blob = (folder / "twotone_low.raw").read_bytes()
+    (folder / "twotone_low.raw").write_bytes(blob.replace(b"No. Points:", b"Points:"))
     run = run_post("twotone", folder)
     assert run.returncode != 0 and printed_figures(run.stdout) == {}
+
+
+def test_cli_fails_outside_the_cubic_range(tmp_path):
+    folder = simulate(tmp_path, out_a=polynomial(*CUBIC_A, fifth(STRONG_FIFTH)))
+    run = run_post("twotone", folder)
+    assert run.returncode != 0 and printed_figures(run.stdout) == {}
+    assert "cubic range" in run.stderr

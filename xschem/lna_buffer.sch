@@ -4,17 +4,16 @@ K {}
 V {}
 S {}
 E {}
-T {output buffer: ac-coupled nmos follower into the mixer input} 0 -300 0 0 0.4 0.4 {}
+T {output buffer: nmos follower, ac-coupled in and out, resistor sink} 0 -300 0 0 0.4 0.4 {}
 C {devices/ipin.sym} 0 -200 0 0 {name=p1 lab=out2}
 C {devices/iopin.sym} 0 -160 0 0 {name=p2 lab=gate}
 C {devices/iopin.sym} 0 -120 0 0 {name=p3 lab=vdrain}
 C {devices/opin.sym} 0 -80 0 0 {name=p4 lab=out}
-C {devices/ipin.sym} 0 -40 0 0 {name=p5 lab=vbn}
-C {devices/iopin.sym} 0 0 0 0 {name=p6 lab=vss}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 200 100 0 0 {name=CC model=cap_mim_m3_1 W=20 L=20 MF=1 spiceprefix=X}
+C {devices/iopin.sym} 0 -40 0 0 {name=p5 lab=vss}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 200 100 0 0 {name=CC model=cap_mim_m3_1 W=28 L=28 MF=1 spiceprefix=X}
 C {devices/lab_pin.sym} 200 70 0 0 {name=l1 lab=out2}
 C {devices/lab_pin.sym} 200 130 0 0 {name=l2 lab=gate}
-T {0.8 pf: ten times the follower gate} 220 120 0 0 0.2 0.2 {}
+T {1.6 pf, about eight times the follower gate} 220 120 0 0 0.2 0.2 {}
 C {sky130_fd_pr/res_high_po.sym} 500 100 0 0 {name=R1 W=0.35 L=5 model=res_high_po spiceprefix=X mult=1}
 C {devices/lab_pin.sym} 500 70 0 0 {name=l3 lab=vdrain}
 C {devices/lab_pin.sym} 500 130 0 0 {name=l4 lab=gate}
@@ -23,23 +22,42 @@ C {sky130_fd_pr/res_high_po.sym} 500 250 0 0 {name=R2 W=0.35 L=32 model=res_high
 C {devices/lab_pin.sym} 500 220 0 0 {name=l6 lab=gate}
 C {devices/lab_pin.sym} 500 280 0 0 {name=l7 lab=vss}
 C {devices/lab_pin.sym} 480 250 0 0 {name=l8 lab=vss}
-T {gate at 0.83 of the switched supply: follower and sink keep headroom at 1.62 v} 520 270 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 200 400 0 0 {name=MF W=40 L=0.3 nf=8 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+T {gate at 0.865 of the switched supply: follower and sink keep headroom at 1.62 v} 520 270 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 200 400 0 0 {name=MF W=120 L=0.3 nf=24 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 220 370 0 1 {name=l9 lab=vdrain}
 C {devices/lab_pin.sym} 180 400 0 0 {name=l10 lab=gate}
-C {devices/lab_pin.sym} 220 430 0 1 {name=l11 lab=out}
+C {devices/lab_pin.sym} 220 430 0 1 {name=l11 lab=src}
 C {devices/lab_pin.sym} 220 400 0 1 {name=l12 lab=vss}
-T {gm near 6 ms for a gain of 0.7 into 1 kohm; l = 0.3 against flicker noise} 240 420 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 200 600 0 0 {name=MS W=50 L=1 nf=5 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
-C {devices/lab_pin.sym} 220 570 0 1 {name=l13 lab=out}
-C {devices/lab_pin.sym} 180 600 0 0 {name=l14 lab=vbn}
-C {devices/lab_pin.sym} 220 630 0 1 {name=l15 lab=vss}
-C {devices/lab_pin.sym} 220 600 0 1 {name=l16 lab=vss}
-T {5 x the vbn unit: 0.5 ma, so the follower current swings little on the 400 ff load} 240 620 0 0 0.2 0.2 {}
-C {devices/capa.sym} 800 400 0 0 {name=CW1 value=10f m=1}
-C {devices/lab_pin.sym} 800 370 0 0 {name=l17 lab=out}
-C {devices/lab_pin.sym} 800 430 0 0 {name=l18 lab=vss}
-C {devices/capa.sym} 900 400 0 0 {name=CW2 value=5f m=1}
-C {devices/lab_pin.sym} 900 370 0 0 {name=l19 lab=gate}
-C {devices/lab_pin.sym} 900 430 0 0 {name=l20 lab=vss}
-T {wire load estimate} 800 450 0 0 0.2 0.2 {}
+T {gm 14 ms at 1.2 ma (tt); l = 0.3 against flicker noise} 240 420 0 0 0.2 0.2 {}
+C {sky130_fd_pr/res_generic_po.sym} 200 600 0 0 {name=RS W=4 L=40 model=res_generic_po spiceprefix=X mult=1}
+C {devices/lab_pin.sym} 200 570 0 0 {name=l13 lab=src}
+C {devices/lab_pin.sym} 200 630 0 0 {name=l14 lab=vss}
+T {sink about 480 ohm: quieter per milliampere than a mos sink, and 160 um2 for matching} 220 620 0 0 0.2 0.2 {}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 500 600 0 0 {name=CO1 model=cap_mim_m3_1 W=30 L=30 MF=1 spiceprefix=X}
+C {devices/lab_pin.sym} 500 570 0 0 {name=l15 lab=out}
+C {devices/lab_pin.sym} 500 630 0 0 {name=l16 lab=src}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 600 600 0 0 {name=CO2 model=cap_mim_m3_1 W=30 L=30 MF=1 spiceprefix=X}
+C {devices/lab_pin.sym} 600 570 0 0 {name=l17 lab=out}
+C {devices/lab_pin.sym} 600 630 0 0 {name=l18 lab=src}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 700 600 0 0 {name=CO3 model=cap_mim_m3_1 W=30 L=30 MF=1 spiceprefix=X}
+C {devices/lab_pin.sym} 700 570 0 0 {name=l19 lab=out}
+C {devices/lab_pin.sym} 700 630 0 0 {name=l20 lab=src}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 800 600 0 0 {name=CO4 model=cap_mim_m3_1 W=30 L=30 MF=1 spiceprefix=X}
+C {devices/lab_pin.sym} 800 570 0 0 {name=l21 lab=out}
+C {devices/lab_pin.sym} 800 630 0 0 {name=l22 lab=src}
+T {output coupling, 4 x 1.8 pf: the follower bias does not depend on the dc return of the load; bottom plates on src} 500 650 0 0 0.2 0.2 {}
+C {sky130_fd_pr/res_high_po.sym} 1000 600 0 0 {name=RB W=0.35 L=20 model=res_high_po spiceprefix=X mult=1}
+C {devices/lab_pin.sym} 1000 570 0 0 {name=l23 lab=out}
+C {devices/lab_pin.sym} 1000 630 0 0 {name=l24 lab=vss}
+C {devices/lab_pin.sym} 980 600 0 0 {name=l25 lab=vss}
+T {18 kohm: dc level of out when the load is ac-coupled} 1020 620 0 0 0.2 0.2 {}
+C {devices/capa.sym} 1200 400 0 0 {name=CW1 value=10f m=1}
+C {devices/lab_pin.sym} 1200 370 0 0 {name=l26 lab=out}
+C {devices/lab_pin.sym} 1200 430 0 0 {name=l27 lab=vss}
+C {devices/capa.sym} 1300 400 0 0 {name=CW2 value=5f m=1}
+C {devices/lab_pin.sym} 1300 370 0 0 {name=l28 lab=gate}
+C {devices/lab_pin.sym} 1300 430 0 0 {name=l29 lab=vss}
+C {devices/capa.sym} 1400 400 0 0 {name=CW3 value=65f m=1}
+C {devices/lab_pin.sym} 1400 370 0 0 {name=l30 lab=src}
+C {devices/lab_pin.sym} 1400 430 0 0 {name=l31 lab=vss}
+T {wire load estimate, cw3 the coupling bottom plates} 1200 450 0 0 0.2 0.2 {}

@@ -1,0 +1,115 @@
+.PHONY: crossings samples32 returns
+
+sweep_comma := ,
+sweep_empty :=
+sweep_space := $(sweep_empty) $(sweep_empty)
+sweep_list = $(subst $(sweep_space),$(sweep_comma),$(strip $(1)))
+
+# crossings of process, supply, temperature and passives, run outside CI
+CROSSINGS := ff_hot_high_vdd ss_cold_high_vdd ss_hot_low_rc ff_cold_high_rc sf_hot fs_hot tt_hot
+CROSSING_AMPLIFIER := ac noise twotone
+CROSSING_BLOCKS := stage1_bias stage2_block modesw_block
+CROSSING_CELLS_WITHOUT_BENCH := lna_buffer lna_decap
+CROSSING_BENCHES_HELD := detector_block
+
+# the crossing corners live in a configuration of their own under build/, because
+# rows without a corners list run at every [[corner]] and would take them into CI
+define CROSSING_CONFIG
+include = "signoff/lna.toml"
+
+[[corner]]
+name = "ff_hot_high_vdd"
+process = "ff"
+vdd = 1.98
+temp = 85
+res = "low"
+cap = "low"
+
+[[corner]]
+name = "ss_cold_high_vdd"
+process = "ss"
+vdd = 1.98
+temp = -40
+res = "high"
+cap = "high"
+
+[[corner]]
+name = "ss_hot_low_rc"
+process = "ss"
+vdd = 1.62
+temp = 85
+res = "low"
+cap = "low"
+
+[[corner]]
+name = "ff_cold_high_rc"
+process = "ff"
+vdd = 1.98
+temp = -40
+res = "high"
+cap = "high"
+
+[[corner]]
+name = "sf_hot"
+process = "sf"
+vdd = 1.62
+temp = 85
+
+[[corner]]
+name = "fs_hot"
+process = "fs"
+vdd = 1.62
+temp = 85
+
+[[corner]]
+name = "tt_hot"
+process = "tt"
+vdd = 1.62
+temp = 85
+endef
+export CROSSING_CONFIG
+
+build/crossings/crossings.toml: benches/sweeps.mk
+	@mkdir -p $(@D)
+	printf '%s\n' "$$CROSSING_CONFIG" > $@
+
+# signoff sim exits 1 on a missed row as well as on a void run, so its status is
+# left to the gathering step, which fails on any run without figures
+crossings: all build/crossings/crossings.toml
+	@echo "no block bench yet: $(CROSSING_CELLS_WITHOUT_BENCH)"
+	@echo "not run at the crossings: $(CROSSING_BENCHES_HELD) (its deck sets 27 C and 1.8 V itself)"
+	-signoff sim build/crossings/crossings.toml $(CROSSING_AMPLIFIER) --corner $(call sweep_list,$(CROSSINGS)) \
+		--samples 0 -j 4 --out build/crossings/amplifier > build/crossings/amplifier.txt
+	-signoff sim build/crossings/crossings.toml $(CROSSING_BLOCKS) --corner $(call sweep_list,$(CROSSINGS)) \
+		--samples 0 -j 4 --out build/crossings/blocks > build/crossings/blocks.txt
+	python3 -m lna.sweep_table --config build/crossings/crossings.toml --corners $(call sweep_list,$(CROSSINGS)) \
+		crossings --run build/crossings/amplifier $(call sweep_list,$(CROSSING_AMPLIFIER)) \
+		--run build/crossings/blocks $(call sweep_list,$(CROSSING_BLOCKS)) > build/crossings/tables.md; \
+		status=$$?; cat build/crossings/tables.md; exit $$status
+
+# mismatch of the noise and linearity rows at the hot corners
+SAMPLE_ROWS := nf iip3
+SAMPLE_BENCHES := noise twotone
+SAMPLE_CORNERS := ss_hot ff_hot
+SAMPLE_COUNT := 32
+
+samples32: all
+	@mkdir -p build/samples32
+	-signoff sim signoff/lna.toml $(SAMPLE_BENCHES) --corner $(call sweep_list,$(SAMPLE_CORNERS)) \
+		--samples $(SAMPLE_COUNT) -j 4 --out build/samples32/runs > build/samples32/runs.txt
+	python3 -m lna.sweep_table --config signoff/lna.toml --corners $(call sweep_list,$(SAMPLE_CORNERS)) \
+		samples --rows $(call sweep_list,$(SAMPLE_ROWS)) --samples $(SAMPLE_COUNT) build/samples32/runs \
+		> build/samples32/table.md; status=$$?; cat build/samples32/table.md; exit $$status
+
+# the mixer's 1 kohm returned to vss (as in every bench), ac-coupled, or to 0.9 v
+RETURN_CORNERS := ss_hot ff_hot
+
+returns: all
+	@mkdir -p build/returns
+	-signoff sim signoff/lna.toml noise twotone --corner $(call sweep_list,$(RETURN_CORNERS)) \
+		--samples 0 -j 4 --out build/returns/vss > build/returns/vss.txt
+	-signoff sim signoff/lna.toml noise twotone --corner $(call sweep_list,$(RETURN_CORNERS)) \
+		--samples 0 -j 4 --at load_dc_ohm=1e12 --out build/returns/ac_coupled > build/returns/ac_coupled.txt
+	-signoff sim signoff/lna.toml noise twotone --corner $(call sweep_list,$(RETURN_CORNERS)) \
+		--samples 0 -j 4 --at load_return_v=0.9 --out build/returns/return_0v9 > build/returns/return_0v9.txt
+	@grep -h "^noise \|^twotone " build/returns/vss.txt build/returns/ac_coupled.txt build/returns/return_0v9.txt
