@@ -28,11 +28,11 @@ C {devices/lab_pin.sym} 220 370 0 1 {name=l9 lab=vdrain}
 C {devices/lab_pin.sym} 180 400 0 0 {name=l10 lab=gate}
 C {devices/lab_pin.sym} 220 430 0 1 {name=l11 lab=src}
 C {devices/lab_pin.sym} 220 400 0 1 {name=l12 lab=vss}
-T {gm 14 ms at 1.2 ma (tt); l = 0.3 against flicker noise} 240 420 0 0 0.2 0.2 {}
-C {sky130_fd_pr/res_generic_po.sym} 200 600 0 0 {name=RS W=4 L=40 model=res_generic_po spiceprefix=X mult=1}
+T {gm 14 ms at 1.07 ma (tt); l = 0.3 against flicker noise} 240 420 0 0 0.2 0.2 {}
+C {sky130_fd_pr/res_generic_po.sym} 200 600 0 0 {name=RS W=4 L=46 model=res_generic_po spiceprefix=X mult=1}
 C {devices/lab_pin.sym} 200 570 0 0 {name=l13 lab=src}
 C {devices/lab_pin.sym} 200 630 0 0 {name=l14 lab=vss}
-T {sink about 480 ohm: quieter per milliampere than a mos sink, and 160 um2 for matching} 220 620 0 0 0.2 0.2 {}
+T {sink about 550 ohm: quieter per milliampere than a mos sink, and 184 um2 for matching} 220 620 0 0 0.2 0.2 {}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 500 600 0 0 {name=CO1 model=cap_mim_m3_1 W=30 L=30 MF=1 spiceprefix=X}
 C {devices/lab_pin.sym} 500 570 0 0 {name=l15 lab=out}
 C {devices/lab_pin.sym} 500 630 0 0 {name=l16 lab=src}

@@ -65,13 +65,13 @@ C {devices/lab_pin.sym} 220 270 0 1 {name=l33 lab=out1}
 C {devices/lab_pin.sym} 180 300 0 0 {name=l34 lab=ng}
 C {devices/lab_pin.sym} 220 330 0 1 {name=l35 lab=vss}
 C {devices/lab_pin.sym} 220 300 0 1 {name=l36 lab=vss}
-T {72 ms of the 110 ms gm1 at 7.1 ma (tt); 5 um fingers, gates contacted at both ends (about 1.2 ohm)} 240 320 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 200 500 0 0 {name=MP W=380 L=0.2 nf=76 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+T {71 ms of the 109 ms gm1 at 7.0 ma (tt); 5 um fingers, gates contacted at both ends (about 1.2 ohm)} 240 320 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 200 500 0 0 {name=MP W=370 L=0.2 nf=74 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 220 470 0 1 {name=l37 lab=vdd}
 C {devices/lab_pin.sym} 180 500 0 0 {name=l38 lab=pg}
 C {devices/lab_pin.sym} 220 530 0 1 {name=l39 lab=out1}
 C {devices/lab_pin.sym} 220 500 0 1 {name=l40 lab=vdd}
-T {76 x the vbp unit (5/0.2 at 100 ua), same finger width as the unit} 240 520 0 0 0.2 0.2 {}
+T {74 x the vbp unit (5/0.2 at 100 ua), same finger width as the unit} 240 520 0 0 0.2 0.2 {}
 C {sky130_fd_pr/res_generic_po.sym} 600 300 0 0 {name=RF1 W=3 L=39 model=res_generic_po spiceprefix=X mult=1}
 C {devices/lab_pin.sym} 600 270 0 0 {name=l41 lab=fb}
 C {devices/lab_pin.sym} 600 330 0 0 {name=l42 lab=ng}
