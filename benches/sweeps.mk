@@ -6,10 +6,10 @@ sweep_space := $(sweep_empty) $(sweep_empty)
 sweep_list = $(subst $(sweep_space),$(sweep_comma),$(strip $(1)))
 
 # crossings of process, supply, temperature and passives, run outside CI
-CROSSINGS := ff_hot_high_vdd ss_cold_high_vdd ss_hot_low_rc ff_cold_high_rc sf_hot fs_hot tt_hot
+CROSSINGS := ff_hot_high_vdd ss_cold_high_vdd ss_hot_low_rc ff_cold_high_rc sf_hot fs_hot tt_hot \
+	sf_hot_low_rc sf_hot_high_rc fs_hot_low_rc fs_hot_high_rc sf_cold_low_rc sf_cold_high_rc fs_cold_low_rc fs_cold_high_rc
 CROSSING_AMPLIFIER := ac noise twotone
-CROSSING_BLOCKS := stage1_bias stage2_block modesw_block
-CROSSING_CELLS_WITHOUT_BENCH := lna_buffer lna_decap
+CROSSING_BLOCKS := stage1_bias stage2_block modesw_block buffer_block decap_block
 CROSSING_BENCHES_HELD := detector_block
 
 # the crossing corners live in a configuration of their own under build/, because
@@ -66,6 +66,70 @@ name = "tt_hot"
 process = "tt"
 vdd = 1.62
 temp = 85
+
+[[corner]]
+name = "sf_hot_low_rc"
+process = "sf"
+vdd = 1.62
+temp = 85
+res = "low"
+cap = "low"
+
+[[corner]]
+name = "sf_hot_high_rc"
+process = "sf"
+vdd = 1.62
+temp = 85
+res = "high"
+cap = "high"
+
+[[corner]]
+name = "sf_cold_low_rc"
+process = "sf"
+vdd = 1.62
+temp = -40
+res = "low"
+cap = "low"
+
+[[corner]]
+name = "sf_cold_high_rc"
+process = "sf"
+vdd = 1.62
+temp = -40
+res = "high"
+cap = "high"
+
+[[corner]]
+name = "fs_hot_low_rc"
+process = "fs"
+vdd = 1.62
+temp = 85
+res = "low"
+cap = "low"
+
+[[corner]]
+name = "fs_hot_high_rc"
+process = "fs"
+vdd = 1.62
+temp = 85
+res = "high"
+cap = "high"
+
+[[corner]]
+name = "fs_cold_low_rc"
+process = "fs"
+vdd = 1.62
+temp = -40
+res = "low"
+cap = "low"
+
+[[corner]]
+name = "fs_cold_high_rc"
+process = "fs"
+vdd = 1.62
+temp = -40
+res = "high"
+cap = "high"
 endef
 export CROSSING_CONFIG
 
@@ -76,15 +140,17 @@ build/crossings/crossings.toml: benches/sweeps.mk
 # signoff sim exits 1 on a missed row as well as on a void run, so its status is
 # left to the gathering step, which fails on any run without figures
 crossings: all build/crossings/crossings.toml
-	@echo "no block bench yet: $(CROSSING_CELLS_WITHOUT_BENCH)"
-	@echo "not run at the crossings: $(CROSSING_BENCHES_HELD) (its deck sets 27 C and 1.8 V itself)"
+	@echo "not run at the crossings: $(CROSSING_BENCHES_HELD) (its deck sets 27 C and 1.8 V itself); the detector bench of the whole amplifier runs there at 27 C"
 	-signoff sim build/crossings/crossings.toml $(CROSSING_AMPLIFIER) --corner $(call sweep_list,$(CROSSINGS)) \
 		--samples 0 -j 4 --out build/crossings/amplifier > build/crossings/amplifier.txt
 	-signoff sim build/crossings/crossings.toml $(CROSSING_BLOCKS) --corner $(call sweep_list,$(CROSSINGS)) \
 		--samples 0 -j 4 --out build/crossings/blocks > build/crossings/blocks.txt
+	-signoff sim build/crossings/crossings.toml detector --corner $(call sweep_list,$(CROSSINGS)) \
+		--samples 0 -j 4 --at temp=27 --out build/crossings/detector > build/crossings/detector.txt
 	python3 -m lna.sweep_table --config build/crossings/crossings.toml --corners $(call sweep_list,$(CROSSINGS)) \
 		crossings --run build/crossings/amplifier $(call sweep_list,$(CROSSING_AMPLIFIER)) \
-		--run build/crossings/blocks $(call sweep_list,$(CROSSING_BLOCKS)) > build/crossings/tables.md; \
+		--run build/crossings/blocks $(call sweep_list,$(CROSSING_BLOCKS)) \
+		--run build/crossings/detector detector > build/crossings/tables.md; \
 		status=$$?; cat build/crossings/tables.md; exit $$status
 
 # mismatch of the noise and linearity rows at the hot corners

@@ -17,7 +17,7 @@ FIGURE_LINE = re.compile(
 LIMIT_COMMENT = re.compile(
     rf"\*\s*limit\s+(\w+)\s+(?:at least\s+({NUMBER})|at most\s+({NUMBER})"
     rf"|({NUMBER})\s+to\s+({NUMBER}))\s*$", re.I)
-SUMMARY_LINE = re.compile(r"(\S+) (\S+)( mismatch)?: (.*)")
+SUMMARY_LINE = re.compile(r"(\S+) (\S+)((?: [A-Za-z_]\w*=\S+)*)( mismatch)?: (.*)")
 FAILED_RUNS = re.compile(r"(\d+) of (\d+) runs failed: ")
 SAMPLE_WHERE = re.compile(r"(\S+)(?: \S+=\S+)* sample (\d+)")
 
@@ -179,7 +179,7 @@ def summaries(folder):
     for line in text.splitlines():
         match = SUMMARY_LINE.fullmatch(line)
         if match and match[1] != "row":
-            found[(match[1], match[2] + (match[3] or ""))] = match[4]
+            found[(match[1], match[2] + (match[4] or ""))] = (match[5], match[3])
     return found
 
 
@@ -218,10 +218,13 @@ def crossing_tables(config, corners, runs):
             for corner in corners:
                 if (bench, corner) not in printed:
                     raise MeasurementError(f"{folder}.txt: no line for {bench} at {corner}")
-                if reason := run_void(printed[(bench, corner)]):
+                summary, settings = printed[(bench, corner)]
+                if reason := run_void(summary):
                     voids.append(f"{bench} at {corner}: {reason}")
                     continue
-                place = Path(folder) / "spec" / bench / corner
+                # a run with --at settings has them in its folder name
+                place = Path(folder) / "spec" / bench / (
+                    corner + settings.replace(" ", "_").replace("=", "_"))
                 figures = printed_figures(place, with_post)
                 missing = [limit.figure for limit in limits if limit.figure not in figures]
                 if missing:
@@ -269,7 +272,7 @@ def sample_runs(config, folder, printed, limit, bench, corner, samples):
     if (bench, f"{corner} mismatch") not in printed:
         raise MeasurementError(
             f"{folder}.txt: no line for {bench} at {corner} with mismatch")
-    summary = printed[(bench, f"{corner} mismatch")]
+    summary = printed[(bench, f"{corner} mismatch")][0]
     failed = FAILED_RUNS.match(summary)
     expected_void = int(failed[1]) if failed else 0
     if not failed and run_void(summary):
@@ -330,7 +333,7 @@ def sample_table(config, rows, corners, samples, folder):
                                         if sample not in found)
                     voids.append(f"{bench} at {corner}: {void} of {samples} runs (samples "
                                  f"{numbers}), for example "
-                                 + FAILED_RUNS.sub("", printed[(bench, f"{corner} mismatch")]))
+                                 + FAILED_RUNS.sub("", printed[(bench, f"{corner} mismatch")][0]))
             worst_each = {sample: min(numbers, key=limit.margin)
                           for sample, numbers in found.items()}
             ranked = sorted(worst_each.values(), key=limit.margin)

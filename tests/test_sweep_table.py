@@ -259,3 +259,26 @@ def test_void_samples_are_read_from_their_runs(tmp_path, capsys):
         "twotone cold mismatch: iip3_min_dbm=-12..-8(sigma 1.7)\n")
     code, out, err = run_main(argv, capsys)
     assert code == 1 and out == "" and "signoff counted 2 void" in err
+
+
+def test_crossing_run_with_settings(tmp_path, capsys):
+    argv = crossing_runs(tmp_path)
+    amplifier = tmp_path / "amplifier"
+    for corner in ("hot", "cold"):
+        (amplifier / "spec" / "ac" / corner).rename(amplifier / "spec" / "ac" / f"{corner}_temp_27.0")
+    (tmp_path / "amplifier.txt").write_text(
+        "ac hot temp=27.0: gain_min_db=13.5, s11_max_db=-12\n"
+        "ac cold temp=27.0: gain_min_db=20, s11_max_db=-8.5\n")
+    code, out, _ = run_main(argv, capsys)
+    assert code == 0
+    assert "| hot | 13.5 miss | -12 pass |" in out
+
+
+def test_crossing_run_with_settings_in_the_wrong_folder(tmp_path, capsys):
+    argv = crossing_runs(tmp_path)
+    (tmp_path / "amplifier.txt").write_text(
+        "ac hot temp=27.0: gain_min_db=13.5, s11_max_db=-12\n"
+        "ac cold temp=27.0: gain_min_db=20, s11_max_db=-8.5\n")
+    code, _, err = run_main(argv, capsys)
+    assert code == 1
+    assert "lna.sweep_table" in err
