@@ -1,4 +1,4 @@
-.PHONY: crossings samples32 returns
+.PHONY: crossings samples32 returns gate-study
 
 sweep_comma := ,
 sweep_empty :=
@@ -179,3 +179,15 @@ returns: all
 	-signoff sim signoff/lna.toml noise twotone --corner $(call sweep_list,$(RETURN_CORNERS)) \
 		--samples 0 -j 4 --at load_return_v=0.9 --out build/returns/return_0v9 > build/returns/return_0v9.txt
 	@grep -h "^noise \|^twotone " build/returns/vss.txt build/returns/ac_coupled.txt build/returns/return_0v9.txt
+
+# noise figure with the estimated gate resistance of stage 1, which no sign-off run holds
+GATE_CASES := none drawn ten_um_both_ends ten_um_one_end
+GATE_CORNERS := tt ss_hot ff_hot
+
+gate-study: all
+	@mkdir -p build/gate_study
+	python3 benches/gate_study.py build/xschem/lna_stage1.spice build/gate_study
+	@for case in $(GATE_CASES); do \
+		signoff sim build/gate_study/$$case/study.toml noise --corner $(call sweep_list,$(GATE_CORNERS)) \
+			--samples 0 -j 3 --out build/gate_study/$$case/run | grep "^noise " | sed "s/^/$$case: /" || exit 1; \
+	done

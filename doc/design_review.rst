@@ -46,8 +46,8 @@ yet, and the entry is on the pending list (signoff/pending).
      - serious
      - Swing budget of 0.35 V each way. In this design the pfet was the limit, and stage 2
        has its own low-overdrive bias line vbp2 (doc/notes/stage2-linearity.md).
-     - Covered: twotone at every corner. Waits: the crossing fast and hot at 1.62 V,
-       which is run outside CI before the corners count as closed.
+     - Covered: twotone at every corner, and the fast and hot crossings of ``make
+       crossings`` (doc/notes/crossings.md).
    * - DR5
      - A small detector coupling MIM let the coupling ratio move with the cap corner, and
        the tester law had the wrong prefactor.
@@ -55,7 +55,8 @@ yet, and the entry is on the pending list (signoff/pending).
      - Coupling MIM at least five times the follower gate; the tester inverts
        Vt ln I0(A/(k Vt)) with one typical calibration constant k.
      - Covered: detector bench (row detector); law and calibration unit tests
-       (tests/test_detector.py). Waits: the passive-against-transistor crossings.
+       (tests/test_detector.py); the detector bench at every crossing at 27 C, ``make
+       crossings``.
    * - DR6
      - A strong-inversion reference rose 1.35 times at ff with low resistors, which put the
        power row at 25 to 30 mW.
@@ -69,8 +70,8 @@ yet, and the entry is on the pending list (signoff/pending).
      - The CI estimate left out the reruns of planted faults.
      - moderate
      - Circuit faults are to be aimed at rows of the short ac bench.
-     - Waits: the planted faults are not built yet. The CI run time is recorded in the
-       README by each landing.
+     - Covered: two circuit faults, both on short rows (detector, and isolation from the ac
+       bench). The CI run time is recorded in the README by each landing.
    * - SR1
      - The start-up bench could pass a reference that never started, because it measured
        each node against its own final value.
@@ -91,3 +92,184 @@ yet, and the entry is on the pending list (signoff/pending).
        tests/faults/crossed_detector_select.patch, which crosses sel_a and sel_b in the top
        level and must fail that row. A reading that does not move is read as the
        voltmeter's 0.1 mV resolution, so it predicts a gain far below the true one.
+
+Review of the first transistor-level run
+----------------------------------------
+
+A second round read the netlists, benches and waveforms of the first full run, which met
+every row on the schematic at four corners, and worked cases that those corners and benches
+could not see.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 9 30 25
+
+   * - ID
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - LR1
+     - The noise figure passed 4.0 dB when hot at 1.62 V unless the resistors were high:
+       4.37 dB at ff with low passives, 4.01 to 4.25 dB at tt, sf, fs and ss with low
+       passives. None of the four locked corners held that case.
+     - serious
+     - A fifth locked corner ff_hot (ff, 1.62 V, 85 C, low passives) on every row. The
+       followers are AC-coupled with a quiet resistor sink and wider, the follower coupling
+       is 1.6 pF and RF1 about 630 ohm (doc/notes/noise-fast-hot.md). 3.92 dB at ff_hot over
+       eight samples.
+     - Covered: row nf at ff_hot over mismatch; ``make crossings`` at the hot crossings
+       (doc/notes/crossings.md).
+   * - LR2
+     - The drawn input node adds what the schematic lacked: about 240 fF of DC-block bottom
+       plate and a gate resistance that no sign-off run holds (about 0.6 dB of NF if the
+       fingers were contacted at one end).
+     - serious
+     - The plate stands in the stage-1 schematic on rf_in, the quieter side. Stage 1 is drawn
+       in fingers of 5 um contacted at both ends, estimated at 1.0 and 1.4 ohm and 0.04 dB of
+       NF (doc/notes/stage1-input-estimates.md).
+     - Covered: row nf with the plate in; ``make gate-study``, run outside CI and recorded.
+       Waits: the drawn stage 1 and its check of the gate contacts.
+   * - LR3
+     - The input match relied on an ideal supply. With 1 nH of package S11 was -8.8 dB at tt
+       and -7.8 dB at ff_cold, and no bench could see a loop through the supply.
+     - serious
+     - Every bench feeds vdd through 1 nH and 0.5 ohm. lna_decap holds 40,000 um2 of nfet
+       gate (about 310 pF) behind 1.2 ohm (doc/notes/supply-package.md).
+     - Covered: rows s11 and stability with the package; the supply kick of the stability
+       bench and the project row supply_kick; the block bench decap_block at the crossings.
+   * - LR4
+     - The followers drew 0.36 to 0.62 mA of their bias through the mixer's 1 kohm to vss,
+       which the specification does not promise.
+     - serious
+     - Each follower drives its pin through 7.2 pF of MIM, its sink is a 550 ohm
+       res_generic_po, and an 18 kohm bleed gives the pin a DC level when the mixer input is
+       AC-coupled (doc/notes/output-coupling.md).
+     - Covered: every bench with the 1 kohm to vss; ``make returns`` with the load
+       AC-coupled and returned to 0.9 V, run outside CI and recorded.
+   * - LR5
+     - Margins at the locked corners were below 0.1 dB, and the stage-2 gain spread from 1.24
+       to 1.64 over eight samples at tt.
+     - serious
+     - The spread came from the stage-2 load RL, a res_generic_po of 2 um2 with 8.5% of
+       mismatch sigma. RL, RF2, RF1 and the sink are now 96 to 184 um2
+       (doc/notes/stage2-mismatch.md).
+     - Covered: ``make samples32`` (rows nf and iip3 with 32 samples at ss_hot and ff_hot,
+       doc/notes/mismatch-32.md).
+   * - LR6
+     - The two-tone window used only two periods from the first saved point, and -30 dBm sat
+       at the top of the cubic range, so the stretch intercept at tt was not shown.
+     - moderate
+     - The window starts at the first period boundary in the record. The bench runs -40 and
+       -50 dBm and the post fails a run whose intercepts differ by more than 0.3 dB. That
+       check refuses three samples at ss_cold, which stand in signoff/pending
+       (doc/notes/iip3-cubic-range.md).
+     - Covered: tests/test_twotone.py (records starting just after and just before a period
+       boundary, a fifth-order term of either sign, a missing second record); the twotone
+       bench at every corner.
+   * - LR7
+     - The stability bench held a hand copy of lna_top, so a change or a planted fault in the
+       top never reached the stability row.
+     - moderate
+     - benches/probe_top.py writes the probed top from spice/lna_top.spice at build time.
+     - Covered: tests/test_probe_top.py (the generated top equals lna_top apart from the
+       probes; a garbled or incomplete top fails).
+   * - LR8
+     - Device comments gave figures that no run had produced.
+     - moderate
+     - The comments beside the devices now give the figures of the operating points of this
+       revision at tt.
+     - Read against the operating points of this revision; read again at each review.
+   * - LR9
+     - Extraction renumbers devices and unlabelled nets, which the noise post, the start-up
+       bench and the stage-1 bench rely on.
+     - moderate
+     - Taken with the drawn core.
+     - Waits: the drawn core (signoff/pending, layout rows).
+
+Review of the revision
+----------------------
+
+Before the revision was built, its plan was reviewed once by a reviewer who had no part in it
+and got only the specification and the plan. Entries RV1 to RV6 come from the review of the
+plan for this revision, entries RR1 to RR4 from the review of the concrete revision with its
+netlists.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 9 30 25
+
+   * - ID
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - RV1
+     - Holding the stage-2 gain and raising the follower current alone left 4.09 dB at ff_hot
+       with the layout estimates, because stage 1 and RF1 carry 0.69 of the added noise there.
+     - serious
+     - Margin taken at stage 1 as well: RF1 up to about 630 ohm and the pfet unit fingers
+       matched. A reference on RF1's resistor type was tried and dropped for power
+       (doc/notes/noise-fast-hot.md).
+     - Covered: row nf at ff_hot over mismatch; ``make gate-study``.
+   * - RV2
+     - An output MIM with a larger MOS sink cost 0.2 to 0.3 dB of NF at ff_hot.
+     - serious
+     - A resistor sink with a wider follower, so the NF at ff_hot fell.
+     - Covered: row nf at ff_hot; ``make returns``.
+   * - RV3
+     - A stage-1 layout contacted at one end passes every sign-off check while costing about
+       0.6 dB of NF.
+     - serious
+     - Fingers of 5 um contacted at both ends; the estimate is recorded.
+     - Waits: the own check of the gate contacts on the drawn stage 1 (signoff/pending,
+       layout-lna_stage1).
+   * - RV4
+     - 200 pF of decoupling left -10.5 dB of S11 at ff_cold with 1 nH, and any array below
+       158 pF resonates in the band.
+     - serious
+     - 40,000 um2 of nfet gate behind 1.2 ohm, within 0.05 mm2.
+     - Covered: row s11 at every corner with the package; decap_block at the crossings.
+   * - RV5
+     - The input node held 1.43 pF before straps, above the 1.4 pF budget, and a strap beside
+       out1 couples through the stage-1 gain.
+     - moderate
+     - Budget 1.5 pF with straps; the input strap crosses out1 on a higher metal.
+     - Waits: row s11 on the extracted stage 1.
+   * - RV6
+     - The power row runs ff_cold and ff_hot at the same conditions.
+     - low
+     - Kept, because a locked row is not edited; it costs eight short runs.
+     - CI run time in the README.
+   * - RR1
+     - Dual power at ff with low passives, 1.8 V, 27 C reached 27.22 mW in 24 mismatch samples
+       and 27.38 mW at fs with low passives (sigma 0.7 to 0.8 mW on 25.9 mW).
+     - serious
+     - The stage-1 pfet is 370/0.2 (was 380/0.2) and the follower sink 550 ohm (was 480 ohm):
+       26.10 mW at most over the row's eight samples. A four-unit vbp reference and larger
+       mirror devices did not narrow the spread (sigma 1.06 mW either way), so the spread is
+       still about 1 mW and the margin at ff rests on the nominal.
+     - Covered: row power over eight samples at every process corner. The 3-sigma budget that
+       the reviewer proposes is not met and is not a row.
+   * - RR2
+     - With the gate resistance of 10 um fingers (4.6 and 5.8 ohm) the NF reached 4.05 dB at
+       ff_hot and 4.07 dB at fs with low passives, 1.62 V, 85 C.
+     - serious
+     - Fingers of 5 um contacted at both ends (1.0 and 1.4 ohm, 0.04 dB); the estimate stays
+       out of the sign-off netlists, as no run can hold it, and is recorded.
+     - Covered: ``make gate-study``; row nf; fs with low passives at 85 C in
+       ``make crossings``.
+   * - RR3
+     - The corners held no sf or fs with the passives set against the transistors, where the
+       worst NF (3.90 dB) and IIP3 (-11.55 dBm over mismatch) of the plan lay.
+     - moderate
+     - ``make crossings`` adds sf and fs with low and high passives at 1.62 V, at 85 C and at
+       -40 C.
+     - Covered: doc/notes/crossings.md, outside CI. The cold ones fail the two-tone
+       cubic-range check (signoff/pending, row iip3).
+   * - RR4
+     - The 44,000 um2 decoupling array in fingers of 10 x 8 um needs about 0.06 mm2 with its
+       contacts and guard ring.
+     - low
+     - 100 fingers of 20 x 20 um, 40,000 um2, which fits 0.05 mm2.
+     - Waits: an area check of lna_decap if it is drawn.

@@ -4,7 +4,7 @@ import numpy as np
 
 from lna import MeasurementError
 from lna.raw import read_plot
-from lna.transient import spectrum, timebase
+from lna.transient import resample, spectrum, timebase, window_points
 
 TONES = (800e6, 900e6)
 PERIOD = 10e-9
@@ -13,8 +13,10 @@ TONE_MATCH_DB = 0.5
 TONE_CLEARANCE_DB = 20.0
 OUTPUTS = ("a", "b")
 
-# records at -40 dbm per tone and 10 db lower
-RECORDS = {"": "twotone.raw", "_low": "twotone_low.raw"}
+# records at -45 dbm per tone and 10 db lower, each also with both tones inverted
+RECORDS = {"": "twotone", "_low": "twotone_low"}
+INVERTED = "_inverted"
+INVERSION_TOLERANCE = 0.01
 LEVEL_STEP_DB = 10.0
 LEVEL_STEP_TOLERANCE_DB = 0.1
 INTERCEPT_SHIFT_MAX_DB = 0.3
@@ -64,23 +66,48 @@ def intercept(amplitudes, resolution, pin):
     return float(min(lower, upper))
 
 
-def record_figures(path):
-    """Tone level and the intercept of each output in one record."""
-    path = Path(path)
-    if not path.is_file():
-        raise MeasurementError(f"{path.name} is missing from {path.parent}")
-    plot = read_plot(path, "tran")
-    time = timebase(plot)
-    start, stop = window(time)
-    source, resolution = spectrum(time, plot.real("vs"), start, stop)
-    pin = source_power(source, resolution)
+def odd_spectra(folder, name):
+    """Spectra of the part of each node that is odd in the tones.
+
+    The record with both tones inverted holds the even-order products and the
+    slow settling of the bias networks with the same sign, so half the
+    difference of the two records keeps only the tones and the odd-order
+    products, IM3 among them.
+    """
+    plots = []
+    for suffix in ("", INVERTED):
+        path = Path(folder) / f"{name}{suffix}.raw"
+        if not path.is_file():
+            raise MeasurementError(f"{path.name} is missing from {path.parent}")
+        plot = read_plot(path, "tran")
+        plots.append((timebase(plot), plot))
+    start, stop = window(plots[0][0])
+    count = window_points(stop - start)
+    spectra = {}
+    for node in ("vs", *(f"out_{output}" for output in OUTPUTS)):
+        straight, inverted = (resample(time, plot.real(node), start, stop, count)
+                              for time, plot in plots)
+        if node == "vs":
+            even = np.max(np.abs(straight + inverted)) / 2
+            if not even <= INVERSION_TOLERANCE * np.max(np.abs(straight)):
+                raise MeasurementError(f"{name}{INVERTED}.raw does not hold the "
+                                       f"tones of {name}.raw inverted")
+        amplitudes = 2.0 * np.abs(np.fft.rfft((straight - inverted) / 2)) / count
+        amplitudes[0] /= 2.0
+        spectra[node] = amplitudes
+    return spectra, 1.0 / (stop - start)
+
+
+def record_figures(folder, name):
+    """Tone level and the intercept of each output at one tone level."""
+    spectra, resolution = odd_spectra(folder, name)
+    pin = source_power(spectra["vs"], resolution)
     result = {}
     for output in OUTPUTS:
-        amplitudes, _ = spectrum(time, plot.real(f"out_{output}"), start, stop)
         with np.errstate(divide="ignore", invalid="ignore"):
-            result[output] = intercept(amplitudes, resolution, pin)
+            result[output] = intercept(spectra[f"out_{output}"], resolution, pin)
     if not all(np.isfinite(value) for value in result.values()):
-        raise MeasurementError(f"{path.name}: an output holds no tone "
+        raise MeasurementError(f"{name}.raw: an output holds no tone "
                                "or no IM3 product")
     return pin, result
 
@@ -88,7 +115,7 @@ def record_figures(path):
 def figures(folder):
     pins, intercepts = {}, {}
     for suffix, name in RECORDS.items():
-        pins[suffix], intercepts[suffix] = record_figures(Path(folder) / name)
+        pins[suffix], intercepts[suffix] = record_figures(folder, name)
 
     step = pins[""] - pins["_low"]
     if abs(step - LEVEL_STEP_DB) > LEVEL_STEP_TOLERANCE_DB:

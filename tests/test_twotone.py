@@ -6,21 +6,30 @@ from lna import MeasurementError
 from lna import twotone
 from lna.raw import read_plot
 
-# the bench step, at -30 dbm and 10 db lower as in benches/twotone.sp
+# the bench step, each level with the tones inverted as in benches/twotone.sp
 DECK = """two tones through known polynomials
-.param level=1
-v1 vs mid dc 0 sin(0 {%(low)g*level} 800meg)
-v2 mid 0 dc 0 sin(0 {%(high)g*level} 900meg)
+.param level=1 sign=1
+v1 vs mid dc 0 sin(0 {%(low)g*level*sign} 800meg)
+v2 mid 0 dc 0 sin(0 {%(high)g*level*sign} 900meg)
 ba out_a 0 v = %(out_a)s
 bb out_b 0 v = %(out_b)s
 .control
 set num_threads=1
 tran 5p %(stop)s %(start)s 5p
 write twotone.raw v(vs) v(out_a) v(out_b)
+alterparam sign=%(inverted)s
+reset
+tran 5p %(stop)s %(start)s 5p
+write twotone_inverted.raw v(vs) v(out_a) v(out_b)
 alterparam level=%(step)s
+alterparam sign=1
 reset
 tran 5p %(stop)s %(start)s 5p
 write twotone_low.raw v(vs) v(out_a) v(out_b)
+alterparam sign=%(inverted)s
+reset
+tran 5p %(stop)s %(start)s 5p
+write twotone_low_inverted.raw v(vs) v(out_a) v(out_b)
 .endc
 .end
 """
@@ -41,11 +50,11 @@ def fifth(a5):
 
 
 def simulate(folder, low=0.02, high=0.02, out_a=polynomial(*CUBIC_A),
-             out_b=polynomial(*CUBIC_B), stop="45n", start="0", step=LOW):
+             out_b=polynomial(*CUBIC_B), stop="45n", start="0", step=LOW, inverted=-1):
     folder.mkdir(exist_ok=True)
     run_ngspice(folder, DECK % {"low": low, "high": high, "out_a": out_a,
                                 "out_b": out_b, "stop": stop, "start": start,
-                                "step": step})
+                                "step": step, "inverted": inverted})
     return folder
 
 
@@ -227,14 +236,37 @@ def test_source_tones_checked(tmp_path, low, high):
 
 def test_silent_output_fails(tmp_path):
     folder = simulate(tmp_path)
-    plot = read_plot(folder / "twotone.raw")
-    write_raw(folder / "twotone.raw", {"time": plot.scale, "vs": plot["vs"],
-                                       "out_a": 3 * plot["vs"],
-                                       "out_b": 0 * plot["vs"]})
+    for name in ("twotone.raw", "twotone_inverted.raw"):
+        plot = read_plot(folder / name)
+        write_raw(folder / name, {"time": plot.scale, "vs": plot["vs"],
+                                  "out_a": 3 * plot["vs"], "out_b": 0 * plot["vs"]})
     assert np.isfinite(twotone.intercept(
         twotone.spectrum(plot.scale, 3 * plot["vs"], 5e-9, 45e-9)[0], 25e6, -30))
     with pytest.raises(MeasurementError):
         twotone.figures(folder)
+
+
+# tones inverted
+def test_even_order_products_and_settling_drop_out(tmp_path):
+    # a square term and a slow drift, the same in both records, would leak
+    # into the im3 bins of a window that is not their period
+    drift = " + 3*v(vs)*v(vs) + 0.05*exp(-time/68n) + 0.02*time/45n"
+    result = twotone.figures(simulate(tmp_path, out_a=polynomial(*CUBIC_A, drift)))
+    assert result["iip3_a_dbm"] == pytest.approx(exact(*CUBIC_A, 0.02, 0.02), abs=0.01)
+    assert result["iip3_a_low_dbm"] == pytest.approx(
+        exact(*CUBIC_A, 0.02 * LOW, 0.02 * LOW), abs=0.05)
+
+
+def test_missing_inverted_record_fails(tmp_path):
+    folder = simulate(tmp_path)
+    (folder / "twotone_low_inverted.raw").unlink()
+    with pytest.raises(MeasurementError, match="twotone_low_inverted.raw"):
+        twotone.figures(folder)
+
+
+def test_record_not_inverted_fails(tmp_path):
+    with pytest.raises(MeasurementError, match="inverted"):
+        twotone.figures(simulate(tmp_path, inverted=1))
 
 
 def test_cli(tmp_path):

@@ -1,0 +1,32 @@
+import sys
+
+import pytest
+
+from conftest import ROOT
+
+sys.path.insert(0, str(ROOT / "doc"))
+import results_table  # noqa: E402
+
+BOUNDS = {"gain": (("min", 14), "dB", False), "nf": (("max", 4.0), "dB", False)}
+
+
+def write(tmp_path, lines):
+    path = tmp_path / "values.csv"
+    path.write_text("row,where,value,unit,netlist\n" + "".join(line + "\n" for line in lines))
+    return path
+
+
+@pytest.mark.parametrize("order", [1, -1])
+def test_worst_in_both_orders(tmp_path, order):
+    lines = ["gain,tt sample 1,18,dB,schematic", "gain,tt sample 2,15,dB,schematic",
+             "nf,ff_hot sample 1,3.9,dB,schematic", "nf,ff_hot sample 2,3.2,dB,schematic"][::order]
+    text = results_table.table(write(tmp_path, lines), BOUNDS)
+    assert "| gain | at least 14 dB | 15 |" in text
+    assert "| nf | at most 4 dB |  |  |  |  | 3.9 |" in text
+
+
+def test_unknown_row_and_missing_file_fail(tmp_path):
+    with pytest.raises(ValueError):
+        results_table.table(write(tmp_path, ["gainx,tt sample 1,18,dB,schematic"]), BOUNDS)
+    with pytest.raises(OSError):
+        results_table.table(tmp_path / "none.csv", BOUNDS)
