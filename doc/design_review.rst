@@ -160,13 +160,14 @@ could not see.
      - The two-tone window used only two periods from the first saved point, and -30 dBm sat
        at the top of the cubic range, so the stretch intercept at tt was not shown.
      - moderate
-     - The window starts at the first period boundary in the record. The bench runs -40 and
-       -50 dBm and the post fails a run whose intercepts differ by more than 0.3 dB. That
-       check refuses three samples at ss_cold, which stand in signoff/pending
-       (doc/notes/iip3-cubic-range.md).
+     - The window starts at the first period boundary in the record. The bench runs -45 and
+       -55 dBm, each also with the tones inverted so that the odd-order part is taken, and the
+       post fails a run whose intercepts differ by more than 0.3 dB. -40 dBm was still above
+       the cubic range in three samples at ss_cold (doc/notes/iip3-cubic-range.md).
      - Covered: tests/test_twotone.py (records starting just after and just before a period
-       boundary, a fifth-order term of either sign, a missing second record); the twotone
-       bench at every corner.
+       boundary, a fifth-order term of either sign, a missing second or inverted record, an
+       even-order term with a slow drift that must drop out); the twotone bench at every
+       corner.
    * - LR7
      - The stability bench held a hand copy of lna_top, so a change or a planted fault in the
        top never reached the stability row.
@@ -265,8 +266,8 @@ netlists.
      - moderate
      - ``make crossings`` adds sf and fs with low and high passives at 1.62 V, at 85 C and at
        -40 C.
-     - Covered: doc/notes/crossings.md, outside CI. The cold ones fail the two-tone
-       cubic-range check (signoff/pending, row iip3).
+     - Covered: doc/notes/crossings.md, outside CI. Every binding row holds there, the worst
+       NF 3.81 dB at fs with low passives, 1.62 V, 85 C.
    * - RR4
      - The 44,000 um2 decoupling array in fingers of 10 x 8 um needs about 0.06 mm2 with its
        contacts and guard ring.

@@ -50,8 +50,9 @@ detector bench of the whole amplifier stands in for it there.
 
 ## Results
 
-The tables come from `make crossings` on revision 8674757 (circuits as committed there), and
-are written by lna/sweep_table.py.
+The tables come from `make crossings` on revision 54a9bb4 (circuits as committed at 8674757,
+two-tone bench with inverted tones at -45 and -55 dBm), and are written by
+lna/sweep_table.py.
 
 ### ac
 
@@ -97,21 +98,21 @@ are written by lna/sweep_table.py.
 
 | Crossing | iip3 (at least -12 dBm) | iip3_stretch, stretch (at least -8 dBm) |
 |---|---|---|
-| ff_hot_high_vdd | -6.643 pass | -6.643 pass |
-| ss_cold_high_vdd | -11.16 pass | -11.16 miss |
-| ss_hot_low_rc | -8.362 pass | -8.362 miss |
-| ff_cold_high_rc | -10.47 pass | -10.47 miss |
-| sf_hot | -9.213 pass | -9.213 miss |
-| fs_hot | -9.33 pass | -9.33 miss |
-| tt_hot | -9.217 pass | -9.217 miss |
-| sf_hot_low_rc | -8.123 pass | -8.123 miss |
-| sf_hot_high_rc | -10.7 pass | -10.7 miss |
-| fs_hot_low_rc | -8.137 pass | -8.137 miss |
-| fs_hot_high_rc | -11.01 pass | -11.01 miss |
-| sf_cold_low_rc | void | void |
-| sf_cold_high_rc | -8.718 pass | -8.718 miss |
-| fs_cold_low_rc | void | void |
-| fs_cold_high_rc | void | void |
+| ff_hot_high_vdd | -6.57 pass | -6.57 pass |
+| ss_cold_high_vdd | -11.3 pass | -11.3 miss |
+| ss_hot_low_rc | -8.331 pass | -8.331 miss |
+| ff_cold_high_rc | -10.45 pass | -10.45 miss |
+| sf_hot | -9.187 pass | -9.187 miss |
+| fs_hot | -9.279 pass | -9.279 miss |
+| tt_hot | -9.181 pass | -9.181 miss |
+| sf_hot_low_rc | -8.1 pass | -8.1 miss |
+| sf_hot_high_rc | -10.67 pass | -10.67 miss |
+| fs_hot_low_rc | -8.079 pass | -8.079 miss |
+| fs_hot_high_rc | -10.96 pass | -10.96 miss |
+| sf_cold_low_rc | -7.645 pass | -7.645 pass |
+| sf_cold_high_rc | -8.703 pass | -8.703 miss |
+| fs_cold_low_rc | -7.86 pass | -7.86 pass |
+| fs_cold_high_rc | -9.026 pass | -9.026 miss |
 
 ### stage1_bias
 
@@ -250,38 +251,30 @@ Misses:
 - sf_cold_high_rc, ac, bandwidth, stretch: 1.22 GHz against at least 2 GHz
 - fs_cold_low_rc, ac, bandwidth, stretch: 1.272 GHz against at least 2 GHz
 - fs_cold_high_rc, ac, bandwidth, stretch: 1.188 GHz against at least 2 GHz
-- ss_cold_high_vdd, twotone, iip3_stretch, stretch: -11.16 dBm against at least -8 dBm
-- ss_hot_low_rc, twotone, iip3_stretch, stretch: -8.362 dBm against at least -8 dBm
-- ff_cold_high_rc, twotone, iip3_stretch, stretch: -10.47 dBm against at least -8 dBm
-- sf_hot, twotone, iip3_stretch, stretch: -9.213 dBm against at least -8 dBm
-- fs_hot, twotone, iip3_stretch, stretch: -9.33 dBm against at least -8 dBm
-- tt_hot, twotone, iip3_stretch, stretch: -9.217 dBm against at least -8 dBm
-- sf_hot_low_rc, twotone, iip3_stretch, stretch: -8.123 dBm against at least -8 dBm
-- sf_hot_high_rc, twotone, iip3_stretch, stretch: -10.7 dBm against at least -8 dBm
-- fs_hot_low_rc, twotone, iip3_stretch, stretch: -8.137 dBm against at least -8 dBm
-- fs_hot_high_rc, twotone, iip3_stretch, stretch: -11.01 dBm against at least -8 dBm
-- sf_cold_high_rc, twotone, iip3_stretch, stretch: -8.718 dBm against at least -8 dBm
+- ss_cold_high_vdd, twotone, iip3_stretch, stretch: -11.3 dBm against at least -8 dBm
+- ss_hot_low_rc, twotone, iip3_stretch, stretch: -8.331 dBm against at least -8 dBm
+- ff_cold_high_rc, twotone, iip3_stretch, stretch: -10.45 dBm against at least -8 dBm
+- sf_hot, twotone, iip3_stretch, stretch: -9.187 dBm against at least -8 dBm
+- fs_hot, twotone, iip3_stretch, stretch: -9.279 dBm against at least -8 dBm
+- tt_hot, twotone, iip3_stretch, stretch: -9.181 dBm against at least -8 dBm
+- sf_hot_low_rc, twotone, iip3_stretch, stretch: -8.1 dBm against at least -8 dBm
+- sf_hot_high_rc, twotone, iip3_stretch, stretch: -10.67 dBm against at least -8 dBm
+- fs_hot_low_rc, twotone, iip3_stretch, stretch: -8.079 dBm against at least -8 dBm
+- fs_hot_high_rc, twotone, iip3_stretch, stretch: -10.96 dBm against at least -8 dBm
+- sf_cold_high_rc, twotone, iip3_stretch, stretch: -8.703 dBm against at least -8 dBm
+- fs_cold_high_rc, twotone, iip3_stretch, stretch: -9.026 dBm against at least -8 dBm
 - sf_cold_low_rc, stage2_block, stage2_gain: 1.07 against 1.1 to 1.7
-
-Void runs:
-
-- twotone at sf_cold_low_rc: the post of bench twotone exited with 1: lna.post twotone: intercept of out_b moves by 0.37 dB over 10.0 dB of tone level, more than 0.3 dB, so the tones are outside the cubic range (out_a -7.43 dBm at -40.0 dBm and -7.80 dBm at -50.0 dBm, out_b -7.43 dBm at -40.0 dBm and -7.80 dBm at -50.0 dBm); see build/crossings/amplifier/spec/twotone/sf_cold_low_rc/post.log
-- twotone at fs_cold_low_rc: the post of bench twotone exited with 1: lna.post twotone: intercept of out_a moves by 0.30 dB over 10.0 dB of tone level, more than 0.3 dB, so the tones are outside the cubic range (out_a -7.69 dBm at -40.0 dBm and -8.00 dBm at -50.0 dBm, out_b -7.69 dBm at -40.0 dBm and -8.00 dBm at -50.0 dBm); see build/crossings/amplifier/spec/twotone/fs_cold_low_rc/post.log
-- twotone at fs_cold_high_rc: the post of bench twotone exited with 1: lna.post twotone: intercept of out_a moves by 0.45 dB over 10.0 dB of tone level, more than 0.3 dB, so the tones are outside the cubic range (out_a -8.90 dBm at -40.0 dBm and -9.35 dBm at -50.0 dBm, out_b -8.90 dBm at -40.0 dBm and -9.35 dBm at -50.0 dBm); see build/crossings/amplifier/spec/twotone/fs_cold_high_rc/post.log
 
 ## Reading
 
-Every binding row that gave a figure holds at every crossing: the noise figure is at most
-3.81 dB (fs with low passives at 85 C), the gain at least 15.1 dB (sf with low passives at
--40 C), S11 at most -11.2 dB (fs with high passives at 85 C), the isolation at least 36.2 dB
-(ss with low passives at 85 C) and the detector error at most 0.84 dB (ff with high passives
-at 27 C).
-The stretch rows miss as they do at the locked corners.
+Every binding row holds at every crossing: the noise figure is at most 3.81 dB (fs with low
+passives at 85 C), the gain at least 15.1 dB (sf with low passives at -40 C), S11 at most
+-11.2 dB (fs with high passives at 85 C), the isolation at least 36.2 dB (ss with low passives
+at 85 C), the input intercept at least -11.3 dBm (ss at 1.98 V, -40 C) and the detector error
+at most 0.84 dB (ff with high passives at 27 C). Every two-tone run passed the cubic-range
+check. The stretch rows miss as they do at the locked corners. The detector bench runs at
+27 C, so the hot and cold variants of each sf and fs crossing give the same detector figure.
 
-Three cold crossings (sf with low passives, fs with low and high passives, all at 1.62 V and
--40 C) give no two-tone figure, because the intercept moves by 0.30 to 0.45 dB between -40 and
--50 dBm, the same failure as at ss_cold (doc/notes/iip3-cubic-range.md). Their intercepts at
-either level lie between -9.35 and -7.43 dBm. The stage-2 block gain of 1.07 at sf with low
-passives at -40 C is below the block budget of 1.1, while the whole amplifier there holds
-15.1 dB of gain. Both stay listed here and in signoff/pending (row iip3); no crossing
-was added as a row of its own.
+The stage-2 block gain of 1.07 at sf with low passives at -40 C is below the block budget of
+1.1. The whole amplifier there holds 15.1 dB of gain, 2.75 dB of noise figure and -7.6 dBm of
+intercept, so no crossing was added as a row of its own.

@@ -20,21 +20,22 @@ any run is void.
 
 ## Results
 
-The table comes from `make samples32` on revision 8674757 (circuits as committed there). The
-intercept is taken with -40 dBm tones and checked at -50 dBm.
+The table comes from `make samples32` on revision 54a9bb4 (circuits as committed at 8674757).
+The intercept is taken with -45 dBm tones, each level also run with the tones inverted, and
+checked at -55 dBm.
 
 | Row | Figure | Corner | Limit | Worst | Median | Best | Samples | Missed | Void |
 |---|---|---|---|---|---|---|---|---|---|
 | nf | nf_max_db | ss_hot | at most 4 dB | 3.712 | 3.557 | 3.436 | 32 | 0 | 0 |
 | nf | nf_max_db | ff_hot | at most 4 dB | 3.923 | 3.782 | 3.681 | 32 | 0 | 0 |
-| iip3 | iip3_min_dbm | ss_hot | at least -12 dBm | -11.41 | -10.85 | -10.24 | 32 | 0 | 0 |
-| iip3 | iip3_min_dbm | ff_hot | at least -12 dBm | -8.097 | -7.888 | -7.665 | 32 | 0 | 0 |
+| iip3 | iip3_min_dbm | ss_hot | at least -12 dBm | -11.36 | -10.81 | -10.23 | 32 | 0 | 0 |
+| iip3 | iip3_min_dbm | ff_hot | at least -12 dBm | -8.027 | -7.828 | -7.605 | 32 | 0 | 0 |
 
 No sample missed its limit and no run was void. The worst noise figure, 3.92 dB at ff_hot,
 is the same sample as in the eight-sample row, so the 32 samples show no tail beyond it. The
-intercept at ss_hot spreads over 1.2 dB and reaches -11.41 dBm, which meets the design target of
--11.5 dBm by 0.09 dB and the limit by 0.59 dB. Neither corner refused a sample in the
-cubic-range check, which fails only at the cold corners (doc/notes/iip3-cubic-range.md).
+intercept at ss_hot spreads over 1.1 dB and reaches -11.36 dBm, which meets the design target of
+-11.5 dBm by 0.14 dB and the limit by 0.64 dB. Neither corner refused a sample in the
+cubic-range check (doc/notes/iip3-cubic-range.md).
 
 The first revision, before the fifth corner's repairs, gave 4.16 to 4.86 dB at ff_hot over the
 same 32 samples (every one above 4.0 dB) and up to 4.11 dB at ss_hot, with 12 of the 32 ss_hot

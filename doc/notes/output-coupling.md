@@ -27,14 +27,14 @@ output.
 `make returns` runs the noise and twotone benches at ss_hot and ff_hot with the mixer's
 1 kohm returned to vss (as in every bench), AC-coupled (its DC path opened, 1 uF in its
 place) and returned to 0.9 V, through the parameters load_dc_ohm and load_return_v of
-benches/surroundings.spice. On revision 8674757 (circuits as committed there), single runs
-without mismatch:
+benches/surroundings.spice. On revision 54a9bb4 (circuits as committed at 8674757, tones at
+-45 dBm), single runs without mismatch:
 
 | Return | NF ss_hot | NF ff_hot | IIP3 ss_hot | IIP3 ff_hot |
 |---|---|---|---|---|
-| vss | 3.544 dB | 3.770 dB | -10.77 dBm | -7.88 dBm |
-| AC-coupled | 3.544 dB | 3.770 dB | -10.77 dBm | -7.88 dBm |
-| 0.9 V | 3.544 dB | 3.770 dB | -10.77 dBm | -7.89 dBm |
+| vss | 3.544 dB | 3.770 dB | -10.74 dBm | -7.82 dBm |
+| AC-coupled | 3.544 dB | 3.770 dB | -10.74 dBm | -7.82 dBm |
+| 0.9 V | 3.544 dB | 3.770 dB | -10.74 dBm | -7.85 dBm |
 
 The rows do not depend on the return any more. The noise figure of the resistor sink is
 counted in the ff_hot budget of doc/notes/noise-fast-hot.md.

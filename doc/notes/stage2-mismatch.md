@@ -15,9 +15,11 @@ and the stage gain follows RL directly. RF2 (1/24 um) had 2.4%.
 ## Fix
 
 RL is W 8 um, L 17 um (136 um2, 1.0%), RF2 W 2 um, L 48 um (1.2%), RF1 W 3 um, L 39 um (1.1%)
-and the new follower sink W 4 um, L 46 um (0.9%). With `signoff sim signoff/lna.toml ac
---corner tt --samples 8` the stage-2 gain then ranged from 1.28 to 1.34 (1.26 to 1.50 before
-the change, on the same netlists otherwise). The remaining spread of the total gain at ss_hot,
+and the new follower sink W 4 um, L 46 um (0.9%). On netlists that differed only in these
+resistors, `signoff sim signoff/lna.toml ac --corner tt --samples 8` gave a stage-2 gain of
+1.28 to 1.34 after the change and 1.26 to 1.50 before it. On the final netlists, from `make
+tt`, it is 1.30 to 1.42 for output A and 1.31 to 1.39 for output B; what remains comes from
+the stage-2 devices and their bias. The remaining spread of the total gain at ss_hot,
 0.6 dB over eight samples, is common to both outputs. A reference resistor of four times the
 area narrowed the IIP3 spread there from 1.06 to 0.75 dB, but its wider res_high_po moves more
 with the resistor corner and raised the power at ff to 26.7 mW, so it was not kept.
