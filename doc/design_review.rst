@@ -191,10 +191,10 @@ could not see.
 Review of the revision
 ----------------------
 
-Before the revision was built, its plan was reviewed once by a reviewer who had no part in it
-and got only the specification and the plan. Entries RV1 to RV6 come from the review of the
-plan for this revision, entries RR1 to RR4 from the review of the concrete revision with its
-netlists.
+Entries RV1 to RV6 come from a review of the revised plan before any of it was designed.
+Entries RR1 to RR4 come from a second review, by a reviewer who had no part in the revision
+and got only the specification and the revised plan with its study netlists. It ran while the
+schematics were being entered, and its findings were fixed before the runs recorded here.
 
 .. list-table::
    :header-rows: 1

@@ -64,7 +64,7 @@ The bench runs -45 and -55 dBm, each with the tones inverted, with the window at
 70 ns. Over eight samples at each of the five corners (`signoff sim signoff/lna.toml twotone
 --corner tt,ss_cold,ss_hot,ff_cold,ff_hot --samples 8` on the revision that carries this
 note) every run gives a figure, the two levels differ by 0.18 dB at most, and the worst
-intercept is -11.75 dBm at ss_cold and -11.36 dBm at ss_hot. The design target of -11.5 dBm
-is missed at ss_cold by 0.25 dB, after the attempts above and those of
+intercept is -11.74 dBm at ss_cold and -11.36 dBm at ss_hot. The design target of -11.5 dBm
+is missed at ss_cold by 0.24 dB, after the attempts above and those of
 doc/notes/noise-fast-hot.md and doc/notes/stage2-mismatch.md. A run costs four transients of
 20 ns windows, about 19 s of CPU.
