@@ -8,8 +8,8 @@ from lna.transient import crossing, mean_over, timebase
 
 MODES = ("dual", "a", "b")
 
-# 1 nH of package against about 400 pF on the chip rings near 250 MHz, so each
-# window holds at least one whole ring period, the late one four periods on
+# 1 nH of package against 300 to 400 pF on the chip rings at 250 to 320 MHz, so
+# each window holds at least one whole ring period, the late one four periods on
 RING_PERIOD = 4e-9
 FIRST = (0.0, 1.25 * RING_PERIOD)
 LATE = (4 * RING_PERIOD, 5 * RING_PERIOD)
