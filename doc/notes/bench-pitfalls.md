@@ -10,4 +10,4 @@ Each of these gave a wrong or missing figure before it was found, so each bench 
 | The start-up post found an extra bias node in the operating point | ngspice writes the first node of an operating point as its scale vector | The bias nodes are those of the transient, and the operating point must hold each of them |
 | The power post found no vector i_vdd | `write` names a current vector i(i_vdd) | The raw reader also accepts the bare name when exactly one v() or i() vector matches it |
 | An output coupling drawn as one cap_mim_m3_1 with MF=3 simulated as a single unit, and the follower lost 2 dB of gain in a study run | The kit's cap_mim_m3_1 subcircuit takes w, l and mult only, and the MF that the xschem symbol writes is passed on without effect | Every MIM bank is written as repeated instances of one unit, each with MF=1 |
-| The -50 dBm two-tone record read the intercept 0.1 to 0.2 dB lower than the odd part of the same runs, and more at lower levels | The settling of the bias networks after the tone onset and the even-order products leaked into the IM3 bins, which at -50 dBm lie 80 dB below the tones | Each level also runs with the tones inverted and the post keeps the odd part; the tones rise over a 30 ns onset (doc/notes/iip3-cubic-range.md) |
+| The -50 dBm two-tone record read the intercept 0.04 dB (tt) to 0.15 dB (ss_cold) lower than the odd part of the same runs, and more at lower levels | The settling of the bias networks after the tone onset and the even-order products leaked into the IM3 bins, which at -50 dBm lie 80 dB below the tones | Each level also runs with the tones inverted and the post keeps the odd part; the tones rise over a 30 ns onset (doc/notes/iip3-cubic-range.md) |
