@@ -41,13 +41,17 @@ def window_points(length):
     return max(64, int(np.ceil(length * 1e9 * POINTS_PER_NS)))
 
 
+def amplitude_spectrum(samples):
+    """One-sided amplitude spectrum of uniform samples over whole periods."""
+    result = 2.0 * np.abs(np.fft.rfft(samples)) / len(samples)
+    result[0] /= 2.0
+    return result
+
+
 def spectrum(time, values, start, stop):
     """One-sided amplitude spectrum of a whole-period window."""
     count = window_points(stop - start)
-    samples = resample(time, values, start, stop, count)
-    amplitudes = 2.0 * np.abs(np.fft.rfft(samples)) / count
-    amplitudes[0] /= 2.0
-    return amplitudes, 1.0 / (stop - start)
+    return amplitude_spectrum(resample(time, values, start, stop, count)), 1.0 / (stop - start)
 
 
 def tone(time, values, frequency, start, stop):

@@ -4,7 +4,7 @@ import numpy as np
 
 from lna import MeasurementError
 from lna.raw import read_plot
-from lna.transient import resample, spectrum, timebase, window_points
+from lna.transient import amplitude_spectrum, resample, timebase, window_points
 
 TONES = (800e6, 900e6)
 PERIOD = 10e-9
@@ -92,9 +92,7 @@ def odd_spectra(folder, name):
             if not even <= INVERSION_TOLERANCE * np.max(np.abs(straight)):
                 raise MeasurementError(f"{name}{INVERTED}.raw does not hold the "
                                        f"tones of {name}.raw inverted")
-        amplitudes = 2.0 * np.abs(np.fft.rfft((straight - inverted) / 2)) / count
-        amplitudes[0] /= 2.0
-        spectra[node] = amplitudes
+        spectra[node] = amplitude_spectrum((straight - inverted) / 2)
     return spectra, 1.0 / (stop - start)
 
 

@@ -5,6 +5,7 @@ from conftest import printed_figures, run_ngspice, run_post, write_raw
 from lna import MeasurementError
 from lna import twotone
 from lna.raw import read_plot
+from lna.transient import spectrum
 
 # the bench step, each level with the tones inverted as in benches/twotone.sp
 DECK = """two tones through known polynomials
@@ -241,7 +242,7 @@ def test_silent_output_fails(tmp_path):
         write_raw(folder / name, {"time": plot.scale, "vs": plot["vs"],
                                   "out_a": 3 * plot["vs"], "out_b": 0 * plot["vs"]})
     assert np.isfinite(twotone.intercept(
-        twotone.spectrum(plot.scale, 3 * plot["vs"], 5e-9, 45e-9)[0], 25e6, -30))
+        spectrum(plot.scale, 3 * plot["vs"], 5e-9, 45e-9)[0], 25e6, -30))
     with pytest.raises(MeasurementError):
         twotone.figures(folder)
 
