@@ -71,7 +71,7 @@ in build/.
 
 The table gives the worst figure of each row over the eight fixed-seed mismatch samples at
 each locked corner (the stretch rows and those without samples, from their one run). It comes
-from the signoff run of `bash .ci/run` on revision b332a71, on the schematic netlists
+from the signoff run of `bash .ci/run` on revision a169fe4, on the schematic netlists
 with the supply package in every bench, and was written by doc/results_table.py from that
 run's spec/values.csv. ss_cold and ss_hot, and ff_cold and ff_hot, hold the same power figure,
 because the power row runs every process corner at 1.8 V and 27 C; the detector row runs at
@@ -185,8 +185,8 @@ amplitude follows from the committed typical calibration in lna/calibration.json
 
 ## CI run time
 
-A whole `bash .ci/run` of revision b332a71 in a fresh clone with an empty HOME took
-16.6 minutes of wall time and 89 minutes of CPU on 8 cores, and ended SIGNOFF OPEN with exit
-code 0. The spec check took 409 s and the two planted faults 524 s, because each fault reruns
+A whole `bash .ci/run` of revision a169fe4 in a fresh clone with an empty HOME took
+17.7 minutes of wall time and 97 minutes of CPU on 8 cores, and ended SIGNOFF OPEN with exit
+code 0. The spec check took 461 s and the two planted faults 539 s, because each fault reruns
 its row at every corner and sample. On a machine of 2 cores it is expected to take about three
 times as long.
