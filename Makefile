@@ -1,11 +1,33 @@
 CELLS := lna_decap lna_bias lna_stage1 lna_stage2 lna_buffer lna_modesw lna_detector
 XSCHEM := xschem -n -s -q -x --rcfile xschem/xschemrc --tcl 'set undo_type memory; set top_is_subckt 1'
 
-.PHONY: all netlists ctrl test signoff check tt calibration clean
+.PHONY: all netlists layout gate-contacts layout-plots ctrl test signoff check tt calibration clean
 
-all: netlists ctrl build/benches/lna_top_probed.spice
+all: netlists ctrl layout build/benches/lna_top_probed.spice
 
 netlists: $(CELLS:%=build/xschem/%.spice)
+
+# the drawn core: each Magic script places the kit's devices and wires them
+DRAWN := lna_stage1 lna_stage2 lna_modesw
+MAGIC := magic -dnull -noconsole -rcfile $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
+
+layout: $(DRAWN:%=build/layout/%.gds)
+
+build/layout/%.gds: layout/%.tcl
+	@mkdir -p build/layout
+	@rm -f $@
+	cd build/layout && $(MAGIC) ../../$< </dev/null >$*.log 2>&1 || { cat $*.log; exit 1; }
+	@if grep -q -i -E '^error|invalid command|can.t read|wrong # args' build/layout/$*.log; then cat build/layout/$*.log; rm -f $@; exit 1; fi
+	@test -s $@ || { cat build/layout/$*.log; echo "no GDS written for $*"; exit 1; }
+
+# no simulation holds gate resistance, so the stage-1 fingers are checked on the GDS
+gate-contacts: build/layout/lna_stage1.gds
+	python3 -m lna.gate_contacts $< --cell lna_stage1
+
+layout-plots: $(DRAWN:%=doc/plots/layout_%.png)
+
+doc/plots/layout_%.png: build/layout/%.gds doc/layout_png.py
+	python3 doc/layout_png.py $< --cell $* -o $@
 
 build/xschem/%.spice: xschem/%.sch xschem/xschemrc
 	@mkdir -p build/xschem $(HOME)/.xschem
@@ -23,9 +45,10 @@ test: all
 	python3 -m pytest -q tests
 
 signoff: all
+	signoff run signoff/lna_core.toml
 	signoff run signoff/lna.toml
 
-check: test signoff
+check: test gate-contacts signoff
 	@echo "open items (signoff/pending):"
 	@cat signoff/pending
 

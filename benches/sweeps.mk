@@ -138,13 +138,14 @@ build/crossings/crossings.toml: benches/sweeps.mk
 	printf '%s\n' "$$CROSSING_CONFIG" > $@
 
 # signoff sim exits 1 on a missed row as well as on a void run, so its status is
-# left to the gathering step, which fails on any run without figures
+# left to the gathering step, which fails on any run without figures. The block
+# benches read device operating points (@m...), which only the schematic keeps.
 crossings: all build/crossings/crossings.toml
 	@echo "not run at the crossings: $(CROSSING_BENCHES_HELD) (its deck sets 27 C and 1.8 V itself); the detector bench of the whole amplifier runs there at 27 C"
 	-signoff sim build/crossings/crossings.toml $(CROSSING_AMPLIFIER) --corner $(call sweep_list,$(CROSSINGS)) \
 		--samples 0 -j 4 --out build/crossings/amplifier > build/crossings/amplifier.txt
 	-signoff sim build/crossings/crossings.toml $(CROSSING_BLOCKS) --corner $(call sweep_list,$(CROSSINGS)) \
-		--samples 0 -j 4 --out build/crossings/blocks > build/crossings/blocks.txt
+		--samples 0 -j 4 --schematic --out build/crossings/blocks > build/crossings/blocks.txt
 	-signoff sim build/crossings/crossings.toml detector --corner $(call sweep_list,$(CROSSINGS)) \
 		--samples 0 -j 4 --at temp=27 --out build/crossings/detector > build/crossings/detector.txt
 	python3 -m lna.sweep_table --config build/crossings/crossings.toml --corners $(call sweep_list,$(CROSSINGS)) \

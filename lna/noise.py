@@ -43,6 +43,11 @@ def devices(plot):
     return totals
 
 
+def is_stage1_resistor(name):
+    kind, _, path = name.partition(".")
+    return kind == "r" and "xstage1." in path
+
+
 def contributions(plot):
     frequency = plot.scale
     total = plot.real("onoise_spectrum") ** 2
@@ -53,15 +58,16 @@ def contributions(plot):
         raise MeasurementError(f"{plot.source}: device noise adds up to "
                                f"{1 + error:.3f} of onoise_spectrum squared")
 
-    rf1 = [name for name in powers if "xrf1" in name]
-    if not rf1 or max(powers[name].max() for name in rf1) <= 0:
-        raise MeasurementError(f"{plot.source}: RF1 makes no noise")
+    # found by kind, because extraction renames RF1 and its subcircuit
+    resistors = [name for name in powers if is_stage1_resistor(name)]
+    if not resistors or max(powers[name].max() for name in resistors) <= 0:
+        raise MeasurementError(f"{plot.source}: the stage-1 resistors (RF1) make no noise")
 
-    groups = {"rf1": 0.0, "stage1": 0.0, "stage2": 0.0, "other": 0.0}
+    groups = {"stage1_resistors": 0.0, "stage1": 0.0, "stage2": 0.0, "other": 0.0}
     whole = interpolate_log(frequency, total, SHARE_FREQUENCY)[0]
     for name, power in powers.items():
-        if "xrf1" in name:
-            group = "rf1"
+        if is_stage1_resistor(name):
+            group = "stage1_resistors"
         elif "xstage1" in name:
             group = "stage1"
         elif "xstage2" in name:
@@ -83,6 +89,6 @@ def figures(folder):
         worst.append(result[f"nf_{mode}_db"])
         shares.append(contributions(plot))
     result = {"nf_max_db": max(worst), **result}
-    for group in ("rf1", "stage1", "stage2", "other"):
+    for group in ("stage1_resistors", "stage1", "stage2", "other"):
         result[f"share_{group}"] = float(np.mean([share[group] for share in shares]))
     return result

@@ -21,7 +21,7 @@ r0 p n %(shunt2)s
 .ends
 .subckt stage1 in out
 xrf1 in out rf1
-rsh out 0 %(shunt1)s
+rsh out 0 %(shunt1)s noisy=%(rf1_noisy)s
 .ends
 .subckt stage2 in
 xload in 0 load
@@ -55,8 +55,9 @@ def expected_shares(rf1=40, shunt1=300, shunt2=150):
     shunt = 1 / (1 / shunt1 + 1 / shunt2)
     through = (shunt / (50 + series + shunt)) ** 2
     node = (1 / (1 / (50 + series) + 1 / shunt)) ** 2
-    powers = {"rf1": rf1 * through, "other": 10 * through,
-              "stage1": node / shunt1, "stage2": node / shunt2}
+    # the stage-1 shunt is a resistor too, so it joins RF1
+    powers = {"stage1_resistors": rf1 * through + node / shunt1, "other": 10 * through,
+              "stage1": 0.0, "stage2": node / shunt2}
     total = sum(powers.values())
     return {group: power / total for group, power in powers.items()}
 
@@ -107,9 +108,21 @@ def test_kit_device_names(kit_noise_names):
     assert sorted(noise.devices(plot)) == [
         "m.xmn.msky130_fd_pr__nfet_01v8", "r.xr1.r0", "r.xr2.rbody",
         "r.xr2.rhead"]
-    # the totals add up, and only the missing RF1 stops the shares
+    # the totals add up, and only the missing stage-1 resistors stop the shares
     with pytest.raises(MeasurementError, match="RF1"):
         noise.contributions(plot)
+
+
+@pytest.mark.parametrize("name, expected", [
+    ("r.xdut.xstage1.xrf1.r0", True),
+    ("r.xdut.xstage1.x1.rsky130_fd_pr__res_generic_po", True),
+    ("r.xdut.xstage1.x0.x0.rbody", True),
+    ("m.xdut.xstage1.x6.msky130_fd_pr__nfet_01v8", False),
+    ("r.xdut.xstage2a.x1.rsky130_fd_pr__res_generic_po", False),
+    ("r.xdut.xstage10.r0", False),
+])
+def test_stage1_resistors_by_kind_not_name(name, expected):
+    assert noise.is_stage1_resistor(name) is expected
 
 
 def copy_modes(folder, target, a, b):
@@ -132,7 +145,7 @@ def test_worst_mode_either_order(runs, tmp_path, order):
     assert result[f"nf_{good_mode}_db"] == pytest.approx(plain, abs=1e-3)
     averaged = {group: (expected_shares()[group]
                         + expected_shares(shunt2=60)[group]) / 2
-                for group in ("rf1", "stage1", "stage2", "other")}
+                for group in ("stage1_resistors", "stage1", "stage2", "other")}
     for group, share in averaged.items():
         assert result[f"share_{group}"] == pytest.approx(share, abs=1e-4)
 
@@ -160,7 +173,7 @@ def test_cli(runs, tmp_path):
     run = run_post("noise", folder)
     assert run.returncode == 0, run.stderr
     assert set(printed_figures(run.stdout)) == {
-        "nf_max_db", "nf_a_db", "nf_b_db", "share_rf1", "share_stage1",
+        "nf_max_db", "nf_a_db", "nf_b_db", "share_stage1_resistors", "share_stage1",
         "share_stage2", "share_other"}
     (folder / "noise_b.raw").write_bytes(b"Title: x\nPlotname: y\n")
     run = run_post("noise", folder)

@@ -88,14 +88,3 @@ C {devices/lab_pin.sym} 900 470 0 0 {name=l47 lab=pg}
 C {devices/lab_pin.sym} 900 530 0 0 {name=l48 lab=vbp}
 C {devices/lab_pin.sym} 880 500 0 0 {name=l49 lab=vss}
 T {about 20 kohm: corner far below the band} 920 520 0 0 0.2 0.2 {}
-C {devices/capa.sym} 1100 300 0 0 {name=CW1 value=20f m=1}
-C {devices/lab_pin.sym} 1100 270 0 0 {name=l50 lab=out1}
-C {devices/lab_pin.sym} 1100 330 0 0 {name=l51 lab=vss}
-C {devices/capa.sym} 1200 300 0 0 {name=CW2 value=20f m=1}
-C {devices/lab_pin.sym} 1200 270 0 0 {name=l52 lab=ng}
-C {devices/lab_pin.sym} 1200 330 0 0 {name=l53 lab=vss}
-T {wire load estimate} 1100 350 0 0 0.2 0.2 {}
-C {devices/capa.sym} 1300 300 0 0 {name=CPLATE value=240f m=1}
-C {devices/lab_pin.sym} 1300 270 0 0 {name=l54 lab=rf_in}
-C {devices/lab_pin.sym} 1300 330 0 0 {name=l55 lab=vss}
-T {dc-block bottom plates, estimate until the cell is drawn} 1300 350 0 0 0.2 0.2 {}

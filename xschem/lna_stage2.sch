@@ -57,10 +57,3 @@ C {sky130_fd_pr/cap_mim_m3_1.sym} 1100 400 0 0 {name=CL4 model=cap_mim_m3_1 W=30
 C {devices/lab_pin.sym} 1100 370 0 0 {name=l106 lab=nl}
 C {devices/lab_pin.sym} 1100 430 0 0 {name=l107 lab=vss}
 T {4 x 1.8 pf: load stays resistive down to 0.4 ghz} 820 450 0 0 0.2 0.2 {}
-C {devices/capa.sym} 1300 200 0 0 {name=CW1 value=10f m=1}
-C {devices/lab_pin.sym} 1300 170 0 0 {name=l22 lab=out2}
-C {devices/lab_pin.sym} 1300 230 0 0 {name=l23 lab=vss}
-C {devices/capa.sym} 1400 200 0 0 {name=CW2 value=5f m=1}
-C {devices/lab_pin.sym} 1400 170 0 0 {name=l24 lab=ng}
-C {devices/lab_pin.sym} 1400 230 0 0 {name=l25 lab=vss}
-T {wire load estimate} 1300 250 0 0 0.2 0.2 {}

@@ -1,0 +1,5 @@
+load gc_no_top -silent
+box values 0 0 0 0
+magic::gencell sky130::sky130_fd_pr__nfet_01v8 dev w 1 l 0.5 nf 4 topc 0
+gds write gc_no_top.gds
+quit -noprompt
