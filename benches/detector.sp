@@ -1,5 +1,5 @@
 detector: test-mode reading of each output, tone off and then -30 dbm at 900 mhz
-.param source_noisy=1 en_a=1 en_b=0 det_sel=0 tone_on=400n
+.param source_noisy=1 en_a=1 en_b=0 det_sel=0 tone_on=50n
 .include benches/lna_bench.spice
 
 vsup vsup 0 {vdd}
@@ -14,14 +14,16 @@ vctl_det_sel ctl_det_sel_n 0 {vdd*(1-det_sel)}
 
 .control
 * single-output modes, so a crossed or stuck selection reads the off output
-tran 10p 700n 0 10p
+* the run starts from its operating point, where det_out already rests, so the
+* tone-off reading needs only the 20 ns window before the tone
+tran 10p 350n 0 10p
 write detector_a.raw v(vs) v(out_a) v(out_b) v(det_out) v(tone)
 
 alterparam en_a=0
 alterparam en_b=1
 alterparam det_sel=1
 reset
-tran 10p 700n 0 10p
+tran 10p 350n 0 10p
 write detector_b.raw v(vs) v(out_a) v(out_b) v(det_out) v(tone)
 .endc
 .end

@@ -1,4 +1,4 @@
-.PHONY: crossings samples32 returns gate-study
+.PHONY: crossings samples32 returns gate-study schematic-rows
 
 sweep_comma := ,
 sweep_empty :=
@@ -192,3 +192,31 @@ gate-study: all
 		signoff sim build/gate_study/$$case/study.toml noise --corner $(call sweep_list,$(GATE_CORNERS)) \
 			--samples 0 -j 3 --out build/gate_study/$$case/run | grep "^noise " | sed "s/^/$$case: /" || exit 1; \
 	done
+
+# every row on the schematic netlists of the drawn cells, for the column beside the
+# extracted figures; the netlist key of a later [[cell]] entry takes the cell back
+define SCHEMATIC_CONFIG
+include = "signoff/lna.toml"
+
+[[cell]]
+name = "lna_stage1"
+netlist = "build/xschem/lna_stage1.spice"
+
+[[cell]]
+name = "lna_stage2"
+netlist = "build/xschem/lna_stage2.spice"
+
+[[cell]]
+name = "lna_modesw"
+netlist = "build/xschem/lna_modesw.spice"
+endef
+export SCHEMATIC_CONFIG
+
+build/schematic/lna_schematic.toml: benches/sweeps.mk
+	@mkdir -p $(@D)
+	printf '%s\n' "$$SCHEMATIC_CONFIG" > $@
+
+schematic-rows: all build/schematic/lna_schematic.toml
+	-signoff run build/schematic/lna_schematic.toml --only spec > build/schematic/run.log
+	@tail -n 1 build/schematic/run.log
+	@test -s build/signoff/lna_schematic/spec/values.csv || { echo "no figures in build/signoff/lna_schematic"; exit 1; }

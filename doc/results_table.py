@@ -17,9 +17,8 @@ def limits(path):
     return rows
 
 
-def table(values, bounds):
+def worst_figures(values, bounds):
     worst = defaultdict(dict)
-    counts = defaultdict(lambda: defaultdict(int))
     with open(values, newline="") as handle:
         for record in csv.DictReader(handle):
             if record["row"] not in bounds:
@@ -30,19 +29,28 @@ def table(values, bounds):
             held = worst[record["row"]].get(corner)
             if held is None or (value < held if kind == "min" else value > held):
                 worst[record["row"]][corner] = value
-            counts[record["row"]][corner] += 1
-    lines = ["| Row | Limit | " + " | ".join(CORNERS) + " |",
-             "|---|---|" + "---|" * len(CORNERS)]
+    return worst
+
+
+def table(values, bounds, extracted=None):
+    runs = [worst_figures(values, bounds)]
+    heads = list(CORNERS)
+    if extracted is not None:
+        runs.append(worst_figures(extracted, bounds))
+        heads = [f"{corner} {run}" for corner in CORNERS for run in ("schematic", "extracted")]
+    lines = ["| Row | Limit | " + " | ".join(heads) + " |",
+             "|---|---|" + "---|" * len(heads)]
     for name, ((kind, bound), unit, stretch) in bounds.items():
-        if name not in worst:
+        if not any(name in run for run in runs):
             continue
         text = f"{'at least' if kind == 'min' else 'at most'} {bound:g} {unit}".rstrip()
         if stretch:
             text += " (stretch)"
         cells = []
         for corner in CORNERS:
-            value = worst[name].get(corner)
-            cells.append("" if value is None else f"{value:.4g}")
+            for run in runs:
+                value = run.get(name, {}).get(corner)
+                cells.append("" if value is None else f"{value:.4g}")
         lines.append(f"| {name} | {text} | " + " | ".join(cells) + " |")
     return "\n".join(lines) + "\n"
 
@@ -50,13 +58,14 @@ def table(values, bounds):
 def main(argv=None):
     parser = argparse.ArgumentParser(description=__doc__)
     parser.add_argument("values", help="spec/values.csv of a signoff run")
+    parser.add_argument("--extracted", help="values.csv of a run on the extracted cells, shown beside the first")
     parser.add_argument("--limits", nargs="+", default=["signoff/lna.limits.toml", "signoff/lna.toml"])
     options = parser.parse_args(argv)
     bounds = {}
     for path in options.limits:
         bounds.update(limits(path))
     try:
-        sys.stdout.write(table(options.values, bounds))
+        sys.stdout.write(table(options.values, bounds, options.extracted))
     except (OSError, ValueError, KeyError) as error:
         print(f"results_table: {error}", file=sys.stderr)
         return 1

@@ -72,8 +72,9 @@ foreach side {-1 1} {
     rect m1 [expr {$x - 0.36}] [expr {$yp - 2.935}] [expr {$x + 0.36}] [expr {$yp + 2.935}]
 }
 
-# gate bars: every finger contacted at both ends, because the generator
-# contacts alternate ends below 0.26 um and one-end fingers cost 0.6 dB of NF
+# gate bars with a contact in line with every finger at both ends, because the
+# generator contacts alternate ends below 0.26 um, and a finger fed from one end
+# has four times the gate resistance
 proc gate_bars {yc nf pitch pad_y licon_y m1_y} {
     set x0 [expr {-($nf - 1) * $pitch / 2.0}]
     set xl [expr {$x0 - 0.165}]

@@ -30,3 +30,15 @@ def test_unknown_row_and_missing_file_fail(tmp_path):
         results_table.table(write(tmp_path, ["gainx,tt sample 1,18,dB,schematic"]), BOUNDS)
     with pytest.raises(OSError):
         results_table.table(tmp_path / "none.csv", BOUNDS)
+
+
+def test_extracted_beside_schematic(tmp_path):
+    schematic = write(tmp_path, ["gain,tt sample 1,18,dB,schematic", "gain,tt sample 2,17,dB,schematic"])
+    extracted = tmp_path / "extracted.csv"
+    extracted.write_text("row,where,value,unit,netlist\n"
+                         "gain,tt sample 1,16.5,dB,schematic\ngain,tt sample 2,17.5,dB,schematic\n"
+                         "nf,ff_hot sample 1,3.8,dB,schematic\n")
+    text = results_table.table(schematic, BOUNDS, extracted)
+    assert "| Row | Limit | tt schematic | tt extracted | ss_cold schematic |" in text
+    assert "| gain | at least 14 dB | 17 | 16.5 |" in text
+    assert "| nf | at most 4 dB |  |  |  |  |  |  |  |  |  | 3.8 |" in text

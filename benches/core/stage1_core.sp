@@ -21,7 +21,9 @@ cload load 0 698f
 ac lin 7 0.4g 1.0g
 let gain = mag(v(out1)/v(rf_in))
 let rin = real(v(rf_in)/i(vmeter))
+let cin = imag(i(vmeter)/v(rf_in))/(2*pi*frequency)*1e15
 meas ac stage1_gain_min min gain
 meas ac stage1_rin_ohm find rin at=0.7g
+meas ac stage1_cin_ff find cin at=0.7g
 .endc
 .end
