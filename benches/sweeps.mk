@@ -194,9 +194,12 @@ gate-study: all
 	done
 
 # every row on the schematic netlists of the drawn cells, for the column beside the
-# extracted figures; the netlist key of a later [[cell]] entry takes the cell back
+# extracted figures; the netlist key of a later [[cell]] entry takes the cell back. The
+# run ends SIGNOFF FAIL on the rows that signoff/pending holds open for lna alone (model,
+# logic, flow), so only the figures are taken from it.
 define SCHEMATIC_CONFIG
 include = "signoff/lna.toml"
+name = "lna-schematic"
 
 [[cell]]
 name = "lna_stage1"
@@ -219,4 +222,4 @@ build/schematic/lna_schematic.toml: benches/sweeps.mk
 schematic-rows: all build/schematic/lna_schematic.toml
 	-signoff run build/schematic/lna_schematic.toml --only spec > build/schematic/run.log
 	@tail -n 1 build/schematic/run.log
-	@test -s build/signoff/lna_schematic/spec/values.csv || { echo "no figures in build/signoff/lna_schematic"; exit 1; }
+	@test -s build/signoff/lna-schematic/spec/values.csv || { echo "no figures in build/signoff/lna-schematic"; exit 1; }

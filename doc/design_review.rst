@@ -128,8 +128,10 @@ could not see.
      - The plate stands in the stage-1 schematic on rf_in, the quieter side. Stage 1 is drawn
        in fingers of 5 um contacted at both ends, estimated at 1.0 and 1.4 ohm and 0.04 dB of
        NF (doc/notes/stage1-input-estimates.md).
-     - Covered: row nf with the plate in; ``make gate-study``, run outside CI and recorded.
-       Waits: the drawn stage 1 and its check of the gate contacts.
+     - Covered: row nf on the extracted stage 1, whose bank puts 229 fF on rf_in; ``make
+       gate-contacts`` on the built GDS in CI (1.00 and 1.36 ohm estimated from the drawn
+       fingers) and its planted fault; ``make gate-study``, recorded
+       (doc/notes/extraction.md).
    * - LR3
      - The input match relied on an ideal supply. With 1 nH of package S11 was -8.8 dB at tt
        and -7.8 dB at ff_cold, and no bench could see a loop through the supply.
@@ -185,8 +187,11 @@ could not see.
      - Extraction renumbers devices and unlabelled nets, which the noise post, the start-up
        bench and the stage-1 bench rely on.
      - moderate
-     - Taken with the drawn core.
-     - Waits: the drawn core (signoff/pending, layout rows).
+     - The noise post takes the stage-1 resistors by kind and place, not by name; probed nets
+       (pg, ng, nl) are labelled in the cells; the block benches that read @m parameters run
+       with --schematic in ``make crossings``; signoff/lna_core.toml lists every drawn cell.
+     - Covered: the noise, start-up and stability benches on the extracted cells in every
+       signoff run; DRC and LVS of lna_core with its planted layout fault.
 
 Review of the revision
 ----------------------
@@ -223,8 +228,9 @@ schematics were being entered, and its findings were fixed before the runs recor
        0.6 dB of NF.
      - serious
      - Fingers of 5 um contacted at both ends; the estimate is recorded.
-     - Waits: the own check of the gate contacts on the drawn stage 1 (signoff/pending,
-       layout-lna_stage1).
+     - Covered: ``make gate-contacts`` on the built stage-1 GDS, called by ``make check``,
+       and the planted fault stage1_gate_contacts_one_end of lna_core, which passes DRC and
+       LVS and fails only that check.
    * - RV4
      - 200 pF of decoupling left -10.5 dB of S11 at ff_cold with 1 nH, and any array below
        158 pF resonates in the band.
@@ -236,7 +242,9 @@ schematics were being entered, and its findings were fixed before the runs recor
        out1 couples through the stage-1 gain.
      - moderate
      - Budget 1.5 pF with straps; the input strap crosses out1 on a higher metal.
-     - Waits: row s11 on the extracted stage 1.
+       The drawn input node holds about 1.53 pF (effective at 0.7 GHz, pad included), 0.03 pF
+       over the budget (doc/notes/extraction.md).
+     - Covered: row s11 on the extracted stage 1, -10.46 dB at ss_hot at worst.
    * - RV6
      - The power row runs ff_cold and ff_hot at the same conditions.
      - low

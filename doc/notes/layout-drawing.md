@@ -1,0 +1,49 @@
+# Faults met while drawing the core
+
+lna_stage1, lna_stage2 and lna_modesw are drawn by the Magic scripts in layout/ and checked
+by `signoff run signoff/lna_core.toml`. These faults were found on the way, each by the check
+named.
+
+## Coupling capacitor stubs short of the top plates (LVS)
+
+The first stage-1 drawing joined the top plates of the pfet coupling capacitor (XCP, two
+29 x 29 um units) to the ng spine with metal-4 stubs that stopped 0.2 um below the plates,
+because the generator draws a single-row array with its top plates 0.34 um inside the
+bottom-plate strips, unlike the 4 x 4 bank. LVS found two extra nets and Magic's DRC a
+metal-4 spacing error. The stubs now overlap the plates, and the two bottom plates are joined
+on metal 3 as well.
+
+## pg route on the vdd rail (LVS)
+
+When the source straps of the stage-1 rows were split to both sides of a centre drain strap,
+the lower vdd rail of the pfet row moved down to 81.15 um, into the metal-3 route that brings
+pg from the coupling capacitor (79.5 to 82.5 um). LVS reported pg merged into vdd. The route
+now runs from 79.0 to 80.7 um. The same slip is kept as the planted layout fault
+tests/faults/stage1_pg_route_on_vdd_rail.patch, which must fail lvs of lna_core.
+
+## Schematic fault hidden by the layout (faults check)
+
+The planted fault output_shunt_gate_on_vss labelled the gate of the output shunt vss in the
+lna_modesw schematic only. Once lna_modesw was simulated from its layout, the patch no longer
+reached any bench, and the first signoff run with extracted cells reported that no item of
+spec:isolation went from pass to fail. The patch now makes the same slip in the schematic and
+in the drawing, so LVS still matches and only the isolation row sees it (29.3 dB at tt).
+
+## Noise post bound to a device name (bench)
+
+The noise post checked that RF1 makes noise by looking for "xrf1" in the noise vector names.
+Extraction names RF1 x1 (r.xdut.xstage1.x1.rsky130_fd_pr__res_generic_po), so the first
+noise run on the extracted stage 1 stopped with "RF1 makes no noise". The post now takes the
+resistors of stage 1 by their kind (r) and their place (xstage1), whatever their names, and
+reports their share as share_stage1_resistors.
+
+## Output coupling on the finger strips (extraction)
+
+The first stage-1 drawing put the drains on a strap beside the top gate bar and kept the
+generator's metal 1 on the whole length of every source and drain strip. Its extraction held
+76 fF from out1 to vss, 74 fF from out1 to vdd and 19 fF from ng to out1, which the stage-1
+gain multiplies at the input. With the drains on a centre strap, so that the rails face the
+gate bars, ng to out1 fell to 15 fF and S11 at tt improved from -12.2 to -12.4 dB (stage 2 still
+schematic in that run). The strips that carry out1 now keep metal 1 only over their middle
+30% (viasrc 30), where the centre strap takes them, and out1 to vss and vdd fell to 54 and
+53 fF, ng to out1 to 12 fF.
