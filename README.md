@@ -36,26 +36,27 @@ en_a en_b test_en det_sel -- lna_ctrl (sky130_fd_sc_hd cells) -- off_a off_b det
 
 ### At typical
 
-These figures come from the schematic netlists (estimated wire loads, no layout extracted),
-from the run `make tt` of revision b332a71, which calls `signoff sim signoff/lna.toml BENCH
---corner tt` for each bench. The typical column is the run without mismatch, and the range
-column covers the eight fixed-seed mismatch samples of the rows that have them.
+These figures come from the run `make tt` of revision d2213cb, which calls `signoff sim
+signoff/lna.toml BENCH --corner tt` for each bench, with lna_stage1, both lna_stage2 and both
+lna_modesw simulated from their extracted layouts and the other cells from their schematics.
+The typical column is the run without mismatch, and the range column covers the eight
+fixed-seed mismatch samples of the rows that have them.
 
 | Row | Limit | Typical | Mismatch range at tt | Bench |
 |---|---|---|---|---|
-| gain, each active output, every mode | at least 14 dB | 18.5 dB | 18.0 to 18.8 dB | ac |
-| S11, every mode | at most -9 dB | -13.5 dB | -13.6 to -13.1 dB | ac |
-| noise figure, single-output modes | at most 4.0 dB | 2.95 dB | 2.88 to 3.11 dB | noise |
-| input IP3, dual mode | at least -12 dBm | -8.96 dBm | -9.25 to -8.57 dBm | twotone |
-| isolation at 1 GHz, single-output modes | at least 30 dB | 39.6 dB | 39.4 to 39.6 dB | ac |
-| detector gain error (calibrated at this corner) | at most 1.5 dB | 0.009 dB | 0.011 to 0.036 dB | detector |
-| dual-mode power at 1.8 V, 27 C | at most 27 mW | 21.7 mW | 19.9 to 22.6 mW | power |
-| upper -3 dB corner (stretch) | at least 2.0 GHz | 1.26 GHz | | ac |
-| input IP3 (stretch) | at least -8 dBm | -8.96 dBm | | twotone |
-| whole circuit with its logic, every mode change | at least 14 dB | 19.4 dB | | function |
+| gain, each active output, every mode | at least 14 dB | 18.1 dB | 17.7 to 18.4 dB | ac |
+| S11, every mode | at most -9 dB | -12.8 dB | -12.9 to -12.8 dB | ac |
+| noise figure, single-output modes | at most 4.0 dB | 2.95 dB | 2.90 to 3.10 dB | noise |
+| input IP3, dual mode | at least -12 dBm | -8.44 dBm | -8.59 to -8.08 dBm | twotone |
+| isolation at 1 GHz, single-output modes | at least 30 dB | 41.4 dB | 41.3 to 41.4 dB | ac |
+| detector gain error (calibrated at this corner) | at most 1.5 dB | 0.003 dB | 0.001 to 0.039 dB | detector |
+| dual-mode power at 1.8 V, 27 C | at most 27 mW | 22.2 mW | 20.2 to 23.1 mW | power |
+| upper -3 dB corner (stretch) | at least 2.0 GHz | 1.14 GHz | | ac |
+| input IP3 (stretch) | at least -8 dBm | -8.44 dBm | | twotone |
+| whole circuit with its logic, every mode change | at least 14 dB | 19.2 dB | | function |
 | phase margin, every loop, source and open input | at least 45 deg | 73.2 deg | | stability |
-| ringing at out1 after a supply kick (project row) | at most 0.01 | 0.0016 | | stability |
-| start-up settling after the supply ramp | at most 5 us | 0.39 us | | startup |
+| ringing at out1 after a supply kick (project row) | at most 0.01 | 0.0014 | | stability |
+| start-up settling after the supply ramp | at most 5 us | 0.41 us | | startup |
 
 The input IP3 is taken with -45 dBm tones and checked 10 dB lower, each level also run with
 the tones inverted (doc/notes/iip3-cubic-range.md). The first revision's -7.8 dBm at tt was
@@ -70,46 +71,105 @@ in build/.
 ### Over the corners
 
 The table gives the worst figure of each row over the eight fixed-seed mismatch samples at
-each locked corner (the stretch rows and those without samples, from their one run). It comes
-from the signoff run of `bash .ci/run` on revision a169fe4, on the schematic netlists
-with the supply package in every bench, and was written by doc/results_table.py from that
-run's spec/values.csv. ss_cold and ss_hot, and ff_cold and ff_hot, hold the same power figure,
-because the power row runs every process corner at 1.8 V and 27 C; the detector row runs at
-27 C, so ss_cold and ss_hot give the same detector figure too.
+each locked corner (the stretch rows and those without samples, from their one run). Each
+extracted column comes from the signoff run of `bash .ci/run` on revision a0b2e6c, with
+lna_stage1, both lna_stage2 and both lna_modesw simulated from their extracted layouts and
+every other cell from its schematic. Each schematic column comes from `make schematic-rows`
+on revision d2213cb, which runs the same rows with those three cells taken from their
+schematics (without wire-load estimates); the circuits and benches of the two revisions are
+the same. Both were written by doc/results_table.py from the runs' spec/values.csv. ss_cold
+and ss_hot, and ff_cold and ff_hot, hold the same power figure, because the power row runs
+every process corner at 1.8 V and 27 C; the detector row runs at 27 C, so ss_cold and ss_hot
+give the same detector figure too.
 
-| Row | Limit | tt | ss_cold | ss_hot | ff_cold | ff_hot |
-|---|---|---|---|---|---|---|
-| gain | at least 14 dB | 18 | 17.21 | 18.42 | 17.67 | 15.5 |
-| s11 | at most -9 dB | -13.14 | -12.64 | -10.95 | -13.73 | -12.53 |
-| nf | at most 4 dB | 3.106 | 2.749 | 3.712 | 2.406 | 3.923 |
-| iip3 | at least -12 dBm | -9.249 | -11.74 | -11.36 | -8.476 | -8.027 |
-| isolation | at least 30 dB | 39.42 | 39.96 | 36.06 | 44.02 | 36.14 |
-| detector | at most 1.5 dB | 0.03553 | 0.1602 | 0.1602 | 0.08242 | 0.2283 |
-| power | at most 27 mW | 22.56 | 20.05 | 20.05 | 26.1 | 26.1 |
-| bandwidth | at least 2 GHz (stretch) | 1.258 | 1.171 | 1.115 | 1.436 | 1.288 |
-| iip3_stretch | at least -8 dBm (stretch) | -8.96 | -9.718 | -10.74 | -8.332 | -7.818 |
-| function_tt | at least 14 dB | 19.42 |  |  |  |  |
-| function | at least 14 dB | 19.42 | 19.19 | 20.09 | 18.88 | 16.73 |
-| stability | at least 45 deg | 73.16 | 71.09 | 73.75 | 73.21 | 74.85 |
-| startup | at most 5 us | 0.3879 | 0.9466 | 0.6033 | 0.1769 | 0.305 |
-| supply_kick | at most 0.01 | 0.001551 | 0.001487 | 0.001525 | 0.001601 | 0.001659 |
+| Row | Limit | tt schematic | tt extracted | ss_cold schematic | ss_cold extracted | ss_hot schematic | ss_hot extracted | ff_cold schematic | ff_cold extracted | ff_hot schematic | ff_hot extracted |
+|---|---|---|---|---|---|---|---|---|---|---|---|
+| gain | at least 14 dB | 18.11 | 17.71 | 17.34 | 16.6 | 18.57 | 17.87 | 17.75 | 17.65 | 15.61 | 15.26 |
+| s11 | at most -9 dB | -14.63 | -12.79 | -14.02 | -11.59 | -12.05 | -10.46 | -14.1 | -13.65 | -13.89 | -12.23 |
+| nf | at most 4 dB | 3.012 | 3.097 | 2.661 | 2.79 | 3.598 | 3.758 | 2.347 | 2.356 | 3.82 | 3.905 |
+| iip3 | at least -12 dBm | -9.332 | -8.594 | -11.76 | -11.89 | -11.48 | -10.5 | -8.559 | -8.052 | -8.117 | -7.49 |
+| isolation | at least 30 dB | 39.41 | 41.25 | 39.96 | 41.92 | 36.06 | 37.15 | 44.02 | 47.39 | 36.13 | 37.52 |
+| detector | at most 1.5 dB | 0.05658 | 0.03862 | 0.1832 | 0.1157 | 0.1832 | 0.1157 | 0.1 | 0.1064 | 0.2111 | 0.2025 |
+| power | at most 27 mW | 22.56 | 23.11 | 20.05 | 20.36 | 20.05 | 20.36 | 26.1 | 26.96 | 26.1 | 26.96 |
+| bandwidth | at least 2 GHz (stretch) | 1.301 | 1.14 | 1.208 | 1.058 | 1.149 | 1.011 | 1.495 | 1.308 | 1.336 | 1.182 |
+| iip3_stretch | at least -8 dBm (stretch) | -9.045 | -8.444 | -9.824 | -9.488 | -10.86 | -10.13 | -8.408 | -7.917 | -7.914 | -7.428 |
+| function_tt | at least 14 dB | 19.47 | 19.24 |  |  |  |  |  |  |  |  |
+| function | at least 14 dB | 19.47 | 19.24 | 19.24 | 18.87 | 20.16 | 19.76 | 18.92 | 18.84 | 16.79 | 16.58 |
+| stability | at least 45 deg | 74.16 | 73.23 | 72.09 | 71.23 | 74.68 | 73.88 | 74.23 | 73.22 | 75.73 | 74.79 |
+| startup | at most 5 us | 0.3879 | 0.4101 | 0.9467 | 0.976 | 0.6033 | 0.6321 | 0.1768 | 0.1946 | 0.305 | 0.3276 |
+| supply_kick | at most 0.01 | 0.001538 | 0.00144 | 0.001485 | 0.001385 | 0.001522 | 0.001427 | 0.001571 | 0.001476 | 0.001643 | 0.001536 |
 
-Every binding row is met at every locked corner. The noise figure at ff_hot (at most 3.92 dB)
-and the input IP3 at ss_cold and ss_hot (at least -11.74 and -11.36 dBm) are the closest to
-their limits. The design targets that leave room for extraction (noise figure 3.8 dB at tt,
-ss_cold, ss_hot and ff_cold and 4.0 dB at ff_hot, S11 -10 dB, power 26.5 mW at ff) are met,
-and the intercept target of -11.5 dBm is missed at ss_cold by 0.24 dB
-(doc/notes/iip3-cubic-range.md). The upper -3 dB corner misses its stretch goal at every
-corner.
-
-The gate resistance of the stage-1 devices enters no sign-off run, because the kit's MOS
-models have no gate resistance and extraction is capacitance only. It enters only through the
-recorded estimate of `make gate-study` (doc/notes/stage1-input-estimates.md): with the planned
-5 um fingers contacted at both ends it adds about 0.04 dB to the noise figure.
+Every binding row is met at every locked corner after extraction. The closest to their
+limits are the power at ff (26.96 mW against 27 mW), the input IP3 at ss_cold (-11.89 dBm
+against -12 dBm) and the noise figure at ff_hot (3.905 dB against 4.0 dB).
+doc/notes/extraction.md gives what extraction cost each row and why: mostly capacitance at
+the input and at out1 (S11 up to 2.4 dB worse, the upper -3 dB corner about 12% lower), and
+for the power, the kit's models, which shift the threshold of a 5 um finger further at the
+fast corners than that of one wide device. Of the design targets that were to leave room for
+extraction, S11 (-10 dB) and the noise figure (3.8 dB, 4.0 dB at ff_hot) are still met, the
+power target of 26.5 mW at ff is missed, and the intercept target of -11.5 dBm, missed at
+ss_cold on the schematic already (doc/notes/iip3-cubic-range.md), is missed there by 0.39 dB.
+The upper -3 dB corner misses its stretch goal at every corner.
 
 The rows of the model, the logic bench and the logic flow have no figure yet. They and every
 part of the specification that is not built yet stand in signoff/pending with their reasons,
 and doc/notes/ holds each design failure met so far.
+
+### The drawn core
+
+lna_stage1, lna_stage2 and lna_modesw are drawn in Magic by the short scripts in layout/,
+which place the kit's devices with magic::gencell and wire them. `make layout` writes
+build/layout/CELL.gds, which is never committed. The top places lna_stage2 and lna_modesw
+twice, so paths A and B are the same drawing. signoff/lna_core.toml (kind analog) runs DRC
+in the kit's KLayout deck and Magic's full rules, LVS against the schematics and the
+extraction of all three cells, with one block row each at tt, ss_hot, ff_cold and ff_hot.
+signoff/lna.toml names the same layouts in its [[cell]] entries, so every bench of every row
+simulates their extracted netlists, while lna_bias, lna_buffer, lna_decap, lna_detector and
+the decoder's kit cells stay schematic.
+
+| Cell | Size | Contents |
+|---|---|---|
+| lna_stage1 | 156.5 x 161.9 um | DC-block bank of 16 MIM units (30 x 30 um) with the bottom plates on rf_in; nfet of 80 and pfet of 74 fingers of 5 um in two rows, with dummies at the ends; RF1 between the rows; pfet coupling of two 29 x 29 um units; pfet gate resistor above the rows |
+| lna_stage2 | 102.0 x 104.0 um | inverter, coupling MIMs, RF2, load RL with its bank of four 30 x 30 um units |
+| lna_modesw | 12.4 x 12.6 um | series pfet of 12 fingers, gate shunt at the gate pin, output shunt at the out pin |
+
+The block rows of signoff/lna_core.toml, each on its cell alone with its bias from a kit pfet
+mirror unit at the typical current, without mismatch, from the run of `bash .ci/run` on
+revision a0b2e6c:
+
+| Row | Limit | tt | ss_hot | ff_cold | ff_hot |
+|---|---|---|---|---|---|
+| stage1_gain, vout1/vin into both second stages as R and C, 0.4 to 1.0 GHz | at least 7 | 8.40 | 7.60 | 9.42 | 7.57 |
+| stage2_gain, vout2/vout1 into the follower input at 0.7 GHz | at least 1.1 | 1.43 | 1.51 | 1.42 | 1.14 |
+| modesw_drop, series pfet at 1.3 mA | at most 60 mV | 35.8 mV | 45.6 mV | 28.8 mV | 37.1 mV |
+
+Magic's extraction puts 2057 fF of wiring capacitance in lna_stage1, 645 fF in lna_stage2 and
+62 fF in lna_modesw, of which about 82 fF for every 30 x 30 um MIM unit is the overlap of its
+plates that Magic adds beside the device (doc/notes/extraction.md).
+
+In stage 1 the drains of each row sit on a centre strap and the sources on straps on both
+sides, so the supply rails rather than out1 face the gate bars, and the out1 straps of both
+rows meet on a metal-4 riser at the right. ng feeds the bottom gate bar of the nfet along its
+length from the top-plate spine of the bank below it, and the top bar through metal-4 links
+at the ends of the row. The right-hand link is the only place where ng crosses out1, on metal 4
+over the metal-2 drain strap. Every gate finger
+has a poly contact in line with it at both ends, on a poly bar that the script adds, because
+the generator contacts alternate ends below 0.26 um. The faults met while drawing are in
+doc/notes/layout-drawing.md, and what extraction cost each row in doc/notes/extraction.md.
+
+The gate resistance of the stage-1 devices enters no sign-off run, because the kit's MOS
+models have no gate resistance and extraction is capacitance only. It enters only through
+`make gate-contacts`, which `make check` runs in CI: it reads the built stage-1 GDS with
+KLayout's Python module, fails on any finger without a poly contact in line with it at both
+ends, and estimates the gate resistance of the drawn fingers (1.00 ohm for the nfet, 1.36 ohm
+for the pfet). The recorded estimate of `make gate-study` (doc/notes/stage1-input-estimates.md)
+puts these at about 0.04 dB of noise figure.
+
+![lna_stage1](doc/plots/layout_lna_stage1.png)
+![lna_stage2](doc/plots/layout_lna_stage2.png)
+![lna_modesw](doc/plots/layout_lna_modesw.png)
+
+The pictures are drawn from the built GDS by doc/layout_png.py (`make layout-plots`).
 
 ### Outside CI
 
@@ -120,26 +180,35 @@ and doc/notes/ holds each design failure met so far.
 | `make returns` | noise and twotone with the mixer input returned to vss, AC-coupled and to 0.9 V | doc/notes/output-coupling.md |
 | `make gate-study` | noise with the estimated stage-1 gate resistance | doc/notes/stage1-input-estimates.md |
 | `make calibration` | the typical detector calibration, lna/calibration.json | |
+| `make schematic-rows` | every row with the drawn cells taken from their schematics | the schematic columns above |
+| `make layout-plots` | the pictures of the drawn cells in doc/plots/ | |
 
 ## Use
 
-On a fresh machine of this project's kind (ngspice, xschem, Yosys, signoff and the SKY130
-PDK under $PDK_ROOT installed):
+On a fresh machine of this project's kind (ngspice, xschem, Magic, Netgen, Yosys, signoff and
+the SKY130 PDK under $PDK_ROOT installed):
 
 ```
 python3 -m pip install -r requirements.txt && make tt
 bash .ci/run
 ```
 
-The first command builds every netlist and the decoder from source, runs the typical
-benches and prints the table of results. The second is the test command: it installs what
-it uses, builds everything, runs the pytest suite of the measurement code and the decoder,
-then `signoff run signoff/lna.toml`, and prints the pending list.
+The first command builds every netlist, the layouts and the decoder from source, runs the
+typical benches and prints the table of results. The second is the test command: it installs
+what it uses, builds everything, runs the pytest suite of the measurement code and the
+decoder and the gate-contact check, then `signoff run signoff/lna_core.toml` and `signoff run
+signoff/lna.toml`, and prints the pending list.
 
-Two circuit faults are planted as [[fault]] entries of signoff/lna.toml, each a patch under
-tests/faults/ that signoff applies to a copy: sel_a and sel_b crossed at the detector (must
-fail the detector row) and the gate of an output shunt in lna_modesw labelled vss instead of
-off (must fail the isolation row).
+Four faults are planted as [[fault]] entries, each a patch under tests/faults/ that signoff
+applies to a copy. In signoff/lna.toml, sel_a and sel_b crossed at the detector must fail the
+detector row, and the gate of the output shunt of lna_modesw on vss instead of off, in the
+schematic and the drawing alike, must fail the isolation row. In signoff/lna_core.toml, the
+pg route of stage 1 drawn into the vdd rail must fail LVS, and the stage-1 gate bars without
+their added contacts, which pass DRC and LVS, must fail `make gate-contacts`.
+
+signoff labels every figure of signoff/lna.toml "schematic" in its tables, although the
+drawn cells are simulated from their extractions (pending row netlist-label, a tool
+limitation). The figures of this README say which cells were extracted.
 
 signoff is a tool this project needs. It is the project's sign-off, and only SIGNOFF PASS on
 the last line of `signoff run` is signed off. While items stand in signoff/pending the run
@@ -177,16 +246,21 @@ amplitude follows from the committed typical calibration in lna/calibration.json
 | xschem/ | leaf schematics (lna_decap, lna_bias, lna_stage1, lna_stage2, lna_buffer, lna_modesw, lna_detector) and xschemrc |
 | spice/ | lna_top.spice, hand-written |
 | rtl/ | lna_ctrl.sv and its Yosys mapping to a transistor netlist of kit cells |
-| benches/ | ngspice testbenches of every row, the shared surroundings, benches/blocks/ for block benches, benches/probe_top.py (writes the probed top of the stability bench), benches/sweeps.mk and benches/gate_study.py (runs outside CI) |
-| lna/ | measurement code (numpy, scipy, scikit-rf) and the detector calibration |
-| signoff/ | configuration, the copy of the locked limits, pending list |
+| layout/ | Magic scripts of the drawn cells (lna_stage1, lna_stage2, lna_modesw) |
+| benches/ | ngspice testbenches of every row, the shared surroundings, benches/core/ for the block rows of the drawn cells, benches/blocks/ for block benches, benches/probe_top.py (writes the probed top of the stability bench), benches/sweeps.mk and benches/gate_study.py (runs outside CI) |
+| lna/ | measurement code (numpy, scipy, scikit-rf), the gate-contact check (KLayout's Python module) and the detector calibration |
+| signoff/ | lna.toml (every row, kind models), lna_core.toml (the drawn cells, kind analog), the copy of the locked limits, pending list |
 | tests/ | pytest suite, tests/cases/ (inputs the project writes), tests/faults/ (planted faults) |
-| doc/ | design_review.rst, notes/ (design failures with cause and fix, and the records of the runs outside CI), plots/, results_table.py |
+| doc/ | design_review.rst, notes/ (design failures with cause and fix, and the records of the runs outside CI), plots/, results_table.py, layout_png.py |
 
 ## CI run time
 
-A whole `bash .ci/run` of revision a169fe4 in a fresh clone with an empty HOME took
-17.7 minutes of wall time and 97 minutes of CPU on 8 cores, and ended SIGNOFF OPEN with exit
-code 0. The spec check took 461 s and the two planted faults 539 s, because each fault reruns
-its row at every corner and sample. On a machine of 2 cores it is expected to take about three
-times as long.
+A whole `bash .ci/run` of revision a0b2e6c in a fresh clone with an empty HOME took
+51.4 minutes of wall time and 294 minutes of CPU on 8 cores, and ended SIGNOFF PASS for
+lna_core and SIGNOFF OPEN for lna, with exit code 0. The spec check of lna took 1558 s and its
+two planted faults 1421 s, most of it the detector fault, which reruns the detector row at
+every corner and sample. The drawn cells, DRC, LVS, extraction and both layout faults took
+about 30 s, and pytest 54 s. This is above the 30 minutes that CI aims at, because the
+extracted core simulates every finger as a device of its own, which makes the transient
+benches four to five times slower than on the schematic (doc/notes/extraction.md). On a
+machine of 2 cores it is expected to take about three times as long.

@@ -6,7 +6,9 @@ other cells stay schematic. The table compares each row at the corner where its 
 figure is worst. The schematic column is `make schematic-rows` of revision d2213cb, which
 runs the same rows with the drawn cells taken from their schematics (without the wire-load
 estimates, which were removed when the cells were drawn). The extracted column is the signoff
-run of `bash .ci/run` named in the README. Both are worst over the eight mismatch samples.
+run of `bash .ci/run` on revision a0b2e6c, whose figures equal those of the signoff run of
+d74f73d except the detector row (recalibrated between them). Both are worst over the eight
+mismatch samples.
 
 | Row | Worst corner | Schematic | Extracted | Change |
 |---|---|---|---|---|
@@ -28,9 +30,11 @@ ringing after a supply kick falls by about 6%.
 
 Most of the loss is capacitance at the input and at out1. The stage-1 block bench
 (benches/core/stage1_core.sp) reads the input capacitance behind the pad at 0.7 GHz, Miller
-part included: 897 fF on the schematic and 1325 fF extracted at tt. With the 200 fF pad the
+part included. `signoff sim signoff/lna_core.toml stage1_core --corner tt` on revision
+d2213cb gave 897 fF with --schematic and 1325 fF on the extracted cell. With the 200 fF pad the
 input node holds about 1.53 pF, against the 1.5 pF that the plan allows. The main
-extracted couplings of lna_stage1 are listed below.
+couplings of lna_stage1 in the netlist of `signoff extract` at revision d74f73d are listed
+below.
 
 | Nets | Capacitance | Source |
 |---|---|---|
