@@ -5,6 +5,9 @@ sweep_empty :=
 sweep_space := $(sweep_empty) $(sweep_empty)
 sweep_list = $(subst $(sweep_space),$(sweep_comma),$(strip $(1)))
 
+# write the configuration held in the exported variable $(1)
+sweep_config = @mkdir -p $(@D) && printf '%s\n' "$$$(1)" > $@
+
 # crossings of process, supply, temperature and passives, run outside CI
 CROSSINGS := ff_hot_high_vdd ss_cold_high_vdd ss_hot_low_rc ff_cold_high_rc sf_hot fs_hot tt_hot \
 	sf_hot_low_rc sf_hot_high_rc fs_hot_low_rc fs_hot_high_rc sf_cold_low_rc sf_cold_high_rc fs_cold_low_rc fs_cold_high_rc
@@ -134,8 +137,7 @@ endef
 export CROSSING_CONFIG
 
 build/crossings/crossings.toml: benches/sweeps.mk
-	@mkdir -p $(@D)
-	printf '%s\n' "$$CROSSING_CONFIG" > $@
+	$(call sweep_config,CROSSING_CONFIG)
 
 # signoff sim exits 1 on a missed row as well as on a void run, so its status is
 # left to the gathering step, which fails on any run without figures. The block
@@ -216,8 +218,7 @@ endef
 export SCHEMATIC_CONFIG
 
 build/schematic/lna_schematic.toml: benches/sweeps.mk
-	@mkdir -p $(@D)
-	printf '%s\n' "$$SCHEMATIC_CONFIG" > $@
+	$(call sweep_config,SCHEMATIC_CONFIG)
 
 schematic-rows: all build/schematic/lna_schematic.toml
 	-signoff run build/schematic/lna_schematic.toml --only spec > build/schematic/run.log

@@ -5,7 +5,8 @@ The plan was reviewed before any circuit was designed, and a second set of cases
 through it later. Each entry gives the failing case, its severity, the fix taken in this
 design and the test or run that covers it. "Covered" means that the named bench or test
 exists and runs in CI now. "Waits" means that the part which closes the entry is not built
-yet, and the entry is on the pending list (signoff/pending).
+yet, and the entry is on the pending list (signoff/pending). "Not covered" means that no
+test holds the case, for the reason given.
 
 .. list-table::
    :header-rows: 1
@@ -281,4 +282,5 @@ schematics were being entered, and its findings were fixed before the runs recor
        contacts and guard ring.
      - low
      - 100 fingers of 20 x 20 um, 40,000 um2, which fits 0.05 mm2.
-     - Waits: an area check of lna_decap if it is drawn.
+     - Not covered: lna_decap is not drawn (only stage 1, the second stages and the mode
+       switches are), so its area stays the estimate.
