@@ -1,9 +1,9 @@
 CELLS := lna_decap lna_bias lna_stage1 lna_stage2 lna_buffer lna_modesw lna_detector
 XSCHEM := xschem -n -s -q -x --rcfile xschem/xschemrc --tcl 'set undo_type memory; set top_is_subckt 1'
 
-.PHONY: all netlists layout gate-contacts layout-plots ctrl test signoff check tt calibration clean
+.PHONY: all netlists layout model gate-contacts layout-plots ctrl test signoff check tt calibration clean
 
-all: netlists ctrl layout build/benches/lna_top_probed.spice
+all: netlists ctrl layout model build/benches/lna_top_probed.spice
 
 netlists: $(CELLS:%=build/xschem/%.spice)
 
@@ -35,6 +35,14 @@ build/xschem/%.spice: xschem/%.sch xschem/xschemrc
 	@grep -q '^\.subckt $* ' $@ || { echo "no subcircuit $* in $@"; rm -f $@; exit 1; }
 
 -include rtl/lna_ctrl.mk
+include flow/flow.mk
+
+# behavioural model; the model bench compiles its own copy in each run folder
+model: build/model/lna.osdi
+
+build/model/lna.osdi: model/lna.va
+	@mkdir -p build/model
+	openvaf $< -o $@
 include benches/sweeps.mk
 
 build/benches/lna_top_probed.spice: benches/probe_top.py spice/lna_top.spice build/xschem/lna_stage1.spice build/xschem/lna_stage2.spice

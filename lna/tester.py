@@ -1,0 +1,237 @@
+import argparse
+import csv
+import json
+import math
+import sys
+from dataclasses import dataclass
+from pathlib import Path
+
+from lna import MeasurementError
+from lna.detector import RESOLUTION, amplitude, load_calibration, step
+
+SOURCE_OHMS = 50.0
+TONE_DBM = -30.0
+PIN_RANGE = (0.0, 1.8)
+SPEC_GAIN_DB = 14.0
+# worst |predicted - true gain| of the detector row over the five locked
+# corners and eight mismatch samples on the extracted core, ci run of a0b2e6c
+DETECTOR_ERROR_DB = 0.2025
+LIMIT_DB = SPEC_GAIN_DB + DETECTOR_ERROR_DB
+
+FIELDS = ("en_a", "en_b", "det_sel", "tone_dbm", "tone_off_v", "tone_on_v")
+# (en_a, en_b, det_sel) -> (output read, whether that output is enabled)
+SETTINGS = {
+    (1, 0, 0): ("a", True),
+    (0, 1, 1): ("b", True),
+    (0, 1, 0): ("a", False),
+    (1, 0, 1): ("b", False),
+}
+OUTPUTS = ("a", "b")
+
+
+@dataclass(frozen=True)
+class Reading:
+    step_v: float
+    amplitude_v: float
+    gain_db: float
+    resolved: bool
+
+
+@dataclass(frozen=True)
+class Verdict:
+    output: str
+    enabled: Reading
+    disabled: Reading
+    finding: str
+    passed: bool
+
+
+def source_amplitude(tone_dbm):
+    """EMF amplitude of a source of this available power behind 50 ohm."""
+    return math.sqrt(8 * SOURCE_OHMS * 1e-3 * 10 ** (tone_dbm / 10))
+
+
+def number(value, name):
+    if isinstance(value, bool):
+        raise MeasurementError(f"{name} is {value!r}, not a number")
+    try:
+        result = float(value)
+    except (TypeError, ValueError):
+        raise MeasurementError(f"{name} is {value!r}, not a number") from None
+    if not math.isfinite(result):
+        raise MeasurementError(f"{name} is {value!r}, not a number")
+    return result
+
+
+def read(tone_dbm, tone_off_v, tone_on_v, k=None):
+    """Step, output amplitude and gain of one pair of voltmeter readings."""
+    k = load_calibration() if k is None else k
+    tone_dbm = number(tone_dbm, "tone_dbm")
+    levels = {"tone_off_v": number(tone_off_v, "tone_off_v"),
+              "tone_on_v": number(tone_on_v, "tone_on_v")}
+    for name, level in levels.items():
+        if not PIN_RANGE[0] <= level <= PIN_RANGE[1]:
+            raise MeasurementError(f"{name} = {level} V is outside the "
+                                   f"{PIN_RANGE[0]} to {PIN_RANGE[1]} V of det_out")
+
+    # readings come in whole digits, so half a digit of margin keeps float
+    # noise out of both comparisons
+    rise = levels["tone_on_v"] - levels["tone_off_v"]
+    if rise < -1.5 * RESOLUTION:
+        raise MeasurementError(f"tone on reads {-rise * 1e3:.4g} mV below tone off")
+    resolved = rise > 1.5 * RESOLUTION
+
+    # an unresolved step is taken as one digit, so its gain is an upper bound
+    output = amplitude(max(rise, RESOLUTION), k)
+    gain = 20 * math.log10(2 * output / source_amplitude(tone_dbm))
+    return Reading(rise, output, gain, resolved)
+
+
+def limit_step(k=None, tone_dbm=TONE_DBM):
+    """Smallest step that passes: the step at LIMIT_DB plus one digit."""
+    k = load_calibration() if k is None else k
+    output = 10 ** (LIMIT_DB / 20) * source_amplitude(tone_dbm) / 2
+    return step(output, k) + RESOLUTION
+
+
+def pin(value, name):
+    if isinstance(value, str):
+        value = value.strip()
+    if value in (0, 1, "0", "1") and not isinstance(value, bool):
+        return int(value)
+    raise MeasurementError(f"{name} is {value!r}, not 0 or 1")
+
+
+def readings(rows, k=None):
+    """The four settings of a record as {(output, enabled): Reading}."""
+    k = load_calibration() if k is None else k
+    result = {}
+    for index, row in enumerate(rows, start=1):
+        where = f"record row {index}"
+        if not isinstance(row, dict):
+            raise MeasurementError(f"{where} is not a set of fields")
+        missing = [name for name in FIELDS if row.get(name) in (None, "")]
+        extra = sorted(set(row) - set(FIELDS), key=str)
+        if missing or extra:
+            raise MeasurementError(f"{where}: missing {missing or 'nothing'}, "
+                                   f"unknown {extra or 'nothing'}")
+        setting = tuple(pin(row[name], f"{where} {name}")
+                        for name in ("en_a", "en_b", "det_sel"))
+        if setting not in SETTINGS:
+            raise MeasurementError(f"{where}: en_a, en_b, det_sel = {setting} "
+                                   "is not a setting of the procedure")
+        if SETTINGS[setting] in result:
+            raise MeasurementError(f"{where}: setting {setting} is read twice")
+        tone_dbm = number(row["tone_dbm"], f"{where} tone_dbm")
+        # the guard band holds only at the level of the detector row
+        if abs(tone_dbm - TONE_DBM) > 1e-3:
+            raise MeasurementError(f"{where}: tone of {tone_dbm} dBm, the "
+                                   f"procedure reads at {TONE_DBM} dBm")
+        try:
+            result[SETTINGS[setting]] = read(tone_dbm, row["tone_off_v"],
+                                             row["tone_on_v"], k)
+        except MeasurementError as error:
+            raise MeasurementError(f"{where}: {error}") from None
+
+    absent = [setting for setting, key in SETTINGS.items() if key not in result]
+    if absent:
+        raise MeasurementError(f"record lacks the settings {absent} "
+                               "(en_a, en_b, det_sel)")
+    return result
+
+
+def judge(rows, k=None):
+    """Verdict of each output from the four settings of one record."""
+    k = load_calibration() if k is None else k
+    table = readings(rows, k)
+    seen = {key: reading.resolved for key, reading in table.items()}
+    pattern = tuple(seen[(output, enabled)]
+                    for output in OUTPUTS for enabled in (True, False))
+
+    # (a enabled, a disabled, b enabled, b disabled) -> finding of both outputs
+    shared = {
+        (False, True, False, True): "crossed selection",
+        (True, False, False, True): "selection stuck on out_a",
+        (False, True, True, False): "selection stuck on out_b",
+    }
+    minimum = limit_step(k)
+    verdicts = {}
+    for output in OUTPUTS:
+        enabled, disabled = table[(output, True)], table[(output, False)]
+        if pattern in shared:
+            finding = shared[pattern]
+        elif not enabled.resolved and not disabled.resolved:
+            finding = "dead output"
+        elif disabled.resolved:
+            finding = ("step while disabled" if enabled.resolved
+                       else "step only while disabled")
+        elif enabled.step_v < minimum:
+            finding = "gain below limit"
+        else:
+            finding = "pass"
+        verdicts[output] = Verdict(output, enabled, disabled, finding,
+                                   finding == "pass")
+    return verdicts
+
+
+def load_record(path):
+    path = Path(path)
+    if not path.is_file():
+        raise MeasurementError(f"record {path} is missing")
+    text = path.read_text()
+    if path.suffix == ".json":
+        try:
+            rows = json.loads(text)
+        except ValueError as error:
+            raise MeasurementError(f"record {path.name} is not JSON ({error})") from None
+        if not isinstance(rows, list):
+            raise MeasurementError(f"record {path.name} is not a list of settings")
+        return rows
+    if path.suffix == ".csv":
+        reader = csv.DictReader(text.splitlines())
+        if reader.fieldnames is None:
+            raise MeasurementError(f"record {path.name} is empty")
+        rows = list(reader)
+        for index, row in enumerate(rows, start=1):
+            if None in row:
+                raise MeasurementError(f"record row {index} has more values "
+                                       "than the header")
+        return rows
+    raise MeasurementError(f"record {path.name} is neither .csv nor .json")
+
+
+def describe(verdict, minimum):
+    enabled = verdict.enabled
+    if verdict.finding in ("pass", "gain below limit"):
+        detail = (f"gain {enabled.gain_db:.2f} dB from a {enabled.step_v * 1e3:.1f} mV "
+                  f"step (at least {minimum * 1e3:.1f} mV)")
+    else:
+        detail = (f"step {enabled.step_v * 1e3:.1f} mV enabled, "
+                  f"{verdict.disabled.step_v * 1e3:.1f} mV disabled")
+    state = "pass" if verdict.passed else f"FAIL, {verdict.finding}"
+    return f"out_{verdict.output}: {state}, {detail}"
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(
+        prog="python3 -m lna.tester",
+        description="Judge the detector readings of one part.")
+    parser.add_argument("record", help="record of the four settings (.csv or .json)")
+    options = parser.parse_args(argv)
+    try:
+        k = load_calibration()
+        verdicts = judge(load_record(options.record), k)
+        minimum = limit_step(k)
+    except (MeasurementError, OSError) as error:
+        print(f"lna.tester: {error}", file=sys.stderr)
+        return 2
+
+    for verdict in verdicts.values():
+        print(describe(verdict, minimum))
+    passed = all(verdict.passed for verdict in verdicts.values())
+    print("PASS" if passed else "FAIL")
+    return 0 if passed else 1
+
+
+if __name__ == "__main__":
+    sys.exit(main())

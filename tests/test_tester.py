@@ -1,0 +1,223 @@
+import json
+import math
+import subprocess
+import sys
+import tomllib
+
+import pytest
+
+from conftest import CASES, ROOT
+from lna import MeasurementError, detector, tester
+
+K = detector.load_calibration()
+REST = 0.5243
+FULL = detector.step(0.085, K)
+
+# setting keys of a record: (en_a, en_b, det_sel)
+A_ON, B_OFF, B_ON, A_OFF = (1, 0, 0), (1, 0, 1), (0, 1, 1), (0, 1, 0)
+
+
+def row(setting, rise, rest=REST, tone_dbm=-30.0):
+    en_a, en_b, det_sel = setting
+    return {"en_a": str(en_a), "en_b": str(en_b), "det_sel": str(det_sel),
+            "tone_dbm": str(tone_dbm), "tone_off_v": f"{rest:.4f}",
+            "tone_on_v": f"{rest + rise:.4f}"}
+
+
+def record(steps):
+    return [row(setting, rise) for setting, rise in steps.items()]
+
+
+def healthy(a=FULL, b=FULL):
+    return {A_ON: a, B_OFF: 0.0, B_ON: b, A_OFF: 0.0}
+
+
+def findings(rows, k=K):
+    return {output: verdict.finding
+            for output, verdict in tester.judge(rows, k).items()}
+
+
+def test_source_amplitude():
+    assert tester.source_amplitude(-30) == pytest.approx(0.02, rel=1e-12)
+    assert tester.source_amplitude(-24) / tester.source_amplitude(-30) == \
+        pytest.approx(10 ** (6 / 20), rel=1e-12)
+
+
+@pytest.mark.parametrize("gain", [10.0, 14.2, 18.62, 22.0])
+@pytest.mark.parametrize("k", [K, 1.3])
+def test_known_step_gives_gain_back(gain, k):
+    output = 10 ** (gain / 20) * tester.source_amplitude(-30) / 2
+    rise = detector.step(output, k)
+    reading = tester.read(-30, 0.4, 0.4 + rise, k)
+    assert reading.resolved
+    assert reading.step_v == pytest.approx(rise, rel=1e-9)
+    assert reading.amplitude_v == pytest.approx(output, rel=1e-6)
+    assert reading.gain_db == pytest.approx(gain, abs=0.01)
+
+    # the same step behind a 6 dB stronger source is 6 dB less gain
+    louder = tester.read(-24, 0.4, 0.4 + rise, k)
+    assert louder.gain_db == pytest.approx(gain - 6, abs=0.01)
+
+
+def test_committed_calibration_is_the_default():
+    assert tester.read(-30, 0.5, 0.52).gain_db == tester.read(-30, 0.5, 0.52, K).gain_db
+
+
+def test_limits():
+    limits = tomllib.loads((ROOT / "signoff" / "lna.limits.toml").read_text())
+    gain_row = next(spec for spec in limits["spec"] if spec["name"] == "gain")
+    assert tester.SPEC_GAIN_DB == gain_row["min"]
+    assert tester.LIMIT_DB == pytest.approx(14.2025, abs=1e-9)
+
+    minimum = tester.limit_step(K)
+    floor = tester.read(-30, 0.5, 0.5 + minimum - detector.RESOLUTION, K)
+    assert floor.gain_db == pytest.approx(tester.LIMIT_DB, abs=1e-6)
+    assert tester.read(-30, 0.5, 0.5 + minimum, K).gain_db > tester.LIMIT_DB + 0.03
+
+
+def test_healthy_part_passes():
+    verdicts = tester.judge(record(healthy()), K)
+    assert [verdict.finding for verdict in verdicts.values()] == ["pass", "pass"]
+    assert all(verdict.passed for verdict in verdicts.values())
+    assert verdicts["a"].enabled.gain_db == pytest.approx(
+        20 * math.log10(2 * 0.085 / 0.02), abs=0.02)
+
+
+@pytest.mark.parametrize("low", ["a", "b"])
+def test_gain_limit_per_output(low):
+    minimum = tester.limit_step(K)
+    steps = {"a": minimum + 1e-6, "b": minimum + 1e-6}
+    steps[low] = minimum - 1e-6
+    rows = [{**row(key, 0.0), "tone_on_v": f"{REST + steps[output]:.9f}"}
+            for key, output in ((A_ON, "a"), (B_ON, "b"))]
+    rows += [row(B_OFF, 0.0), row(A_OFF, 0.0)]
+    result = findings(rows)
+    high = "b" if low == "a" else "a"
+    assert result == {low: "gain below limit", high: "pass"}
+
+
+def test_crossed_selection():
+    steps = {A_ON: 0.0, B_OFF: FULL, B_ON: 0.0, A_OFF: FULL}
+    assert findings(record(steps)) == {"a": "crossed selection",
+                                       "b": "crossed selection"}
+
+
+@pytest.mark.parametrize("stuck", ["a", "b"])
+def test_stuck_selection(stuck):
+    steps = ({A_ON: FULL, B_OFF: FULL, B_ON: 0.0, A_OFF: 0.0} if stuck == "a"
+             else {A_ON: 0.0, B_OFF: 0.0, B_ON: FULL, A_OFF: FULL})
+    verdicts = tester.judge(record(steps), K)
+    assert {verdict.finding for verdict in verdicts.values()} == \
+        {f"selection stuck on out_{stuck}"}
+    assert not any(verdict.passed for verdict in verdicts.values())
+
+
+@pytest.mark.parametrize("dead", ["a", "b"])
+def test_dead_output(dead):
+    steps = healthy(**{dead: 0.0})
+    live = "b" if dead == "a" else "a"
+    assert findings(record(steps)) == {dead: "dead output", live: "pass"}
+
+
+def test_output_left_on_while_disabled():
+    steps = healthy()
+    steps[B_OFF] = FULL
+    assert findings(record(steps)) == {"a": "pass", "b": "step while disabled"}
+
+
+def test_one_digit_is_no_step():
+    steps = healthy()
+    steps[B_OFF] = detector.RESOLUTION
+    steps[A_OFF] = -detector.RESOLUTION
+    assert findings(record(steps)) == {"a": "pass", "b": "pass"}
+    steps[A_OFF] = 2 * detector.RESOLUTION
+    assert findings(record(steps))["a"] == "step while disabled"
+
+
+def garble(change):
+    rows = record(healthy())
+    change(rows)
+    return rows
+
+
+GARBLED = {
+    "text": lambda rows: rows[0].update(tone_on_v="0.5x"),
+    "not a number": lambda rows: rows[0].update(tone_on_v="nan"),
+    "infinite": lambda rows: rows[1].update(tone_off_v="inf"),
+    "empty": lambda rows: rows[2].update(tone_off_v=""),
+    "falls with the tone": lambda rows: rows[0].update(
+        tone_on_v=f"{REST - 2 * detector.RESOLUTION:.4f}"),
+    "below the pin": lambda rows: rows[3].update(tone_off_v="-0.0100"),
+    "above the pin": lambda rows: rows[0].update(tone_on_v="1.8100"),
+    "missing field": lambda rows: rows[1].pop("tone_on_v"),
+    "unknown field": lambda rows: rows[1].update(gain="18"),
+    "missing setting": lambda rows: rows.pop(),
+    "setting twice": lambda rows: rows.append(dict(rows[0])),
+    "dual mode": lambda rows: rows[0].update(en_b="1"),
+    "pin level": lambda rows: rows[0].update(det_sel="2"),
+    "tone level": lambda rows: rows[2].update(tone_dbm="-20"),
+}
+
+
+@pytest.mark.parametrize("name", sorted(GARBLED))
+def test_garbled_record_fails(name):
+    with pytest.raises(MeasurementError):
+        tester.judge(garble(GARBLED[name]), K)
+
+
+def test_csv_and_json_agree(tmp_path):
+    rows = tester.load_record(CASES / "tester_tt.csv")
+    path = tmp_path / "record.json"
+    path.write_text(json.dumps(rows))
+    assert tester.judge(tester.load_record(path), K) == tester.judge(rows, K)
+
+
+@pytest.mark.parametrize("name, text", [
+    ("missing.csv", None),
+    ("empty.csv", ""),
+    ("long.csv", ",".join(tester.FIELDS) + "\n1,0,0,-30,0.5,0.52,7\n"),
+    ("record.json", "{"),
+    ("record.json", '{"en_a": 1}'),
+    ("record.txt", "1,0,0,-30,0.5,0.52\n"),
+])
+def test_unreadable_record_fails(tmp_path, name, text):
+    path = tmp_path / name
+    if text is not None:
+        path.write_text(text)
+    with pytest.raises(MeasurementError):
+        tester.judge(tester.load_record(path), K)
+
+
+def test_typical_run_record():
+    # tt at 27 c with the extracted core, where the bench's true gains are
+    # 18.620 dB (out_a) and 18.621 dB (out_b)
+    verdicts = tester.judge(tester.load_record(CASES / "tester_tt.csv"))
+    assert verdicts["a"].enabled.gain_db == pytest.approx(18.620, abs=0.05)
+    assert verdicts["b"].enabled.gain_db == pytest.approx(18.621, abs=0.05)
+    assert all(verdict.passed for verdict in verdicts.values())
+
+
+def run_tester(path):
+    return subprocess.run([sys.executable, "-m", "lna.tester", str(path)],
+                          cwd=ROOT, capture_output=True, text=True, timeout=60)
+
+
+def test_command(tmp_path):
+    run = run_tester(CASES / "tester_tt.csv")
+    assert run.returncode == 0, run.stderr
+    lines = run.stdout.splitlines()
+    assert lines[0].startswith("out_a: pass") and lines[1].startswith("out_b: pass")
+    assert lines[-1] == "PASS"
+
+    rows = record({A_ON: 0.0, B_OFF: FULL, B_ON: 0.0, A_OFF: FULL})
+    crossed = tmp_path / "crossed.json"
+    crossed.write_text(json.dumps(rows))
+    run = run_tester(crossed)
+    assert run.returncode == 1
+    assert "crossed selection" in run.stdout and run.stdout.splitlines()[-1] == "FAIL"
+
+    rows[0]["tone_on_v"] = "1.9"
+    crossed.write_text(json.dumps(rows))
+    run = run_tester(crossed)
+    assert run.returncode == 2 and run.stdout == ""
+    assert "outside" in run.stderr

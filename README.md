@@ -185,7 +185,7 @@ The pictures are drawn from the built GDS by doc/layout_png.py (`make layout-plo
 
 ## Use
 
-On a fresh machine of this project's kind (ngspice, xschem, Magic, Netgen, Yosys, signoff and
+On a fresh machine of this project's kind (ngspice, xschem, Magic, Netgen, Yosys, OpenVAF, Icarus, OpenROAD with its flow scripts in $FLOW_HOME, KLayout, signoff and
 the SKY130 PDK under $PDK_ROOT installed):
 
 ```
@@ -199,12 +199,38 @@ what it uses, builds everything, runs the pytest suite of the measurement code a
 decoder and the gate-contact check, then `signoff run signoff/lna_core.toml` and `signoff run
 signoff/lna.toml`, and prints the pending list.
 
-Four faults are planted as [[fault]] entries, each a patch under tests/faults/ that signoff
+Five faults are planted as [[fault]] entries, each a patch under tests/faults/ that signoff
 applies to a copy. In signoff/lna.toml, sel_a and sel_b crossed at the detector must fail the
-detector row, and the gate of the output shunt of lna_modesw on vss instead of off, in the
+detector row, sel_a and sel_b crossed in the decoder RTL must fail the logic row, and the gate of the output shunt of lna_modesw on vss instead of off, in the
 schematic and the drawing alike, must fail the isolation row. In signoff/lna_core.toml, the
 pg route of stage 1 drawn into the vdd rail must fail LVS, and the stage-1 gate bars without
 their added contacts, which pass DRC and LVS, must fail `make gate-contacts`.
+
+### Model, decoder and tester
+
+model/lna.va is a Verilog-A model of lna_top for OpenVAF (`make model` writes
+build/model/lna.osdi). It holds the input match as a resistance and a capacitance, the gain of
+each output with a second-order low corner, two poles and a zero, a cubic term per path, the
+mode pins (a disabled output is attenuated by the isolation, and both outputs together lower
+the gain a little), the detector law vt ln I0(A/(k vt)) with its tone-off level, and the supply
+current. The model row is one command bench, `python3 -m lna.model_bench`. At each corner it
+simulates the front end, one output path and the detector as blocks (benches/model/), fits the
+parameters (lna/model_fit.py), runs the compiled model in the testbench surroundings and
+compares the single-output gain at 0.7 GHz with lna_top as transistors. The fitted card of
+each corner is left in its run folder as lna_fitted.model. On the extracted core the error was
+0.19 dB at tt and 0.23 dB at ss_hot (signoff sim of the model bench in the working tree ahead
+of the commit that added it; the CI figures of every corner are in spec/values.csv of the run).
+
+The decoder has a self-checking Icarus testbench (benches/logic/) that runs rtl/lna_ctrl.sv
+and its Yosys netlist of kit cells against a reference table written apart from the RTL, over
+all 16 input vectors and from unknown inputs (`make logic`). flow/run_flow.sh runs the stock
+OpenROAD flow scripts on lna_ctrl with the sky130hd platform against a 10 ns virtual clock
+with a 5% derate, times the routed result at the slow and fast Liberty corners, and counts
+route DRC, GDS DRC, antenna and unrouted-net violations (`make flow`, results in build/flow).
+
+doc/tester.md is the production test procedure: one CW tone, a DC voltmeter on det_out,
+tone on minus tone off, and the gain through the committed typical calibration
+(`python3 -m lna.tester RECORD.csv`). The datasheet is not written yet (signoff/pending).
 
 signoff labels every figure of signoff/lna.toml "schematic" in its tables, although the
 drawn cells are simulated from their extractions (pending row netlist-label, a tool
@@ -246,12 +272,14 @@ amplitude follows from the committed typical calibration in lna/calibration.json
 | xschem/ | leaf schematics (lna_decap, lna_bias, lna_stage1, lna_stage2, lna_buffer, lna_modesw, lna_detector) and xschemrc |
 | spice/ | lna_top.spice, hand-written |
 | rtl/ | lna_ctrl.sv and its Yosys mapping to a transistor netlist of kit cells |
+| flow/ | the OpenROAD flow set-up of lna_ctrl and flow/run_flow.sh |
+| model/ | lna.va, the Verilog-A model |
 | layout/ | Magic scripts of the drawn cells (lna_stage1, lna_stage2, lna_modesw) |
-| benches/ | ngspice testbenches of every row, the shared surroundings, benches/core/ for the block rows of the drawn cells, benches/blocks/ for block benches, benches/probe_top.py (writes the probed top of the stability bench), benches/sweeps.mk and benches/gate_study.py (runs outside CI) |
-| lna/ | measurement code (numpy, scipy, scikit-rf), the gate-contact check (KLayout's Python module) and the detector calibration |
+| benches/ | ngspice testbenches of every row, the shared surroundings, benches/core/ for the block rows of the drawn cells, benches/blocks/ for block benches, benches/model/ for the model fit, benches/logic/ for the decoder testbench, benches/probe_top.py (writes the probed top of the stability bench), benches/sweeps.mk and benches/gate_study.py (runs outside CI) |
+| lna/ | measurement code (numpy, scipy, scikit-rf), the gate-contact check (KLayout's Python module), the detector calibration, the model fit and bench, and the tester computation |
 | signoff/ | lna.toml (every row, kind models), lna_core.toml (the drawn cells, kind analog), the copy of the locked limits, pending list |
 | tests/ | pytest suite, tests/cases/ (inputs the project writes), tests/faults/ (planted faults) |
-| doc/ | design_review.rst, notes/ (design failures with cause and fix, and the records of the runs outside CI), plots/, results_table.py, layout_png.py |
+| doc/ | tester.md, design_review.rst, notes/ (design failures with cause and fix, and the records of the runs outside CI), plots/, results_table.py, layout_png.py |
 
 ## CI run time
 
