@@ -1,7 +1,7 @@
 CELLS := lna_decap lna_bias lna_stage1 lna_stage2 lna_buffer lna_modesw lna_detector
 XSCHEM := xschem -n -s -q -x --rcfile xschem/xschemrc --tcl 'set undo_type memory; set top_is_subckt 1'
 
-.PHONY: all netlists layout model gate-contacts layout-plots ctrl test signoff check tt calibration clean
+.PHONY: all netlists layout model gate-contacts layout-plots ctrl test signoff check tt calibration clean typical datasheet
 
 all: netlists ctrl layout model build/benches/lna_top_probed.spice
 
@@ -66,6 +66,24 @@ tt: all
 	@for bench in $(TT_BENCHES); do signoff sim signoff/lna.toml $$bench --corner tt --samples 0 | head -n 1 || exit 1; done
 	@for bench in $(TT_BENCHES); do signoff sim signoff/lna.toml $$bench --corner tt | head -n 1 || exit 1; done
 	@for bench in $(TT_BENCHES); do tail -n +3 build/signoff/lna.sim.$$bench/spec/table.md; done
+
+# datasheet from a whole signoff run and the typical runs, outside CI
+TYPICAL := build/signoff/typical
+TYPICAL_BENCHES := ac noise twotone power detector function stability startup model logic flow detector_block mode_current
+RUN ?= signoff run of signoff/lna.toml on revision $(shell git rev-parse --short HEAD)
+TYPICAL_RUN ?= make typical on revision $(shell git rev-parse --short HEAD)
+
+typical: all
+	signoff sim signoff/lna.toml $(TYPICAL_BENCHES) --corner tt --samples 0 --out $(TYPICAL) -j 4
+
+datasheet:
+	python3 doc/plots/make_plots.py $(TYPICAL)/spec/ac/tt
+	python3 doc/plots/nf_plot.py $(TYPICAL)/spec/noise/tt
+	python3 doc/plots/detector_plot.py $(TYPICAL)/spec/detector_block/tt/run.log $(TYPICAL)/spec/detector/tt
+	python3 doc/model_curves.py $(TYPICAL)/spec/model/tt
+	python3 doc/datasheet.py build/signoff/lna/spec/values.csv --run "$(RUN)" \
+	  --typical $(TYPICAL) --typical-run "$(TYPICAL_RUN)" --model-plot-run "$(TYPICAL_RUN)" \
+	  --layout-plot-run "make layout-plots, $(TYPICAL_RUN)"
 
 # typical detector calibration, committed as lna/calibration.json
 calibration: all

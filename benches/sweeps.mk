@@ -224,3 +224,121 @@ schematic-rows: all build/schematic/lna_schematic.toml
 	-signoff run build/schematic/lna_schematic.toml --only spec > build/schematic/run.log
 	@tail -n 1 build/schematic/run.log
 	@test -s build/signoff/lna-schematic/spec/values.csv || { echo "no figures in build/signoff/lna-schematic"; exit 1; }
+
+# tester guard band: the tester's own conditions (1.8 V, 27 C) at each process corner and at
+# the two crossings of transistor and capacitor corners, the supply and temperature grid
+# around them, and the detector over mismatch at both crossings and where its error is
+# largest in the direction that lets a low part pass (ff with high passives, then ss_1v8)
+GUARD_CORNERS := tt ss_1v8 ff_1v8 ff_1v8_high_rc ss_1v8_low_rc
+GUARD_DETECTOR_SAMPLED := ff_1v8_high_rc ss_1v8_low_rc ss_1v8
+GUARD_DETECTOR_NOMINAL := tt ff_1v8
+GUARD_SAMPLES := 16
+
+# the extra corners and rows live under build/, away from the rows that CI runs. The rows
+# only bring the figures into spec/values.csv, and each takes the conditions (at) of a row of
+# signoff/lna.toml on the same bench, so that both are read from the same runs.
+define GUARD_CONFIG
+include = "signoff/lna.toml"
+name = "lna-guard-band"
+
+[[corner]]
+name = "ss_1v8"
+process = "ss"
+vdd = 1.8
+temp = 27
+res = "high"
+cap = "high"
+
+[[corner]]
+name = "ff_1v8"
+process = "ff"
+vdd = 1.8
+temp = 27
+res = "low"
+cap = "low"
+
+[[corner]]
+name = "ff_1v8_high_rc"
+process = "ff"
+vdd = 1.8
+temp = 27
+res = "high"
+cap = "high"
+
+[[corner]]
+name = "ss_1v8_low_rc"
+process = "ss"
+vdd = 1.8
+temp = 27
+res = "low"
+cap = "low"
+
+[[spec]]
+name = "guard_reading"
+figure = "ac.gain_900_single_db"
+min = 14
+unit = "dB"
+about = "gain at 900 MHz of each output read alone, the tester's reading"
+samples = 16
+
+[[spec]]
+name = "guard_band_gain"
+figure = "ac.gain_min_db"
+min = 14
+unit = "dB"
+about = "gain row's figure without mismatch"
+
+[[spec]]
+name = "guard_detector"
+figure = "detector.gain_error_high_db"
+max = 1.5
+unit = "dB"
+about = "predicted less true gain, higher of the two outputs"
+at = {temp = 27}
+samples = 16
+
+[[spec]]
+name = "guard_detector_nominal"
+figure = "detector.gain_error_high_db"
+max = 1.5
+unit = "dB"
+about = "predicted less true gain, higher of the two outputs, without mismatch"
+
+[[spec]]
+name = "guard_predicted_a"
+figure = "detector.gain_pred_a_db"
+min = 14
+unit = "dB"
+about = "gain of out_a predicted from the detector step"
+at = {temp = 27}
+samples = 16
+
+[[spec]]
+name = "guard_predicted_b"
+figure = "detector.gain_pred_b_db"
+min = 14
+unit = "dB"
+about = "gain of out_b predicted from the detector step"
+at = {temp = 27}
+samples = 16
+endef
+export GUARD_CONFIG
+
+build/guard_band/guard_band.toml: benches/sweeps.mk
+	$(call sweep_config,GUARD_CONFIG)
+
+# as in crossings, signoff's status is left to doc/guard_band.py, which fails on a missing
+# figure. The detector bench takes minutes a run on the extracted core, so it is sampled only
+# at three corners, and doc/guard_band.py fails if the runs without mismatch put one of the
+# two largest errors elsewhere.
+.PHONY: guard-band
+
+guard-band: all build/guard_band/guard_band.toml
+	-signoff sim build/guard_band/guard_band.toml ac --corner $(call sweep_list,$(GUARD_CORNERS)) \
+		--at vdd=1.62,1.8,1.98 --at temp=-40,27,85 --samples $(GUARD_SAMPLES) -j 3 \
+		--out build/guard_band/ac > build/guard_band/ac.txt
+	-signoff sim build/guard_band/guard_band.toml detector --corner $(call sweep_list,$(GUARD_DETECTOR_NOMINAL)) \
+		--samples 0 -j 3 --out build/guard_band/detector_nominal > build/guard_band/detector_nominal.txt
+	-signoff sim build/guard_band/guard_band.toml detector --corner $(call sweep_list,$(GUARD_DETECTOR_SAMPLED)) \
+		--samples $(GUARD_SAMPLES) -j 3 --out build/guard_band/detector_sampled > build/guard_band/detector_sampled.txt
+	python3 doc/guard_band.py

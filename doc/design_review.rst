@@ -284,3 +284,30 @@ schematics were being entered, and its findings were fixed before the runs recor
      - 100 fingers of 20 x 20 um, 40,000 um2, which fits 0.05 mm2.
      - Not covered: lna_decap is not drawn (only stage 1, the second stages and the mode
        switches are), so its area stays the estimate.
+   * - RL4
+     - The model was fitted at 0.7 GHz and compared only there. At tt it was 0.11 dB high at
+       0.4 GHz and 0.50 dB low at 1.0 GHz in single-output mode, 0.61 dB low at 1.0 GHz in
+       dual mode, and 0.40 dB optimistic on IIP3. The low corner sat on the first pole (both
+       111 MHz) with a fit residual of 2.05 dB, the dual-mode change was one flat step, and
+       the cubic stood ahead of both poles, so IIP3 and P1dB could not move with frequency.
+     - serious
+     - model/lna.va follows the circuit: input match, second-order low corner, stage-1 pole,
+       dual-mode dip at out1, the cubic of each path behind out1, then the output pole and
+       zero. The fit runs over 0.1 to 3 GHz with the low corner bounded to 1 to 100 MHz and the
+       poles to 1 to 100 GHz. The front-end block carries the supply package and lna_decap,
+       and the cubic comes from its two-tone run with both outputs on
+       (doc/notes/model-fit.md).
+     - Covered: rows model_band (gain at 0.4, 0.7 and 1.0 GHz, single and dual mode, at most
+       0.5 dB) and model_iip3 (against the model bench's own transistor two-tone run, at most
+       1.0 dB) at the five locked corners; tests/test_model_fit.py (low corner with two poles,
+       cubic behind a known pole); the planted fault follower_coupling_cap_decimal on row
+       model_gain_tt.
+   * - RL6
+     - CI took 45.6 minutes on a quiet machine and 98 minutes on a busy one. The crossed
+       detector fault reran the detector row at five corners and eight samples, 40 runs of
+       about 2.5 minutes on the extracted core, and the three faults of lna.toml took 3398 s.
+     - moderate
+     - Every fault of signoff/lna.toml fails a row at tt without mismatch: detector_tt (one
+       detector run), isolation_tt (one ac run), model_gain_tt (one model bench run) and the
+       logic row. The README records the time of each bench and fault.
+     - Covered: the faults check of signoff/lna.toml; CI run time in the README.

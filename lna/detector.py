@@ -90,7 +90,7 @@ def load_calibration(path=CALIBRATION):
 
 def figures(folder, calibration=CALIBRATION):
     k = load_calibration(calibration)
-    result, errors = {}, []
+    result, errors, excess = {}, [], []
     for output, name in RUNS.items():
         reading, output_amplitude, source = measure(Path(folder) / name, output)
         true = 20 * np.log10(2 * output_amplitude / source)
@@ -101,7 +101,9 @@ def figures(folder, calibration=CALIBRATION):
         result[f"gain_true_{output}_db"] = true
         result[f"gain_pred_{output}_db"] = predicted
         errors.append(abs(predicted - true))
-    return {"gain_error_db": max(errors), **result}
+        excess.append(predicted - true)
+    # signed, positive where the reading promises more gain than the output has
+    return {"gain_error_db": max(errors), "gain_error_high_db": max(excess), **result}
 
 
 def calibrate(folder, corner="tt"):

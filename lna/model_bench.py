@@ -7,12 +7,15 @@ from pathlib import Path
 import numpy as np
 
 from lna import MeasurementError
-from lna import model_fit
+from lna import model_fit, twotone
 from lna.raw import RawError, read_plot
 from lna.transient import timebase
 
 MODEL_SOURCE = Path("model/lna.va")
 BLOCKS = ("front", "path", "detector")
+REFERENCES = {"top": "transistor reference for the model",
+              "top_twotone": "transistor two-tone reference for the model"}
+FIGURES = "model_figures.txt"
 CARD_NAME = "lna_fitted"
 TONE_ON = 50e-9
 # ngspice reports most failures on stdout and still exits 0
@@ -76,47 +79,42 @@ def operating_point(folder, name, vector):
 
 
 def fit(folder, temperature):
-    front = read_plot(folder / "front_single_ac.raw", "ac")
-    front_dual = read_plot(folder / "front_ac.raw", "ac")
+    dual = read_plot(folder / "front_ac.raw", "ac")
+    single = read_plot(folder / "front_single_ac.raw", "ac")
     path = read_plot(folder / "path_ac.raw", "ac")
     path_off = read_plot(folder / "path_off_ac.raw", "ac")
-    frequency = front.scale.real
-    for plot in (front_dual, path, path_off):
+    frequency = single.scale.real
+    for plot in (dual, path, path_off):
         if plot.scale.size != frequency.size or np.any(plot.scale.real != frequency):
-            raise MeasurementError(f"{plot.source}: other frequencies than front_ac.raw")
+            raise MeasurementError(f"{plot.source}: other frequencies than {single.source}")
 
-    # input match and the transfer of each block, one output enabled
-    rin, cin = model_fit.input_match(frequency, front["v(rf_in)"], front["i(vmeter)"])
-    front_gain = front["v(out1)"] / front["v(rf_in)"]
-    dual_gain = front_dual["v(out1)"] / front_dual["v(rf_in)"]
+    # input match, then the gain ahead of out1 and behind it, output a alone
+    rin, cin = model_fit.input_match(frequency, single["v(rf_in)"], single["i(vmeter)"])
+    transfer = model_fit.input_transfer(frequency, rin, cin)
+    gain = model_fit.fit_gain(frequency, single["v(out1)"], single["v(out_a)"], transfer)
+    loading = model_fit.fit_dual(frequency, dual["v(out_a)"] / single["v(out_a)"])
     path_gain = path["v(out)"] / path["v(out1)"]
-    poles = model_fit.fit_poles(frequency, front_gain * path_gain)
     at_1g = np.argmin(np.abs(frequency - 1e9))
     isolation_db = 20 * np.log10(abs(path_gain[at_1g]) / abs(path_off["v(out)"][at_1g]
                                                           / path_off["v(out1)"][at_1g]))
 
-    # cubic terms of both blocks, referred to rf_in
-    def odd(name, nodes, frequencies):
-        straight = read_plot(folder / f"{name}.raw", "tran")
-        inverted = read_plot(folder / f"{name}_inverted.raw", "tran")
-        time, time_inverted = timebase(straight), timebase(inverted)
-        result = []
-        for node in nodes:
-            values = np.interp(time, time_inverted, inverted.real(node))
-            result.append(model_fit.odd_tones(time, straight.real(node), values, frequencies))
-        return result
-
+    # cubic of each path behind out1, from the amplifier with both outputs on
+    straight = read_plot(folder / "front_tone.raw", "tran")
+    inverted = read_plot(folder / "front_tone_inverted.raw", "tran")
+    time, time_inverted = timebase(straight), timebase(inverted)
     tones = model_fit.TONES
     products = (*tones, 2 * tones[0] - tones[1], 2 * tones[1] - tones[0])
-    front_in, = odd("front_tone", ["v(rf_in)"], tones)
-    front_out, = odd("front_tone", ["v(out1)"], products)
-    path_in, = odd("path_tone", ["v(out1)"], tones)
-    path_out, = odd("path_tone", ["v(out)"], products)
-    c_front, skew_front = model_fit.cubic(front_in, front_out)
-    c_path, skew_path = model_fit.cubic(path_in, path_out)
-    middle = np.argmin(np.abs(frequency - model_fit.MID_BAND))
-    c3 = model_fit.cascade_cubic(c_front, dual_gain[middle], c_path)
-    dual_db = 20 * np.log10(abs(dual_gain[middle]) / abs(front_gain[middle]))
+
+    def odd(node, frequencies):
+        return model_fit.odd_tones(time, straight.real(node),
+                                   np.interp(time, time_inverted, inverted.real(node)),
+                                   frequencies)
+
+    at_out1 = odd("v(out1)", tones)
+    c3, phase = {}, {}
+    for output in model_fit.OUTPUTS:
+        c3[output], phase[output] = model_fit.compressive_cubic(
+            at_out1, odd(f"v(out_{output})", products))
 
     # detector
     record = read_plot(folder / "detector_tone.raw", "tran")
@@ -134,38 +132,76 @@ def fit(folder, temperature):
 
     parameters = {
         "rin": rin, "cin": cin,
-        "gain_a": poles["gain"], "gain_b": poles["gain"],
-        "flow_a": poles["low_corner"], "flow_b": poles["low_corner"],
-        "fp1_a": poles["pole1"], "fp1_b": poles["pole1"],
-        "fp2_a": poles["pole2"], "fp2_b": poles["pole2"],
-        "fz_a": poles["zero"], "fz_b": poles["zero"],
-        "c3_a": c3, "c3_b": c3,
+        "gain1": gain["gain1"], "fcorner": gain["low_corner"],
+        "corner_q": gain["low_q"], "fp1": gain["pole1"],
+        "dual_db": loading["depth_db"], "dual_f": loading["centre"],
+        "dual_q": loading["q"],
+        "c3_a": c3["a"], "c3_b": c3["b"],
+        "gain_a": gain["gain2"], "gain_b": gain["gain2"],
+        "fp2_a": gain["pole2"], "fp2_b": gain["pole2"],
+        "fz_a": gain["zero"], "fz_b": gain["zero"],
         "vout_a": operating_point(folder, "path_op.raw", "v(out)"),
         "vout_b": operating_point(folder, "path_op.raw", "v(out)"),
         "vout_off": operating_point(folder, "path_off_op.raw", "v(out)"),
-        "isolation_db": isolation_db, "dual_db": dual_db,
+        "isolation_db": isolation_db,
         "det_k": detector["k"], "det_off": detector["off_level"],
         "det_tau": detector["tau"],
         "idd_core": idd_front - 2 * idd_follower,
         "idd_path": idd_follower, "idd_det": max(idd_detector, 0.0),
     }
-    # the input voltage per volt of source emf between the tones
-    input_to_source = float(np.interp(np.mean(tones), frequency, np.abs(front["v(rf_in)"])))
-    notes = {"input_to_source": input_to_source,
-             "pole_fit_residual_db": poles["residual_db"],
-             "cubic_skew_front": skew_front, "cubic_skew_path": skew_path,
-             "cubic_front_per_v2": c_front, "cubic_path_per_v2": c_path}
+
+    # residuals of the whole model against the block runs over the fitted band
+    inside = (frequency >= model_fit.FIT_BAND[0]) & (frequency <= model_fit.FIT_BAND[1])
+    dual_error = np.abs(
+        20 * np.log10(np.abs(model_fit.model_gain(parameters, frequency[inside], "a", True)
+                             / dual["v(out_a)"][inside])))
+    notes = {"fit_residual_db": gain["residual_db"],
+             "fit_band_residual_db": gain["band_residual_db"],
+             "fit_out1_residual_db": gain["out1_residual_db"],
+             "fit_dual_residual_db": float(dual_error.max()),
+             "cubic_phase_deg": max(phase.values())}
     return parameters, notes
 
 
-def gain_db(plot, output):
-    """Gain from the source emf at mid band."""
-    frequency = plot.scale
-    at = np.flatnonzero(np.isclose(frequency, model_fit.MID_BAND, rtol=1e-6))
+def gain_db(plot, output, frequency):
+    """Gain from the source emf at one frequency."""
+    at = np.flatnonzero(np.isclose(plot.scale.real, frequency, rtol=1e-6))
     if at.size != 1:
-        raise MeasurementError(f"{plot.source}: no point at "
-                               f"{model_fit.MID_BAND / 1e9:g} GHz")
+        raise MeasurementError(f"{plot.source}: no point at {frequency / 1e9:g} GHz")
     return float(20 * np.log10(2 * abs(plot[f"v(out_{output})"][at[0]])))
+
+
+def band_errors(folder):
+    """Model against transistors at the band edges and mid band, every mode.
+
+    Returns the single-output gains and errors at mid band of each output and
+    the worst error over the band points, modes and outputs, with where it is.
+    """
+    modes = {"a": ("a",), "b": ("b",), "dual": ("a", "b")}
+    mid, errors = {}, {}
+    for mode, outputs in modes.items():
+        transistor = read_plot(folder / f"top_{mode}.raw", "ac")
+        model = read_plot(folder / f"model_{mode}.raw", "ac")
+        for output in outputs:
+            for frequency in model_fit.BAND_POINTS:
+                gains = (gain_db(transistor, output, frequency), gain_db(model, output, frequency))
+                error = abs(gains[1] - gains[0])
+                if mode != "dual" and frequency == model_fit.MID_BAND:
+                    mid[output] = (*gains, error)
+                errors[f"{mode} out_{output} {frequency / 1e9:g} GHz"] = error
+    return mid, model_fit.worst(errors)
+
+
+def intercept_errors(folder):
+    """IIP3 of model and transistors in dual mode, each output, and the worst difference."""
+    transistor_pin, transistor = twotone.record_figures(folder, "top_twotone")
+    model_pin, model = twotone.record_figures(folder, "model_twotone")
+    if abs(transistor_pin - model_pin) > 0.01:
+        raise MeasurementError(f"tones of {transistor_pin:.3f} and {model_pin:.3f} dBm "
+                               "in the transistor and model runs")
+    error, _ = model_fit.worst({output: abs(model[output] - transistor[output])
+                                for output in model_fit.OUTPUTS})
+    return transistor, model, error
 
 
 def main():
@@ -182,9 +218,10 @@ def main():
     for block in BLOCKS:
         run(write_deck(folder, block, f"model fit block {block}",
                        [header, netlist, resolved_includes(root / f"benches/model/{block}.spice", root)]))
-    run(write_deck(folder, "top", "transistor reference for the model",
-                   [header, netlist, resolved_includes(root / "benches/lna_bench.spice", root),
-                    resolved_includes(root / "benches/model/top.spice", root)]))
+    for name, title in REFERENCES.items():
+        run(write_deck(folder, name, title,
+                       [header, netlist, resolved_includes(root / "benches/lna_bench.spice", root),
+                        resolved_includes(root / f"benches/model/{name}.spice", root)]))
 
     # fit, then the model in the same surroundings
     parameters, notes = fit(folder, temperature)
@@ -197,15 +234,22 @@ def main():
                     resolved_includes(root / "benches/model/model_top.spice", root)]))
 
     figures = {}
-    for output in ("a", "b"):
-        transistor = gain_db(read_plot(folder / f"top_{output}.raw", "ac"), output)
-        model = gain_db(read_plot(folder / f"model_{output}.raw", "ac"), output)
+    mid, (band_error, band_where) = band_errors(folder)
+    for output, (transistor, model, error) in mid.items():
         figures[f"transistor_gain_{output}_db"] = transistor
         figures[f"model_gain_{output}_db"] = model
-        figures[f"error_{output}_db"] = abs(model - transistor)
-    figures["gain_error_db"] = max(figures["error_a_db"], figures["error_b_db"])
-    figures["model_iip3_dbm"] = model_fit.intercept_dbm(parameters["c3_a"],
-                                                        notes.pop("input_to_source"))
+        figures[f"error_{output}_db"] = error
+    figures["gain_error_db"], _ = model_fit.worst(
+        {output: error for output, (_, _, error) in mid.items()})
+    figures["band_error_db"] = band_error
+    transistor_iip3, model_iip3, iip3_error = intercept_errors(folder)
+    for output in model_fit.OUTPUTS:
+        figures[f"transistor_iip3_{output}_dbm"] = transistor_iip3[output]
+        figures[f"model_iip3_{output}_dbm"] = model_iip3[output]
+    figures["iip3_error_db"] = iip3_error
+    figures["model_iip3_formula_dbm"] = min(
+        model_fit.model_intercept_dbm(parameters, np.mean(model_fit.TONES), output)
+        for output in model_fit.OUTPUTS)
     figures["det_k"] = parameters["det_k"]
     figures["rin_ohm"] = parameters["rin"]
     figures["cin_ff"] = parameters["cin"] * 1e15
@@ -214,7 +258,10 @@ def main():
     for name, value in figures.items():
         if not np.isfinite(value):
             raise MeasurementError(f"{name} is not finite")
-        print(f"{name} = {value:.6g}")
+    lines = [f"{name} = {value:.6g}" for name, value in figures.items()]
+    (folder / FIGURES).write_text("\n".join(lines) + "\n")
+    print("\n".join(lines))
+    print(f"worst band error at {band_where}")
 
 
 if __name__ == "__main__":

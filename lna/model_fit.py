@@ -7,12 +7,26 @@ from lna.detector import i0_inverse_log
 from lna.transient import resample, tone, window_points
 
 BAND = (0.4e9, 1.0e9)
+BAND_POINTS = (0.4e9, 0.7e9, 1.0e9)
 MID_BAND = 0.7e9
-POLE_FIT_RANGE = (10e6, 3e9)
+FIT_BAND = (0.1e9, 3e9)
 TONES = (800e6, 900e6)
 PERIOD = 10e-9
-POLE_BOUNDS = (1e7, 1e11)
-LOW_CORNER_BOUNDS = (1e3, 3e8)
+SOURCE_OHM = 50.0
+PAD_FARAD = 200e-15
+OUTPUTS = ("a", "b")
+
+# the low corner stays below the fitted band and the poles above the specified one
+LOW_CORNER_BOUNDS = (1e6, 0.1e9)
+POLE_BOUNDS = (1e9, 1e11)
+ZERO_BOUNDS = (0.1e9, 1e11)
+LOW_Q_BOUNDS = (0.2, 5.0)
+GAIN_BOUNDS = (1e-3, 1e3)
+BAND_WEIGHT = 3.0
+DUAL_DEPTH_BOUNDS = (-6.0, 6.0)
+DUAL_CENTRE_BOUNDS = (0.1e9, 3e9)
+DUAL_Q_BOUNDS = (0.1, 10.0)
+COMPRESSION_DB = 1.0
 
 
 def thermal_voltage(temperature_c):
@@ -43,82 +57,189 @@ def input_match(frequency, voltage, current, band=BAND):
     return 1 / conductance, capacitance
 
 
-def shape(frequency, low_corner, pole1, pole2, zero):
-    """Second-order high-pass corner, two real poles and a real zero.
-
-    The input, second-stage and output coupling capacitors give the low
-    corner, two of them close together, so it falls at 40 dB a decade. The
-    zero above the first pole follows the slow fall of stage 1 from its peak
-    near 150 MHz.
-    """
-    s = 1j * frequency
-    high_pass = (s / low_corner) / (1 + s / low_corner)
-    return high_pass ** 2 * (1 + s / zero) / (1 + s / pole1) / (1 + s / pole2)
+def input_transfer(frequency, rin, cin):
+    """V(rf_in) over the source emf, the model's input behind the pad and 50 ohm."""
+    admittance = 1 / rin + 2j * np.pi * np.asarray(frequency) * (cin + PAD_FARAD)
+    return 1 / (1 + SOURCE_OHM * admittance)
 
 
-def first_crossing(frequency, level, threshold):
-    """First frequency at which the level falls below the threshold."""
-    indices = np.flatnonzero(level < threshold)
-    if indices.size == 0:
-        return None
-    index = indices[0]
-    if index == 0:
-        return float(frequency[0])
-    f0, f1 = frequency[index - 1], frequency[index]
-    l0, l1 = level[index - 1], level[index]
-    return float(f0 * (f1 / f0) ** ((threshold - l0) / (l1 - l0)))
+def front_shape(frequency, low_corner, low_q, pole):
+    """Second-order low corner of the coupling capacitors and the stage-1 pole."""
+    s = 1j * np.asarray(frequency)
+    high_pass = (s / low_corner) ** 2 / (1 + s / (low_q * low_corner) + (s / low_corner) ** 2)
+    return high_pass / (1 + s / pole)
 
 
-def fit_poles(frequency, response, mid=MID_BAND, fit_range=POLE_FIT_RANGE):
-    """Gain, low corner, poles and zero whose magnitude follows the response.
+def output_shape(frequency, zero, pole):
+    s = 1j * np.asarray(frequency)
+    return (1 + s / zero) / (1 + s / pole)
 
-    The gain is set so that the fit meets the response exactly at mid band,
-    the frequency that the model is held to.
-    """
+
+def dual_shape(frequency, depth_db, centre, q):
+    """Change of out1 when both followers are on, a band-pass dip of the given depth."""
+    s = 1j * np.asarray(frequency) / centre
+    band_pass = (s / q) / (1 + s / q + s ** 2)
+    return 1 - (1 - 10 ** (depth_db / 20)) * band_pass
+
+
+def checked_response(frequency, response, fit_band=FIT_BAND):
     frequency = finite("response frequency", frequency)
     magnitude = finite("response", np.abs(response))
     if frequency.size != magnitude.size:
         raise MeasurementError("response and frequency differ in length")
     if np.any(np.diff(frequency) <= 0):
         raise MeasurementError("response frequencies do not rise")
-    if not frequency[0] <= mid <= frequency[-1]:
-        raise MeasurementError(f"response does not reach {mid / 1e9:g} GHz")
+    if frequency[0] > fit_band[0] * 1.001 or frequency[-1] < fit_band[1] * 0.999:
+        raise MeasurementError(f"response does not cover {fit_band[0] / 1e9:g} "
+                               f"to {fit_band[1] / 1e9:g} GHz")
     if np.any(magnitude <= 0):
         raise MeasurementError("response has a zero")
-    inside = (frequency >= fit_range[0]) & (frequency <= fit_range[1])
+    inside = (frequency >= fit_band[0]) & (frequency <= fit_band[1])
     if inside.sum() < 8:
         raise MeasurementError("fewer than eight response points to fit")
+    return frequency[inside], 20 * np.log10(magnitude[inside])
 
-    level = 20 * np.log10(magnitude)
-    reference = float(np.interp(np.log(mid), np.log(frequency), level))
 
-    # start from the -3 db points on either side of mid band
-    above, below = frequency > mid, frequency < mid
-    upper = first_crossing(frequency[above], level[above], reference - 3) or 3e9
-    lower = first_crossing(frequency[below][::-1], level[below][::-1], reference - 3) or 1e6
-    start = np.log10([np.clip(lower, *LOW_CORNER_BOUNDS), np.clip(upper, *POLE_BOUNDS),
-                      np.clip(3 * upper, *POLE_BOUNDS), np.clip(10 * upper, *POLE_BOUNDS)])
+def fit_levels(points, target, shape, start, lower, upper):
+    """Least-squares fit in dB of shape(points, *values) to target."""
+    start = np.clip(start, lower, upper)
 
-    points, target = frequency[inside], level[inside]
+    def residual(values):
+        return 20 * np.log10(np.abs(shape(points, *values))) - target
 
-    def residual(logs):
-        values = 10 ** logs
-        model = 20 * np.log10(np.abs(shape(points, *values)))
-        model_mid = 20 * np.log10(np.abs(shape(mid, *values)))
-        return model - model_mid + reference - target
-
-    lower_bounds = np.log10([LOW_CORNER_BOUNDS[0], *[POLE_BOUNDS[0]] * 3])
-    upper_bounds = np.log10([LOW_CORNER_BOUNDS[1], *[POLE_BOUNDS[1]] * 3])
-    result = least_squares(residual, start, bounds=(lower_bounds, upper_bounds),
+    result = least_squares(residual, start, bounds=(lower, upper),
                            xtol=1e-12, ftol=1e-12, max_nfev=4000)
     if not result.success:
-        raise MeasurementError(f"pole fit did not converge: {result.message}")
-    corner, pole1, pole2, zero = 10 ** result.x
-    pole1, pole2 = sorted((pole1, pole2))
-    gain = 10 ** (reference / 20) / abs(shape(mid, corner, pole1, pole2, zero))
-    return {"gain": float(gain), "low_corner": float(corner),
-            "pole1": float(pole1), "pole2": float(pole2), "zero": float(zero),
-            "residual_db": float(np.max(np.abs(result.fun)))}
+        raise MeasurementError(f"fit did not converge: {result.message}")
+    return result.x, float(np.max(np.abs(result.fun)))
+
+
+def fit_gain(frequency, out1, output, transfer, fit_band=FIT_BAND):
+    """Gain ahead of out1 and behind it, from the source emf to out1 and to an output.
+
+    transfer is V(rf_in) over the source emf as the model's input match gives
+    it, so that the fitted shapes carry what the match leaves out. The output
+    response counts three times inside the band, so that the fit spends its
+    error outside it.
+    """
+    points, out1_level = checked_response(frequency, out1, fit_band)
+    _, output_level = checked_response(frequency, output, fit_band)
+    inside = (np.asarray(frequency) >= fit_band[0]) & (np.asarray(frequency) <= fit_band[1])
+    transfer = np.asarray(transfer)[inside]
+    weight = np.where((points >= BAND[0]) & (points <= BAND[1]), BAND_WEIGHT, 1.0)
+
+    def levels(logs):
+        gain1, corner, q, pole1, gain2, zero, pole2 = 10 ** logs
+        ahead = transfer * gain1 * front_shape(points, corner, q, pole1)
+        total = ahead * gain2 * output_shape(points, zero, pole2)
+        return 20 * np.log10(np.abs(ahead)), 20 * np.log10(np.abs(total))
+
+    def residual(logs):
+        ahead, total = levels(logs)
+        return np.concatenate((weight * (total - output_level), ahead - out1_level))
+
+    bounds = [GAIN_BOUNDS, LOW_CORNER_BOUNDS, LOW_Q_BOUNDS, POLE_BOUNDS,
+              GAIN_BOUNDS, ZERO_BOUNDS, POLE_BOUNDS]
+    lower, upper = np.log10(np.transpose(bounds))
+    start = np.clip(np.log10([10 ** (out1_level.max() / 20), 30e6, 0.7, 2e9,
+                              10 ** ((output_level.max() - out1_level.max()) / 20),
+                              3e9, 3e9]), lower, upper)
+    result = least_squares(residual, start, bounds=(lower, upper),
+                           xtol=1e-12, ftol=1e-12, max_nfev=4000)
+    if not result.success:
+        raise MeasurementError(f"gain fit did not converge: {result.message}")
+    ahead, total = levels(result.x)
+    in_band = weight > 1
+    gain1, corner, q, pole1, gain2, zero, pole2 = (float(value) for value in 10 ** result.x)
+    return {"gain1": gain1, "low_corner": corner, "low_q": q, "pole1": pole1,
+            "gain2": gain2, "zero": zero, "pole2": pole2,
+            "residual_db": float(np.max(np.abs(total - output_level))),
+            "band_residual_db": float(np.max(np.abs(total - output_level)[in_band])),
+            "out1_residual_db": float(np.max(np.abs(ahead - out1_level)))}
+
+
+def fit_dual(frequency, ratio, fit_band=FIT_BAND):
+    """Depth, centre and quality of the dual-mode dip from the dual over single gain."""
+    points, target = checked_response(frequency, ratio, fit_band)
+
+    def shape(points, depth, centre, q):
+        return dual_shape(points, depth, 10 ** centre, 10 ** q)
+
+    deepest = points[np.argmax(np.abs(target))]
+    start = [target[np.argmax(np.abs(target))], np.log10(deepest), 0.0]
+    lower = [DUAL_DEPTH_BOUNDS[0], *np.log10([DUAL_CENTRE_BOUNDS[0], DUAL_Q_BOUNDS[0]])]
+    upper = [DUAL_DEPTH_BOUNDS[1], *np.log10([DUAL_CENTRE_BOUNDS[1], DUAL_Q_BOUNDS[1]])]
+    values, residual = fit_levels(points, target, shape, start, lower, upper)
+    return {"depth_db": float(values[0]), "centre": float(10 ** values[1]),
+            "q": float(10 ** values[2]), "residual_db": residual}
+
+
+def ahead_gain(parameters, frequency, dual):
+    """Source emf to the node of the cubic (out1), as the model computes it."""
+    gain = (input_transfer(frequency, parameters["rin"], parameters["cin"])
+            * parameters["gain1"]
+            * front_shape(frequency, parameters["fcorner"], parameters["corner_q"],
+                          parameters["fp1"]))
+    if dual:
+        gain = gain * dual_shape(frequency, parameters["dual_db"],
+                                 parameters["dual_f"], parameters["dual_q"])
+    return gain
+
+
+def behind_gain(parameters, frequency, output):
+    return parameters[f"gain_{output}"] * output_shape(
+        frequency, parameters[f"fz_{output}"], parameters[f"fp2_{output}"])
+
+
+def model_gain(parameters, frequency, output, dual):
+    """Small-signal gain from the source emf to an enabled output."""
+    return ahead_gain(parameters, frequency, dual) * behind_gain(parameters, frequency, output)
+
+
+def worst(errors):
+    """Largest of named errors, with its name."""
+    if not errors:
+        raise MeasurementError("no errors to compare")
+    values = {name: float(value) for name, value in errors.items()}
+    if not all(np.isfinite(value) for value in values.values()):
+        raise MeasurementError(f"an error is not finite: {values}")
+    name = max(values, key=values.get)
+    return values[name], name
+
+
+def dbm_of_emf_squared(emf_squared):
+    return float(10 * np.log10(emf_squared / (8 * SOURCE_OHM) / 1e-3))
+
+
+def model_intercept_dbm(parameters, centre, output, dual=True, spacing=100e6):
+    """Input IP3 of the model as the twotone bench takes it.
+
+    The tones sit at centre -/+ spacing/2 and the lower of the intercepts of
+    the two IM3 products is returned.
+    """
+    c3 = parameters[f"c3_{output}"]
+    if c3 >= 0:
+        raise MeasurementError(f"c3_{output} = {c3:.4g} is not compressive")
+    tones = (centre - spacing / 2, centre + spacing / 2)
+    ahead = [abs(ahead_gain(parameters, f, dual)) for f in tones]
+    result = []
+    for own, other in ((0, 1), (1, 0)):
+        product = 2 * tones[own] - tones[other]
+        ratio = (abs(behind_gain(parameters, tones[own], output))
+                 / abs(behind_gain(parameters, product, output))
+                 / (0.75 * abs(c3) * ahead[own] * ahead[other]))
+        result.append(dbm_of_emf_squared(ratio))
+    return min(result)
+
+
+def model_compression_dbm(parameters, frequency, output, dual=True):
+    """Input power of one tone at which the model's output falls 1 dB short."""
+    c3 = parameters[f"c3_{output}"]
+    if c3 >= 0:
+        raise MeasurementError(f"c3_{output} = {c3:.4g} is not compressive")
+    shortfall = 1 - 10 ** (-COMPRESSION_DB / 20)
+    amplitude_squared = shortfall * 4 / 3 / abs(c3)
+    return dbm_of_emf_squared(amplitude_squared / abs(ahead_gain(parameters, frequency, dual)) ** 2)
 
 
 def odd_tones(time, straight, inverted, frequencies, periods=2):
@@ -137,15 +258,14 @@ def odd_tones(time, straight, inverted, frequencies, periods=2):
             for frequency in frequencies]
 
 
-def cubic(inputs, outputs):
-    """Cubic coefficient c of y = g (x + c x^3) from a two-tone record.
+def cubic_products(inputs, outputs):
+    """Cubic coefficients c of y = g (x + c x^3) seen by the lower and the upper IM3 product.
 
     inputs holds the complex tones at 800 and 900 MHz at the block's input,
     outputs the tones and the products at 700 and 1000 MHz at its output.
     The linear gain at each product frequency is taken as the geometric
     extrapolation of the gains at the tones, so a delay through the block
-    drops out. Both products are used and their mean is returned with the
-    share of it that is out of phase with a memoryless cubic.
+    drops out. A memoryless cubic gives two equal real coefficients.
     """
     x1, x2 = (complex(value) for value in inputs)
     y1, y2, low, high = (complex(value) for value in outputs)
@@ -156,26 +276,25 @@ def cubic(inputs, outputs):
     g1, g2 = y1 / x1, y2 / x2
     c_low = 4 / 3 * low / (g1 ** 2 / g2 * x1 ** 2 * np.conj(x2))
     c_high = 4 / 3 * high / (g2 ** 2 / g1 * x2 ** 2 * np.conj(x1))
-    mean = (c_low + c_high) / 2
-    if not np.isfinite(mean):
+    if not (np.isfinite(c_low) and np.isfinite(c_high)):
         raise MeasurementError("cubic coefficient is not finite")
-    return float(mean.real), float(abs(mean.imag) / abs(mean))
+    return c_low, c_high
 
 
-def cascade_cubic(c_first, gain_first, c_second):
-    """Cubic coefficient of two blocks in cascade, referred to the first's input."""
-    return c_first + abs(gain_first) ** 2 * c_second
+def compressive_cubic(inputs, outputs):
+    """Compressive cubic coefficient that gives the larger IM3 product, and its phase.
 
-
-def intercept_dbm(c3, gain_to_source=0.5, resistance=50.0):
-    """IIP3 of y = x + c3 x^3 as available power from the source.
-
-    gain_to_source is the input voltage over the source emf (0.5 when matched).
+    The products of the amplifier turn in phase with the memory of its stages,
+    by up to about 100 degrees at the slow cold corner, so the real part of
+    their mean can even change sign. The magnitude of the larger product sets
+    the intercept, and the sign is that of compression, as the gain of the
+    amplifier falls at large signal. The phase is that of the larger product from the negative
+    real axis, in degrees.
     """
-    if c3 >= 0:
-        return np.inf
-    amplitude = np.sqrt(4 / 3 / abs(c3)) / gain_to_source
-    return float(10 * np.log10(amplitude ** 2 / (8 * resistance) / 1e-3))
+    larger = max(cubic_products(inputs, outputs), key=abs)
+    if larger == 0:
+        raise MeasurementError("the two-tone record holds no IM3 product")
+    return -float(abs(larger)), float(abs(np.degrees(np.angle(-larger))))
 
 
 def detector_constants(time, det_out, tone_at_output, tone_on, temperature_c,
@@ -210,3 +329,23 @@ def model_card(name, parameters):
     lines = [f".model {name} lna"]
     lines += [f"+ {key}={value:.9g}" for key, value in parameters.items()]
     return "\n".join(lines) + "\n"
+
+
+def read_card(text):
+    """Parameters of a .model card written by model_card."""
+    lines = [line.strip() for line in text.splitlines() if line.strip()]
+    if not lines or not lines[0].lower().startswith(".model"):
+        raise MeasurementError("no .model line at the start of the card")
+    parameters = {}
+    for line in lines[1:]:
+        if not line.startswith("+"):
+            raise MeasurementError(f"card line '{line}' does not continue the model")
+        for item in line[1:].split():
+            key, separator, value = item.partition("=")
+            if not separator:
+                raise MeasurementError(f"card item '{item}' holds no value")
+            try:
+                parameters[key.lower()] = float(value)
+            except ValueError:
+                raise MeasurementError(f"card item '{item}' holds no number") from None
+    return parameters

@@ -3,7 +3,7 @@ import math
 import os
 import sys
 
-from lna import MeasurementError, detector, loop, noise, rf, transient, twotone
+from lna import MeasurementError, detector, loop, mode_current, noise, rf, transient, twotone
 
 BENCHES = {
     "ac": rf.figures,
@@ -14,6 +14,7 @@ BENCHES = {
     "detector": detector.figures,
     "stability": loop.figures,
     "startup": transient.startup_figures,
+    "mode_current": mode_current.figures,
 }
 
 

@@ -9,6 +9,8 @@ from lna.raw import read_plot
 BAND = (0.4e9, 1.0e9)
 Z0 = 50.0
 MODES = {"dual": ("a", "b"), "a": ("a",), "b": ("b",)}
+# the tester reads each output alone at this tone
+READING = 0.9e9
 
 
 def interpolate_log(frequency, values, at):
@@ -79,11 +81,12 @@ def figures(folder):
         s11 = input_match(plot).s_db[:, 0, 0]
         matches[mode] = band(frequency, s11)[1].max()
 
-    isolation = {}
+    isolation, readings = {}, {}
     for mode, active, off in (("a", "a", "b"), ("b", "b", "a")):
         plot = plots[mode]
         ratio = gain_db(plot, active) - gain_db(plot, off)
         isolation[mode] = at_frequency(plot.scale, ratio, 1.0e9)
+        readings[mode] = at_frequency(plot.scale, gain_db(plot, active), READING)
 
     dual = plots["dual"]
     stages = {"stage1_gain": ("out1", "rf_in"),
@@ -95,7 +98,9 @@ def figures(folder):
     result = {"gain_min_db": min(gains.values()),
               "s11_max_db": max(matches.values()),
               "isolation_min_db": min(isolation.values()),
-              "f3db_min_ghz": min(corners.values())}
+              "f3db_min_ghz": min(corners.values()),
+              "gain_900_single_db": min(readings.values())}
+    result["gain_offset_db"] = result["gain_900_single_db"] - result["gain_min_db"]
     for label, value in gains.items():
         result[f"gain_{label}_db"] = value
     for mode, value in matches.items():
@@ -104,6 +109,8 @@ def figures(folder):
         result[f"f3db_{label}_ghz"] = value
     for mode, value in isolation.items():
         result[f"isolation_{mode}_db"] = value
+    for mode, value in readings.items():
+        result[f"gain_900_{mode}_db"] = value
     for name, (top, bottom) in stages.items():
         ratio = np.abs(dual[top] / dual[bottom])
         result[name] = at_frequency(dual.scale, ratio, 0.7e9)

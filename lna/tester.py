@@ -13,10 +13,7 @@ SOURCE_OHMS = 50.0
 TONE_DBM = -30.0
 PIN_RANGE = (0.0, 1.8)
 SPEC_GAIN_DB = 14.0
-# worst |predicted - true gain| of the detector row over the five locked
-# corners and eight mismatch samples on the extracted core, ci run of a0b2e6c
-DETECTOR_ERROR_DB = 0.2025
-LIMIT_DB = SPEC_GAIN_DB + DETECTOR_ERROR_DB
+GUARD_BAND = Path(__file__).with_name("guard_band.json")
 
 FIELDS = ("en_a", "en_b", "det_sel", "tone_dbm", "tone_off_v", "tone_on_v")
 # (en_a, en_b, det_sel) -> (output read, whether that output is enabled)
@@ -87,10 +84,37 @@ def read(tone_dbm, tone_off_v, tone_on_v, k=None):
     return Reading(rise, output, gain, resolved)
 
 
-def limit_step(k=None, tone_dbm=TONE_DBM):
-    """Smallest step that passes: the step at LIMIT_DB plus one digit."""
+def load_limit(path=GUARD_BAND):
+    """Pass limit on the gain, the specification's plus the guard band."""
+    path = Path(path)
+    if not path.is_file():
+        raise MeasurementError(f"guard band {path.name} is missing; make it with "
+                               "python3 doc/guard_band.py")
+    try:
+        table = json.loads(path.read_text())
+        spec = number(table["spec_gain_db"], "spec_gain_db")
+        limit = number(table["limit_db"], "limit_db")
+        terms = [number(term["value_db"], f"term {term['name']}")
+                 for term in table["terms"]]
+    except (ValueError, KeyError, TypeError) as error:
+        raise MeasurementError(f"guard band {path.name} is unreadable ({error})") from None
+    if spec != SPEC_GAIN_DB:
+        raise MeasurementError(f"guard band {path.name} is built on {spec} dB, "
+                               f"the gain row asks for {SPEC_GAIN_DB} dB")
+    if not terms or abs(spec + sum(terms) - limit) > 1e-9:
+        raise MeasurementError(f"guard band {path.name}: limit {limit} dB is not "
+                               f"{spec} dB plus its terms")
+    if limit < SPEC_GAIN_DB:
+        raise MeasurementError(f"guard band {path.name}: limit {limit} dB lies below "
+                               f"the gain row's {SPEC_GAIN_DB} dB")
+    return limit
+
+
+def limit_step(k=None, tone_dbm=TONE_DBM, limit_db=None):
+    """Smallest step that passes: the step at the pass limit plus one digit."""
     k = load_calibration() if k is None else k
-    output = 10 ** (LIMIT_DB / 20) * source_amplitude(tone_dbm) / 2
+    limit_db = load_limit() if limit_db is None else limit_db
+    output = 10 ** (limit_db / 20) * source_amplitude(tone_dbm) / 2
     return step(output, k) + RESOLUTION
 
 
@@ -140,7 +164,7 @@ def readings(rows, k=None):
     return result
 
 
-def judge(rows, k=None):
+def judge(rows, k=None, limit_db=None):
     """Verdict of each output from the four settings of one record."""
     k = load_calibration() if k is None else k
     table = readings(rows, k)
@@ -154,7 +178,7 @@ def judge(rows, k=None):
         (True, False, False, True): "selection stuck on out_a",
         (False, True, True, False): "selection stuck on out_b",
     }
-    minimum = limit_step(k)
+    minimum = limit_step(k, limit_db=limit_db)
     verdicts = {}
     for output in OUTPUTS:
         enabled, disabled = table[(output, True)], table[(output, False)]
@@ -217,11 +241,14 @@ def main(argv=None):
         prog="python3 -m lna.tester",
         description="Judge the detector readings of one part.")
     parser.add_argument("record", help="record of the four settings (.csv or .json)")
+    parser.add_argument("--guard-band", default=str(GUARD_BAND),
+                        help="pass limit and its terms (default lna/guard_band.json)")
     options = parser.parse_args(argv)
     try:
         k = load_calibration()
-        verdicts = judge(load_record(options.record), k)
-        minimum = limit_step(k)
+        limit = load_limit(options.guard_band)
+        verdicts = judge(load_record(options.record), k, limit)
+        minimum = limit_step(k, limit_db=limit)
     except (MeasurementError, OSError) as error:
         print(f"lna.tester: {error}", file=sys.stderr)
         return 2

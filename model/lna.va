@@ -15,33 +15,43 @@ module lna(rf_in, out_a, out_b, det_out, en_a, en_b, test_en, det_sel, vdd, vss)
     (*desc="input capacitance at rf_in, pad excluded", units="F"*)
     parameter real cin = 1.5e-12 from [0:1e-10];
 
-    // gain and poles of each path, from rf_in to its output
-    (*desc="mid-band voltage gain of path a, rf_in to out_a", units="V/V"*)
-    parameter real gain_a = 7.0 from (0:1e3);
-    (*desc="mid-band voltage gain of path b, rf_in to out_b", units="V/V"*)
-    parameter real gain_b = 7.0 from (0:1e3);
-    (*desc="low-frequency corner of path a, second order", units="Hz"*)
-    parameter real flow_a = 30e6 from (0:inf);
-    (*desc="low-frequency corner of path b, second order", units="Hz"*)
-    parameter real flow_b = 30e6 from (0:inf);
-    (*desc="first pole of path a", units="Hz"*)
-    parameter real fp1_a = 2e9 from (0:inf);
-    (*desc="second pole of path a", units="Hz"*)
-    parameter real fp2_a = 5e9 from (0:inf);
-    (*desc="zero of path a", units="Hz"*)
-    parameter real fz_a = 1e10 from (0:inf);
-    (*desc="zero of path b", units="Hz"*)
-    parameter real fz_b = 1e10 from (0:inf);
-    (*desc="first pole of path b", units="Hz"*)
-    parameter real fp1_b = 2e9 from (0:inf);
-    (*desc="second pole of path b", units="Hz"*)
-    parameter real fp2_b = 5e9 from (0:inf);
+    // rf_in to out1
+    (*desc="voltage gain from rf_in to out1 between the low corner and the stage-1 pole", units="V/V"*)
+    parameter real gain1 = 12.0 from (0:1e3);
+    (*desc="second-order low corner of the coupling capacitors", units="Hz"*)
+    parameter real fcorner = 50e6 from (0:inf);
+    (*desc="quality factor of the low corner", units=""*)
+    parameter real corner_q = 0.7 from (0:100);
+    (*desc="stage-1 pole at out1", units="Hz"*)
+    parameter real fp1 = 1.3e9 from (0:inf);
 
-    // third-order term of each path, y = x + c3 x^3 referred to rf_in
-    (*desc="cubic coefficient of path a referred to rf_in, negative when compressive", units="1/V^2"*)
-    parameter real c3_a = -10.0 from [-1e6:1e6];
-    (*desc="cubic coefficient of path b referred to rf_in, negative when compressive", units="1/V^2"*)
-    parameter real c3_b = -10.0 from [-1e6:1e6];
+    // loading of out1 by the second follower in dual mode
+    (*desc="gain change at out1 with both outputs enabled, at the centre of the dip", units="dB"*)
+    parameter real dual_db = 0 from [-20:20];
+    (*desc="centre frequency of the dual-mode dip", units="Hz"*)
+    parameter real dual_f = 1e9 from (0:inf);
+    (*desc="quality factor of the dual-mode dip", units=""*)
+    parameter real dual_q = 0.7 from (0:100);
+
+    // third-order term of each path at out1, y = u + c3 u^3
+    (*desc="cubic coefficient of path a referred to out1, negative when compressive", units="1/V^2"*)
+    parameter real c3_a = -1.0 from [-1e6:1e6];
+    (*desc="cubic coefficient of path b referred to out1, negative when compressive", units="1/V^2"*)
+    parameter real c3_b = -1.0 from [-1e6:1e6];
+
+    // out1 to each output
+    (*desc="voltage gain from out1 to out_a below the output pole", units="V/V"*)
+    parameter real gain_a = 0.9 from (0:1e3);
+    (*desc="voltage gain from out1 to out_b below the output pole", units="V/V"*)
+    parameter real gain_b = 0.9 from (0:1e3);
+    (*desc="output pole of path a", units="Hz"*)
+    parameter real fp2_a = 3e9 from (0:inf);
+    (*desc="output pole of path b", units="Hz"*)
+    parameter real fp2_b = 3e9 from (0:inf);
+    (*desc="output zero of path a", units="Hz"*)
+    parameter real fz_a = 1e10 from (0:inf);
+    (*desc="output zero of path b", units="Hz"*)
+    parameter real fz_b = 1e10 from (0:inf);
 
     // outputs
     (*desc="dc level of out_a when enabled", units="V"*)
@@ -52,8 +62,6 @@ module lna(rf_in, out_a, out_b, det_out, en_a, en_b, test_en, det_sel, vdd, vss)
     parameter real vout_off = 0.0 from [-2:2];
     (*desc="attenuation of a disabled output against its enabled gain at 1 GHz", units="dB"*)
     parameter real isolation_db = 40 from [0:200];
-    (*desc="gain change of each output with both enabled, against one alone", units="dB"*)
-    parameter real dual_db = 0 from [-20:20];
     (*desc="output resistance of each path", units="Ohm"*)
     parameter real rout = 1 from (0:1e6);
 
@@ -68,7 +76,7 @@ module lna(rf_in, out_a, out_b, det_out, en_a, en_b, test_en, det_sel, vdd, vss)
     parameter real det_rout = 5e3 from (0:1e9);
 
     // supply
-    (*desc="supply current of bias, stage 1 and both second stages", units="A"*)
+    (*desc="supply current of bias, stage 1, both second stages and the idle detector", units="A"*)
     parameter real idd_core = 10e-3 from [0:1];
     (*desc="supply current of one enabled output follower", units="A"*)
     parameter real idd_path = 1e-3 from [0:1];
@@ -79,15 +87,25 @@ module lna(rf_in, out_a, out_b, det_out, en_a, en_b, test_en, det_sel, vdd, vss)
     (*desc="width of the mode pin transition", units="V"*)
     parameter real vlogic_width = 0.02 from (0:1);
 
-    electrical low_a, low_b, low2_a, low2_b, zero_a, zero_b, poly_a, poly_b, pole1_a, pole1_b, pole2_a, pole2_b, hold;
+    electrical low, low_rate, pole1, dip, dip_rate, pole2_a, pole2_b, hold;
 
-    real supply, on_a, on_b, test, pick_b, x_a, x_b, y_a, y_b, scale_a, scale_b;
-    real leak, dual, sense, vt;
+    real supply, on_a, on_b, test, pick_b, both, leak, vt;
+    real w_low, w_pole1, w_dip, high, u, y_a, y_b, x_a, x_b, scale_a, scale_b, sense;
 
     analog function real level;
         input v, threshold, width;
         real v, threshold, width;
         level = 0.5 * (1 + tanh((v - threshold) / width));
+    endfunction
+
+    // third-order polynomial, held at its turning point beyond it
+    analog function real compress;
+        input x, c3;
+        real x, c3;
+        if (c3 < 0 && x * x > -1 / (3 * c3))
+            compress = (x > 0 ? 1 : -1) * (2.0 / 3) * sqrt(-1 / (3 * c3));
+        else
+            compress = x + c3 * x * x * x;
     endfunction
 
     analog begin
@@ -96,61 +114,51 @@ module lna(rf_in, out_a, out_b, det_out, en_a, en_b, test_en, det_sel, vdd, vss)
         on_b = level(V(en_b, vss), supply / 2, vlogic_width);
         test = level(V(test_en, vss), supply / 2, vlogic_width);
         pick_b = level(V(det_sel, vss), supply / 2, vlogic_width);
+        both = on_a * on_b;
         leak = pow(10, -isolation_db / 20);
-        dual = 1 + on_a * on_b * (pow(10, dual_db / 20) - 1);
         vt = $vt;
+        w_low = `M_TWO_PI * fcorner;
+        w_pole1 = `M_TWO_PI * fp1;
+        w_dip = `M_TWO_PI * dual_f;
 
         // input match
         I(rf_in, vss) <+ V(rf_in, vss) / rin + cin * ddt(V(rf_in, vss));
 
-        // low-frequency corner: two high-passes, each its input minus its low-pass
-        I(low_a) <+ V(low_a) - V(rf_in, vss);
-        I(low_a) <+ ddt(V(low_a)) / (`M_TWO_PI * flow_a);
-        I(low2_a) <+ V(low2_a) - (V(rf_in, vss) - V(low_a));
-        I(low2_a) <+ ddt(V(low2_a)) / (`M_TWO_PI * flow_a);
-        x_a = V(rf_in, vss) - V(low_a) - V(low2_a);
-        I(low_b) <+ V(low_b) - V(rf_in, vss);
-        I(low_b) <+ ddt(V(low_b)) / (`M_TWO_PI * flow_b);
-        I(low2_b) <+ V(low2_b) - (V(rf_in, vss) - V(low_b));
-        I(low2_b) <+ ddt(V(low2_b)) / (`M_TWO_PI * flow_b);
-        x_b = V(rf_in, vss) - V(low_b) - V(low2_b);
+        // low corner: a state-variable section, its high-pass output
+        // h = x - low - low_rate / q for H = (s/w)^2 / (1 + s/(q w) + (s/w)^2)
+        I(low) <+ ddt(V(low)) / w_low - V(low_rate);
+        I(low_rate) <+ ddt(V(low_rate)) / w_low - (V(rf_in, vss) - V(low) - V(low_rate) / corner_q);
+        high = V(rf_in, vss) - V(low) - V(low_rate) / corner_q;
 
-        // third-order polynomial, held at its turning point beyond it
-        if (c3_a < 0 && x_a * x_a > -1 / (3 * c3_a))
-            y_a = (x_a > 0 ? 1 : -1) * (2.0 / 3) * sqrt(-1 / (3 * c3_a));
-        else
-            y_a = x_a + c3_a * x_a * x_a * x_a;
-        if (c3_b < 0 && x_b * x_b > -1 / (3 * c3_b))
-            y_b = (x_b > 0 ? 1 : -1) * (2.0 / 3) * sqrt(-1 / (3 * c3_b));
-        else
-            y_b = x_b + c3_b * x_b * x_b * x_b;
-        I(poly_a) <+ V(poly_a) - y_a;
-        I(poly_b) <+ V(poly_b) - y_b;
+        // stage-1 pole, out1 = gain1 pole1
+        I(pole1) <+ V(pole1) - high + ddt(V(pole1)) / w_pole1;
 
-        // two poles and a zero a path
-        I(pole1_a) <+ V(pole1_a) - V(poly_a);
-        I(pole1_a) <+ ddt(V(pole1_a)) / (`M_TWO_PI * fp1_a);
-        I(zero_a) <+ V(zero_a) - V(pole1_a) - ddt(V(pole1_a)) / (`M_TWO_PI * fz_a);
-        I(pole2_a) <+ V(pole2_a) - V(zero_a);
-        I(pole2_a) <+ ddt(V(pole2_a)) / (`M_TWO_PI * fp2_a);
-        I(pole1_b) <+ V(pole1_b) - V(poly_b);
-        I(pole1_b) <+ ddt(V(pole1_b)) / (`M_TWO_PI * fp1_b);
-        I(zero_b) <+ V(zero_b) - V(pole1_b) - ddt(V(pole1_b)) / (`M_TWO_PI * fz_b);
-        I(pole2_b) <+ V(pole2_b) - V(zero_b);
-        I(pole2_b) <+ ddt(V(pole2_b)) / (`M_TWO_PI * fp2_b);
+        // dual mode: out1 less a band-pass share dip_rate / q of itself
+        I(dip) <+ ddt(V(dip)) / w_dip - V(dip_rate);
+        I(dip_rate) <+ ddt(V(dip_rate)) / w_dip - (gain1 * V(pole1) - V(dip) - V(dip_rate) / dual_q);
+        u = gain1 * V(pole1) - both * (1 - pow(10, dual_db / 20)) * V(dip_rate) / dual_q;
 
-        // outputs, a disabled one attenuated by the isolation, both together
-        // loading stage 1 a little more
-        scale_a = gain_a * dual * (on_a + (1 - on_a) * leak);
-        scale_b = gain_b * dual * (on_b + (1 - on_b) * leak);
+        // compression at out2 and the follower of each path
+        y_a = compress(u, c3_a);
+        y_b = compress(u, c3_b);
+
+        // output pole and zero
+        I(pole2_a) <+ V(pole2_a) - y_a + ddt(V(pole2_a)) / (`M_TWO_PI * fp2_a);
+        I(pole2_b) <+ V(pole2_b) - y_b + ddt(V(pole2_b)) / (`M_TWO_PI * fp2_b);
+        x_a = V(pole2_a) + ddt(V(pole2_a)) / (`M_TWO_PI * fz_a);
+        x_b = V(pole2_b) + ddt(V(pole2_b)) / (`M_TWO_PI * fz_b);
+
+        // outputs, a disabled one attenuated by the isolation
+        scale_a = gain_a * (on_a + (1 - on_a) * leak);
+        scale_b = gain_b * (on_b + (1 - on_b) * leak);
         I(out_a, vss) <+ (V(out_a, vss) - on_a * vout_a - (1 - on_a) * vout_off
-                          - scale_a * V(pole2_a)) / rout;
+                          - scale_a * x_a) / rout;
         I(out_b, vss) <+ (V(out_b, vss) - on_b * vout_b - (1 - on_b) * vout_off
-                          - scale_b * V(pole2_b)) / rout;
+                          - scale_b * x_b) / rout;
 
         // detector: the hold settles where <exp(v/(k vt))> exp(-hold/vt) = 1,
         // which is hold = vt ln I0(A/(k vt)) for a tone of amplitude A
-        sense = (1 - pick_b) * scale_a * V(pole2_a) + pick_b * scale_b * V(pole2_b);
+        sense = (1 - pick_b) * scale_a * x_a + pick_b * scale_b * x_b;
         I(hold) <+ -(exp(sense / (det_k * vt) - V(hold) / vt) - 1) * vt / det_tau;
         I(hold) <+ ddt(V(hold));
         I(det_out, vss) <+ test * (V(det_out, vss) - det_off - V(hold)) / det_rout;

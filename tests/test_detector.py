@@ -89,6 +89,25 @@ def test_worst_file_either_order(tmp_path, worse):
     assert errors[worse] == pytest.approx(20 * np.log10(1.25), abs=0.02)
 
 
+@pytest.mark.parametrize("high", ["a", "b"])
+def test_signed_error_keeps_the_high_reading(tmp_path, high):
+    # one output reads 1.94 dB low, the other 0.83 dB high
+    factors = {"a": 1.25 * K, "b": 1.25 * K}
+    factors[high] = K / 1.1
+    folder = write_folder(tmp_path, k_a=factors["a"], k_b=factors["b"])
+    result = detector.figures(folder, write_calibration(tmp_path))
+    assert result["gain_error_high_db"] == pytest.approx(20 * np.log10(1.1), abs=0.02)
+    assert result["gain_error_db"] == pytest.approx(20 * np.log10(1.25), abs=0.02)
+    assert result["gain_error_high_db"] == pytest.approx(
+        result[f"gain_pred_{high}_db"] - result[f"gain_true_{high}_db"], abs=1e-12)
+
+
+def test_signed_error_of_a_low_reading_is_negative(tmp_path):
+    folder = write_folder(tmp_path, k_a=1.25 * K, k_b=1.25 * K)
+    result = detector.figures(folder, write_calibration(tmp_path))
+    assert result["gain_error_high_db"] == pytest.approx(-20 * np.log10(1.25), abs=0.02)
+
+
 @pytest.mark.parametrize("moves", [0.0, -0.02])
 def test_reading_that_does_not_move_predicts_far_too_low(tmp_path, moves):
     folder = write_folder(tmp_path)

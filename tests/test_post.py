@@ -10,7 +10,7 @@ from lna import post
 
 def test_every_bench_is_served():
     assert set(post.BENCHES) == {"ac", "noise", "twotone", "power", "function",
-                                 "detector", "stability", "startup"}
+                                 "detector", "stability", "startup", "mode_current"}
 
 
 def test_run_folder_is_required():

@@ -89,6 +89,35 @@ def test_one_pole_network(tmp_path):
     assert result["buffera_gain"] == pytest.approx(buffer_a, rel=1e-4)
 
 
+def single_reading(gain, pole):
+    return 20 * np.log10(gain / np.sqrt(1 + (0.9e9 / pole) ** 2))
+
+
+def test_reading_at_900_mhz_and_its_offset(tmp_path):
+    result = rf.figures(write_folder(tmp_path))
+    assert result["gain_900_a_db"] == pytest.approx(single_reading(11, 1.8e9), abs=1e-4)
+    assert result["gain_900_b_db"] == pytest.approx(single_reading(10.5, 3e9), abs=1e-4)
+    assert result["gain_900_single_db"] == result["gain_900_a_db"]
+    lowest = 20 * np.log10(abs(response(BAND, 9, 2.5e9, 0.3e9))).min()
+    assert result["gain_min_db"] == pytest.approx(lowest, abs=1e-4)
+    assert result["gain_offset_db"] == pytest.approx(
+        single_reading(11, 1.8e9) - lowest, abs=1e-4)
+
+
+@pytest.mark.parametrize("low", ["a", "b"])
+def test_lower_single_reading_either_mode(tmp_path, low):
+    settings = {mode: dict(setting) for mode, setting in DEFAULT.items()}
+    high = "b" if low == "a" else "a"
+    settings[low][low] = (8.0, 2.0e9, None)
+    settings[high][high] = (12.0, 2.0e9, None)
+    result = rf.figures(write_folder(tmp_path, settings))
+    assert result["gain_900_single_db"] == result[f"gain_900_{low}_db"]
+    assert result["gain_900_single_db"] == pytest.approx(single_reading(8, 2e9), abs=1e-4)
+    assert result[f"gain_900_{high}_db"] == pytest.approx(single_reading(12, 2e9), abs=1e-4)
+    assert result["gain_offset_db"] == pytest.approx(
+        result["gain_900_single_db"] - result["gain_min_db"], abs=1e-12)
+
+
 def test_band_edges_are_interpolated():
     frequency = np.array([0.3e9, 0.5e9, 0.9e9, 1.2e9])
     values = np.log(frequency)
@@ -156,7 +185,8 @@ def test_cli_prints_every_figure(tmp_path):
                 "gain_dual_a_db", "gain_dual_b_db", "gain_a_db", "gain_b_db",
                 "s11_dual_db", "s11_a_db", "s11_b_db", "f3db_dual_a_ghz",
                 "f3db_dual_b_ghz", "f3db_a_ghz", "f3db_b_ghz", "stage1_gain",
-                "stage2a_gain", "stage2b_gain", "buffera_gain", "bufferb_gain"}
+                "stage2a_gain", "stage2b_gain", "buffera_gain", "bufferb_gain",
+                "gain_900_single_db", "gain_900_a_db", "gain_900_b_db", "gain_offset_db"}
     assert expected <= set(figures)
 
 

@@ -67,12 +67,69 @@ def test_limits():
     limits = tomllib.loads((ROOT / "signoff" / "lna.limits.toml").read_text())
     gain_row = next(spec for spec in limits["spec"] if spec["name"] == "gain")
     assert tester.SPEC_GAIN_DB == gain_row["min"]
-    assert tester.LIMIT_DB == pytest.approx(14.2025, abs=1e-9)
+    table = json.loads(tester.GUARD_BAND.read_text())
+    limit = tester.load_limit()
+    assert limit == table["limit_db"]
+    assert limit == pytest.approx(
+        14.0 + sum(term["value_db"] for term in table["terms"]), abs=1e-9)
+    assert limit > 14.2025
 
     minimum = tester.limit_step(K)
     floor = tester.read(-30, 0.5, 0.5 + minimum - detector.RESOLUTION, K)
-    assert floor.gain_db == pytest.approx(tester.LIMIT_DB, abs=1e-6)
-    assert tester.read(-30, 0.5, 0.5 + minimum, K).gain_db > tester.LIMIT_DB + 0.03
+    assert floor.gain_db == pytest.approx(limit, abs=1e-6)
+    # one digit is about 0.03 dB at the limit
+    assert limit + 0.01 < tester.read(-30, 0.5, 0.5 + minimum, K).gain_db < limit + 0.05
+
+
+def at_step(rise):
+    rows = [{**row(key, 0.0), "tone_on_v": f"{REST + rise:.9f}"} for key in (A_ON, B_ON)]
+    return rows + [row(B_OFF, 0.0), row(A_OFF, 0.0)]
+
+
+def test_reading_either_side_of_the_limit():
+    limit = tester.load_limit()
+    output = 10 ** (limit / 20) * tester.source_amplitude(-30) / 2
+    at_limit = detector.step(output, K)
+    above = at_limit + detector.RESOLUTION + 0.01e-3
+    below = at_limit + detector.RESOLUTION - 0.01e-3
+    assert set(findings(at_step(above)).values()) == {"pass"}
+    assert set(findings(at_step(below)).values()) == {"gain below limit"}
+    assert tester.judge(at_step(below), K, limit - 0.1)["a"].passed
+
+
+def test_former_limit_no_longer_passes():
+    # a step that passed against 14.2025 dB plus one digit
+    output = 10 ** (14.3 / 20) * tester.source_amplitude(-30) / 2
+    rise = detector.step(output, K)
+    assert rise > tester.limit_step(K, limit_db=14.2025)
+    assert set(findings(at_step(rise)).values()) == {"gain below limit"}
+
+
+def guard_band_text(**change):
+    table = json.loads(tester.GUARD_BAND.read_text())
+    table.update(change)
+    return json.dumps(table)
+
+
+@pytest.mark.parametrize("text, message", [
+    (None, "missing"),
+    ("{", "unreadable"),
+    ('{"limit_db": 15}', "unreadable"),
+    (guard_band_text(limit_db="high"), "not a number"),
+    (guard_band_text(limit_db=float("nan")), "not a number"),
+    (guard_band_text(terms=[{"name": "detector", "value_db": None}]), "not a number"),
+    (guard_band_text(terms=[{"value_db": 0.5}]), "unreadable"),
+    (guard_band_text(limit_db=15.0), "not 14.0 dB plus its terms"),
+    (guard_band_text(spec_gain_db=12.0), "gain row"),
+    (guard_band_text(terms=[], limit_db=14.0), "plus its terms"),
+    (guard_band_text(terms=[{"name": "low", "value_db": -1.0}], limit_db=13.0), "below"),
+])
+def test_unreadable_guard_band_fails(tmp_path, text, message):
+    path = tmp_path / "guard_band.json"
+    if text is not None:
+        path.write_text(text)
+    with pytest.raises(MeasurementError, match=message):
+        tester.load_limit(path)
 
 
 def test_healthy_part_passes():
@@ -197,8 +254,8 @@ def test_typical_run_record():
     assert all(verdict.passed for verdict in verdicts.values())
 
 
-def run_tester(path):
-    return subprocess.run([sys.executable, "-m", "lna.tester", str(path)],
+def run_tester(path, *extra):
+    return subprocess.run([sys.executable, "-m", "lna.tester", str(path), *map(str, extra)],
                           cwd=ROOT, capture_output=True, text=True, timeout=60)
 
 
@@ -221,3 +278,9 @@ def test_command(tmp_path):
     run = run_tester(crossed)
     assert run.returncode == 2 and run.stdout == ""
     assert "outside" in run.stderr
+
+
+def test_command_without_guard_band(tmp_path):
+    run = run_tester(CASES / "tester_tt.csv", "--guard-band", tmp_path / "none.json")
+    assert run.returncode == 2 and run.stdout == ""
+    assert "guard band none.json is missing" in run.stderr

@@ -1,9 +1,15 @@
-* front end for the model fit: bias, stage 1 and both second stages, each
-* second stage loaded by its follower and mixer input
+* amplifier for the model fit: bias, stage 1 and both paths behind the supply
+* package and decoupling, each output loaded by its mixer input and the idle
+* detector, mode levels set directly in place of the decoder. The two-tone
+* records hold the tones at out1 and the products at the outputs, because in
+* dual mode both second stages put their own products back onto out1.
 
-.param tone_emf=0 polarity=1 onset=30n off_b=0
+.param off_b=0 tone_emf=0 polarity=1 onset=30n
 
-vsup vdd 0 {vdd}
+vsup vsup 0 {vdd}
+lsup vsup vpackage 1n
+rsup vpackage vdd 0.5
+xdecap vdd 0 lna_decap
 voff off 0 0
 voff_b off_b 0 {off_b*vdd}
 xbias vbn vbp vbp2 vdd 0 lna_bias
@@ -18,6 +24,14 @@ rmixer_a out_a 0 1k
 cmixer_a out_a 0 400f
 rmixer_b out_b 0 1k
 cmixer_b out_b 0 400f
+
+* detector off
+vsel sel 0 0
+vdet_on det_on 0 0
+vdet_on_b det_on_b 0 {vdd}
+xdetector out_a out_b sel sel det_on det_on_b vbn det_out vdd 0 lna_detector
+rmeter det_out 0 10meg
+cmeter det_out 0 10p
 
 * 50 ohm source behind the pad, ac and two tones in series
 vac vs tones dc 0 ac 1
@@ -34,23 +48,24 @@ let idd = -i(vsup)
 write front_op.raw idd
 
 ac dec 40 10meg 10g
-write front_ac.raw v(rf_in) i(vmeter) v(out1)
+write front_ac.raw v(rf_in) i(vmeter) v(out1) v(out_a) v(out_b)
 
 * output a alone
 alterparam off_b=1
 reset
 ac dec 40 10meg 10g
-write front_single_ac.raw v(rf_in) i(vmeter) v(out1)
-alterparam off_b=0
+write front_single_ac.raw v(rf_in) i(vmeter) v(out1) v(out_a) v(out_b)
 
-* tones as in the twotone bench at -45 dbm, both polarities; records start 0.1 ns
-* ahead of the whole-period window at 50 ns
+* both outputs, tones as in the twotone bench at -45 dbm, both polarities;
+* records start 0.1 ns ahead of the whole-period window at 50 ns
+alterparam off_b=0
 alterparam tone_emf={sqrt(0.4*10**(-45/10))}
 reset
+save v(out1) v(out_a) v(out_b)
 tran 5p 70n 49.9n 5p
-write front_tone.raw v(vs) v(rf_in) v(out1)
+write front_tone.raw v(out1) v(out_a) v(out_b)
 alterparam polarity=-1
 reset
 tran 5p 70n 49.9n 5p
-write front_tone_inverted.raw v(vs) v(rf_in) v(out1)
+write front_tone_inverted.raw v(out1) v(out_a) v(out_b)
 .endc

@@ -1,4 +1,5 @@
-* the transistor reference: lna_top in its testbench surroundings, a then b
+* the transistor reference: lna_top in its testbench surroundings, output a,
+* output b, then both
 
 .param en_a=1 en_b=0 source_noisy=1
 vsup vsup 0 {vdd}
@@ -10,11 +11,15 @@ vctl_det_sel ctl_det_sel_n 0 {vdd}
 
 .control
 set num_threads=1
-ac lin 3 600meg 800meg
+ac lin 7 400meg 1g
 write top_a.raw v(out_a) v(out_b)
 alterparam en_a=0
 alterparam en_b=1
 reset
-ac lin 3 600meg 800meg
+ac lin 7 400meg 1g
 write top_b.raw v(out_a) v(out_b)
+alterparam en_a=1
+reset
+ac lin 7 400meg 1g
+write top_dual.raw v(out_a) v(out_b)
 .endc

@@ -180,8 +180,11 @@ The pictures are drawn from the built GDS by doc/layout_png.py (`make layout-plo
 | `make returns` | noise and twotone with the mixer input returned to vss, AC-coupled and to 0.9 V | doc/notes/output-coupling.md |
 | `make gate-study` | noise with the estimated stage-1 gate resistance | doc/notes/stage1-input-estimates.md |
 | `make calibration` | the typical detector calibration, lna/calibration.json | |
+| `make guard-band` | ac over the supply and temperature grid at the tester's five process and passive corners with 16 mismatch samples, and the detector with 16 samples at three of them and without mismatch at the other two; doc/guard_band.py then writes lna/guard_band.json | doc/tester.md, doc/notes/guard-band.md |
 | `make schematic-rows` | every row with the drawn cells taken from their schematics | the schematic columns above |
 | `make layout-plots` | the pictures of the drawn cells in doc/plots/ | |
+| `make typical` | every bench at tt without mismatch, into build/signoff/typical | the typical figures of the datasheet |
+| `make datasheet` | the plots and doc/datasheet.md from the whole run in build/signoff/lna and the typical runs (RUN and TYPICAL_RUN name them) | doc/datasheet.md |
 
 ## Use
 
@@ -199,27 +202,40 @@ what it uses, builds everything, runs the pytest suite of the measurement code a
 decoder and the gate-contact check, then `signoff run signoff/lna_core.toml` and `signoff run
 signoff/lna.toml`, and prints the pending list.
 
-Five faults are planted as [[fault]] entries, each a patch under tests/faults/ that signoff
-applies to a copy. In signoff/lna.toml, sel_a and sel_b crossed at the detector must fail the
-detector row, sel_a and sel_b crossed in the decoder RTL must fail the logic row, and the gate of the output shunt of lna_modesw on vss instead of off, in the
-schematic and the drawing alike, must fail the isolation row. In signoff/lna_core.toml, the
-pg route of stage 1 drawn into the vdd rail must fail LVS, and the stage-1 gate bars without
-their added contacts, which pass DRC and LVS, must fail `make gate-contacts`.
+Six faults are planted as [[fault]] entries, each a patch under tests/faults/ that signoff
+applies to a copy. Each fails a short row, because a fault reruns its row at every corner and
+sample of that row.
+
+| Configuration | Fault | Row it fails |
+|---|---|---|
+| lna.toml | sel_a and sel_b crossed at the detector | detector_tt (one detector run at tt) |
+| lna.toml | the gate of the output shunt of lna_modesw on vss instead of off, in the schematic and the drawing alike | isolation_tt (one ac run at tt) |
+| lna.toml | the follower coupling MIM entered as 2.8 x 2.8 um in place of 28 x 28 um | model_gain_tt (one model bench run at tt) |
+| lna.toml | sel_a and sel_b crossed in the decoder RTL | logic |
+| lna_core.toml | the pg route of stage 1 drawn into the vdd rail | LVS |
+| lna_core.toml | the stage-1 gate bars without their added contacts, which pass DRC and LVS | `make gate-contacts` |
 
 ### Model, decoder and tester
 
 model/lna.va is a Verilog-A model of lna_top for OpenVAF (`make model` writes
-build/model/lna.osdi). It holds the input match as a resistance and a capacitance, the gain of
-each output with a second-order low corner, two poles and a zero, a cubic term per path, the
-mode pins (a disabled output is attenuated by the isolation, and both outputs together lower
-the gain a little), the detector law vt ln I0(A/(k vt)) with its tone-off level, and the supply
-current. The model row is one command bench, `python3 -m lna.model_bench`. At each corner it
-simulates the front end, one output path and the detector as blocks (benches/model/), fits the
-parameters (lna/model_fit.py), runs the compiled model in the testbench surroundings and
-compares the single-output gain at 0.7 GHz with lna_top as transistors. The fitted card of
-each corner is left in its run folder as lna_fitted.model. On the extracted core the error was
-0.19 dB at tt and 0.23 dB at ss_hot (signoff sim of the model bench in the working tree ahead
-of the commit that added it; the CI figures of every corner are in spec/values.csv of the run).
+build/model/lna.osdi). It follows the signal through the circuit: the input match as a
+resistance and a capacitance, a second-order low corner, the stage-1 pole, the dual-mode dip
+at out1 (the second follower loads out1 by an amount that changes with frequency), the cubic
+of each path behind out1, where the circuit compresses, then the output pole and zero of each
+path. A disabled output is attenuated by the isolation. The detector follows the law
+vt ln I0(A/(k vt)) with its tone-off level, and the supply current follows the modes.
+
+The model rows are one command bench, `python3 -m lna.model_bench`. At each corner it
+simulates the front end (with the supply package and lna_decap), one output path and the
+detector as blocks (benches/model/), fits the parameters over 0.1 to 3 GHz with the low corner
+bounded below the band and the poles above it (lna/model_fit.py), takes the cubic from a
+two-tone run of the front end at out1, runs the compiled model in the testbench surroundings,
+and compares it with lna_top as transistors: the single-output gain at 0.7 GHz (row model),
+the gain at 0.4, 0.7 and 1.0 GHz in single and dual mode (row model_band), and the dual-mode
+IIP3 at 800/900 MHz against a transistor two-tone run that the bench makes itself with the
+tones and level of the twotone bench (row model_iip3). The fitted card of each corner is left
+in its run folder as lna_fitted.model, and doc/model_curves.py draws P1dB and IIP3 over the
+band from it. doc/notes/model-fit.md gives the fit's failures and fixes.
 
 The decoder has a self-checking Icarus testbench (benches/logic/) that runs rtl/lna_ctrl.sv
 and its Yosys netlist of kit cells against a reference table written apart from the RTL, over
@@ -230,7 +246,11 @@ route DRC, GDS DRC, antenna and unrouted-net violations (`make flow`, results in
 
 doc/tester.md is the production test procedure: one CW tone, a DC voltmeter on det_out,
 tone on minus tone off, and the gain through the committed typical calibration
-(`python3 -m lna.tester RECORD.csv`). The datasheet is not written yet (signoff/pending).
+(`python3 -m lna.tester RECORD.csv`). Its pass limit is 14 dB plus a guard band of three
+terms from recorded runs (`make guard-band`, written into lna/guard_band.json and the tables of
+doc/tester.md by doc/guard_band.py): the detector error, the offset from the 900 MHz
+single-output reading to the band and mode minimum, and the drop to the worst supply and
+temperature.
 
 signoff labels every figure of signoff/lna.toml "schematic" in its tables, although the
 drawn cells are simulated from their extractions (pending row netlist-label, a tool

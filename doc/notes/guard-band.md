@@ -1,0 +1,91 @@
+# Guard band of the tester's gain limit
+
+The tester reads the gain of each output alone at 900 MHz, 1.8 V and 27 C, through the
+detector, while the gain row of the specification holds the lowest gain from 0.4 to 1.0 GHz in
+every mode over 1.62 to 1.98 V and -40 to 85 C. The former pass limit of 14.2025 dB added only
+the worst detector error of the locked rows' 40 draws. The pass limit is now 14 dB plus three
+terms (detector error, offset to the band and mode minimum, drop to the worst supply and
+temperature), each a mean + 3 sigma over 16 mismatch samples, as doc/tester.md describes.
+
+## Running
+
+    make guard-band
+
+The target writes build/guard_band/guard_band.toml, which includes signoff/lna.toml and adds
+four corners at 1.8 V and 27 C (ss_1v8, ff_1v8, ff_1v8_high_rc, ss_1v8_low_rc) and project rows
+that only bring the needed figures into spec/values.csv. They stay under build/, because rows
+and corners in signoff/lna.toml would reach CI. Three `signoff sim` calls follow, each with
+`-j 3` and its own folder under build/guard_band/, and then doc/guard_band.py writes
+lna/guard_band.json and the generated tables of doc/tester.md. The script fails on a missing
+corner, sample or figure, on a garbled line, and when a corner without detector samples reads
+one of the two largest detector errors without mismatch.
+
+| Run | Bench | Corners | Conditions | Samples | Simulations |
+|---|---|---|---|---|---|
+| build/guard_band/ac | ac | tt, ss_1v8, ff_1v8, ff_1v8_high_rc, ss_1v8_low_rc | 1.62, 1.8, 1.98 V by -40, 27, 85 C | 16 and one without | 765 |
+| build/guard_band/detector_nominal | detector | tt, ff_1v8 | 1.8 V, 27 C | none | 2 |
+| build/guard_band/detector_sampled | detector | ff_1v8_high_rc, ss_1v8_low_rc, ss_1v8 | 1.8 V, 27 C | 16 and one without | 51 |
+
+The ac bench prints two more figures for this: ac.gain_900_single_db, the lower of out_a in
+mode A and out_b in mode B at 900 MHz, and ac.gain_offset_db, that figure less ac.gain_min_db.
+The detector bench prints detector.gain_error_high_db, the predicted less the true gain, the
+higher of the two outputs, with its sign. A sample keeps its seed at every corner, condition
+and bench, and draws the same mismatch (at ss_1v8 the 900 MHz gain of out_a in the ac run follows
+the detector bench's true gain within 0.09 dB, sample by sample), so the offset and the drop are
+taken sample by sample.
+
+The run recorded here is `make guard-band` on the working tree ahead of revision da308d6, with
+the drawn cells simulated from their extracted layouts and the other cells from their
+schematics. It took 2268 s of wall time on a machine shared with other runs, of which about 12
+minutes went to the ac grid and the rest to the detector bench, at about 1.8 minutes a run with
+three at a time.
+
+## Results
+
+The per-corner figures, the terms and the reject shares are the generated tables of
+doc/tester.md. The limit is 18.27 dB: 14 dB, 0.72 dB of detector error (ff_1v8_high_rc),
+0.68 dB of offset (ss_1v8) and 2.86 dB of drop (ff_1v8_high_rc). The smallest passing step at
+-30 dBm is 19.27 mV, against 8.39 mV before. At the new limit 3 of 16 tt samples, all 16 ff_1v8
+samples and all 16 ss_1v8_low_rc samples are rejected, and none at ss_1v8 or ff_1v8_high_rc. No
+sample of any corner fails the former limit.
+
+The detector error is taken with its sign, because only a reading that promises more gain than
+the output has can pass a low part. At ss_1v8_low_rc the detector reads low (-0.60 to -0.52 dB
+over the samples), so its magnitude, the figure of the detector row, would have put that
+crossing among the two worst places, while in the dangerous direction ss_1v8 is second
+(0.22 to 0.27 dB). The first run of the target sampled only the two crossings and was stopped
+for this reason. ss_1v8 was added to the sampled corners and the whole target run again.
+
+## Surprises
+
+The drop to the worst supply and temperature is the largest term, 2.1 to 2.9 dB (mean + 3 sigma)
+at every corner, and the worst point is 1.62 V and -40 C at every corner, not the hot end. In
+the ac run the mean of the lowest gain at tt is 18.03 dB at 1.8 V and 27 C, 16.57 dB at 1.62 V
+and 27 C, 15.88 dB at 1.62 V and -40 C, and 16.91 dB at 1.62 V and 85 C. The gain holds over
+temperature far better than over supply.
+
+ff_1v8 (ff transistors, low passives) at 1.62 V and -40 C has the lowest gain of the grid,
+14.10 dB, with a mean of 14.58 dB and a mean - 3 sigma of 13.71 dB over its 16 samples. No
+locked corner holds this combination (ff_cold runs at 1.98 V and ff_hot at 85 C), and the
+crossings record has no ff case at 1.62 V and -40 C either. The gain row is met by every sample
+of this run, but by 0.10 dB at the lowest, and the spread suggests that some parts would miss
+it. ss_1v8_low_rc at the same point has a mean - 3 sigma of 14.05 dB.
+
+At ff_1v8_high_rc the detector error is 0.67 to 0.71 dB at 1.8 V, below the 0.84 dB that the
+crossings record gives at 1.98 V for the same transistor and passive corners. The tester works
+at 1.8 V, so the smaller figure applies.
+
+Adding the terms, each at its own worst corner, costs little here: 14 dB plus the three terms
+of ff_1v8_high_rc alone is 18.23 dB, 0.04 dB below the limit, because that corner holds the
+worst detector error and the worst drop. The rejections of ff_1v8 and ss_1v8_low_rc therefore
+follow from the drop itself, and a limit read at 1.8 V and 27 C cannot pass parts whose gain
+at 1.62 V and -40 C is this close to 14 dB.
+
+## Not run
+
+The detector bench was not sampled at tt and ff_1v8. Their runs without mismatch read 0.003 and
+-0.052 dB, below the sampled ss_1v8 and ff_1v8_high_rc. The skewed corners sf and fs are not
+among the tester corners. The crossings record puts their detector error at most 0.57 dB in
+magnitude, at 1.62 V, and their gain is not run over the supply and temperature grid here.
+The reject share at tt and ff_1v8 comes from the ac bench's 900 MHz gain moved by the detector
+error of the run without mismatch, not from the detector bench over mismatch.
