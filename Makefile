@@ -72,6 +72,7 @@ TYPICAL := build/signoff/typical
 TYPICAL_BENCHES := ac noise twotone power detector function stability startup model logic flow detector_block mode_current
 RUN ?= signoff run of signoff/lna.toml on revision $(shell git rev-parse --short HEAD)
 TYPICAL_RUN ?= make typical on revision $(shell git rev-parse --short HEAD)
+LAYOUT_RUN ?= make layout-plots at revision $(shell git log -1 --format=%h -- doc/plots/layout_lna_stage1.png)
 
 typical: all
 	signoff sim signoff/lna.toml $(TYPICAL_BENCHES) --corner tt --samples 0 --out $(TYPICAL) -j 4
@@ -83,7 +84,7 @@ datasheet:
 	python3 doc/model_curves.py $(TYPICAL)/spec/model/tt
 	python3 doc/datasheet.py build/signoff/lna/spec/values.csv --run "$(RUN)" \
 	  --typical $(TYPICAL) --typical-run "$(TYPICAL_RUN)" --model-plot-run "$(TYPICAL_RUN)" \
-	  --layout-plot-run "make layout-plots, $(TYPICAL_RUN)"
+	  --layout-plot-run "$(LAYOUT_RUN)"
 
 # typical detector calibration, committed as lna/calibration.json
 calibration: all

@@ -1,8 +1,8 @@
 Design review
 =============
 
-The plan was reviewed before any circuit was designed, and a second set of cases was worked
-through it later. Each entry gives the failing case, its severity, the fix taken in this
+The plan was reviewed before any circuit was designed, a second set of cases was worked
+through it later, and the drawn core was reviewed again once it met every locked row (RL). Each entry gives the failing case, its severity, the fix taken in this
 design and the test or run that covers it. "Covered" means that the named bench or test
 exists and runs in CI now. "Waits" means that the part which closes the entry is not built
 yet, and the entry is on the pending list (signoff/pending). "Not covered" means that no
@@ -284,6 +284,25 @@ schematics were being entered, and its findings were fixed before the runs recor
      - 100 fingers of 20 x 20 um, 40,000 um2, which fits 0.05 mm2.
      - Not covered: lna_decap is not drawn (only stage 1, the second stages and the mode
        switches are), so its area stays the estimate.
+   * - RL3
+     - The tester read the gain at 900 MHz, single-output mode, 1.8 V and 27 C, with a guard
+       band of 0.2025 dB, the worst detector error of 40 draws, while the gain row holds the
+       lowest gain from 0.4 to 1.0 GHz in every mode over supply and temperature. A part at
+       the former limit has about 13.7 dB at 1.0 GHz in dual mode at 27 C.
+     - serious
+     - The pass limit is 14 dB plus three terms from ``make guard-band``, each mean + 3 sigma
+       over 16 mismatch samples at its worst of five tester corners at 1.8 V and 27 C (tt,
+       ss with high passives, ff with low passives, and both crossings of transistor and
+       capacitor corners): detector error with its sign 0.72 dB, offset from the 900 MHz
+       single-output reading to the band and mode minimum 0.68 dB, drop to the worst supply
+       and temperature 2.86 dB. The limit of 18.27 dB rejects all 16 samples at ff with low
+       passives and at ss with low passives and 3 of 16 at tt, because the gain falls 1.3 to
+       1.6 dB from 1.8 V to 1.62 V and a further 0.4 to 0.8 dB at -40 C, which a reading at
+       1.8 V and 27 C cannot see. That yield is stated in doc/tester.md and is not hidden by
+       shrinking a term; the margin at low supply and cold stays on the pending list.
+     - Covered: tests/test_tester.py (readings just above and below the limit, missing or
+       garbled guard-band file) and tests/test_guard_band.py; the tables of doc/tester.md,
+       written by doc/guard_band.py from the runs, outside CI.
    * - RL4
      - The model was fitted at 0.7 GHz and compared only there. At tt it was 0.11 dB high at
        0.4 GHz and 0.50 dB low at 1.0 GHz in single-output mode, 0.61 dB low at 1.0 GHz in

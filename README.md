@@ -7,6 +7,8 @@ inputs of 400 fF in parallel with 1 kohm, from a 50 ohm source behind 200 fF of 
 mode pins select output A, output B or both. A detector test mode reads the selected output
 onto a test pin, so a low-cost tester can check the gain with one CW tone and a DC voltmeter.
 
+The datasheet is doc/datasheet.md, and the production test procedure is doc/tester.md.
+
 The input stage is a self-biased CMOS inverter with shunt feedback RF1, whose pfet current
 is set by a reference, so its gm holds over supply and temperature. It drives two identical
 inverter stages with feedback RF2 and a resistive load, which stay on in every mode, so the
@@ -34,86 +36,65 @@ en_a en_b test_en det_sel -- lna_ctrl (sky130_fd_sc_hd cells) -- off_a off_b det
 
 ## Results
 
-### At typical
+The table gives the worst figure of each row over the eight fixed-seed mismatch samples at
+each locked corner, and for the rows without samples the figure of their one run. It comes
+from the signoff run of `bash .ci/run` in a clean clone of revision 93cbba2, with lna_stage1,
+both lna_stage2 and both lna_modesw simulated from their extracted layouts and every other
+cell from its schematic, and is written by doc/results_table.py from the run's
+spec/values.csv. The power row runs every process corner at 1.8 V and 27 C, so ss_cold and
+ss_hot, and ff_cold and ff_hot, hold the same power figure. The detector row runs at 27 C, so
+ss_cold and ss_hot give the same detector figure too. Rows detector_tt, isolation_tt and
+model_gain_tt are the short typical rows that the planted faults fail, and model_band and
+model_iip3 compare the model with the transistors over the band and on IIP3.
 
-These figures come from the run `make tt` of revision d2213cb, which calls `signoff sim
-signoff/lna.toml BENCH --corner tt` for each bench, with lna_stage1, both lna_stage2 and both
-lna_modesw simulated from their extracted layouts and the other cells from their schematics.
-The typical column is the run without mismatch, and the range column covers the eight
-fixed-seed mismatch samples of the rows that have them.
+| Row | Limit | tt | ss_cold | ss_hot | ff_cold | ff_hot |
+|---|---|---|---|---|---|---|
+| gain | at least 14 dB | 17.71 | 16.6 | 17.87 | 17.65 | 15.26 |
+| s11 | at most -9 dB | -12.79 | -11.59 | -10.46 | -13.65 | -12.23 |
+| nf | at most 4 dB | 3.097 | 2.79 | 3.758 | 2.356 | 3.905 |
+| iip3 | at least -12 dBm | -8.594 | -11.89 | -10.5 | -8.052 | -7.49 |
+| isolation | at least 30 dB | 41.25 | 41.92 | 37.15 | 47.39 | 37.52 |
+| detector | at most 1.5 dB | 0.03862 | 0.1157 | 0.1157 | 0.1064 | 0.2025 |
+| power | at most 27 mW | 23.11 | 20.36 | 20.36 | 26.96 | 26.96 |
+| bandwidth | at least 2 GHz (stretch) | 1.14 | 1.058 | 1.011 | 1.308 | 1.182 |
+| iip3_stretch | at least -8 dBm (stretch) | -8.444 | -9.488 | -10.13 | -7.917 | -7.428 |
+| function_tt | at least 14 dB | 19.24 |  |  |  |  |
+| function | at least 14 dB | 19.24 | 18.87 | 19.76 | 18.84 | 16.58 |
+| stability | at least 45 deg | 73.23 | 71.23 | 73.88 | 73.22 | 74.79 |
+| startup | at most 5 us | 0.4101 | 0.976 | 0.6321 | 0.1946 | 0.3276 |
+| model | at most 0.5 dB | 0.06802 | 0.04606 | 0.04008 | 0.06456 | 0.07838 |
+| logic | at most 0 | 0 |  |  |  |  |
+| logic_reset | at most 0 | 0 |  |  |  |  |
+| flow_slack | at least 0 ns | 0.3649 |  |  |  |  |
+| flow_violations | at most 0 | 0 |  |  |  |  |
+| supply_kick | at most 0.01 | 0.00144 | 0.001385 | 0.001427 | 0.001476 | 0.001536 |
+| detector_tt | at most 1.5 dB | 0.003187 |  |  |  |  |
+| isolation_tt | at least 30 dB | 41.35 |  |  |  |  |
+| model_band | at most 0.5 dB | 0.1206 | 0.1255 | 0.09701 | 0.2975 | 0.1762 |
+| model_iip3 | at most 1 dB | 0.0863 | 0.1691 | 0.1765 | 0.2323 | 0.0525 |
+| model_gain_tt | at least 14 dB | 19.5 |  |  |  |  |
 
-| Row | Limit | Typical | Mismatch range at tt | Bench |
-|---|---|---|---|---|
-| gain, each active output, every mode | at least 14 dB | 18.1 dB | 17.7 to 18.4 dB | ac |
-| S11, every mode | at most -9 dB | -12.8 dB | -12.9 to -12.8 dB | ac |
-| noise figure, single-output modes | at most 4.0 dB | 2.95 dB | 2.90 to 3.10 dB | noise |
-| input IP3, dual mode | at least -12 dBm | -8.44 dBm | -8.59 to -8.08 dBm | twotone |
-| isolation at 1 GHz, single-output modes | at least 30 dB | 41.4 dB | 41.3 to 41.4 dB | ac |
-| detector gain error (calibrated at this corner) | at most 1.5 dB | 0.003 dB | 0.001 to 0.039 dB | detector |
-| dual-mode power at 1.8 V, 27 C | at most 27 mW | 22.2 mW | 20.2 to 23.1 mW | power |
-| upper -3 dB corner (stretch) | at least 2.0 GHz | 1.14 GHz | | ac |
-| input IP3 (stretch) | at least -8 dBm | -8.44 dBm | | twotone |
-| whole circuit with its logic, every mode change | at least 14 dB | 19.2 dB | | function |
-| phase margin, every loop, source and open input | at least 45 deg | 73.2 deg | | stability |
-| ringing at out1 after a supply kick (project row) | at most 0.01 | 0.0014 | | stability |
-| start-up settling after the supply ramp | at most 5 us | 0.41 us | | startup |
+Every binding row and every project row is met at every locked corner after extraction. The
+closest to their limits are the power at ff (26.96 mW against 27 mW), the input IP3 at ss_cold
+(-11.89 dBm against -12 dBm) and the noise figure at ff_hot (3.905 dB against 4.0 dB).
+doc/notes/extraction.md gives what extraction cost each row and why: mostly capacitance at the
+input and at out1 (S11 up to 2.4 dB worse, the upper -3 dB corner about 12% lower), and for the
+power, the kit's models, which shift the threshold of a 5 um finger further at the fast
+corners than that of one wide device. Of the design targets that were to leave room for
+extraction, S11 (-10 dB) and the noise figure (3.8 dB, 4.0 dB at ff_hot) are met, the power
+target of 26.5 mW at ff is missed, and the intercept target of -11.5 dBm is missed at ss_cold
+by 0.39 dB (doc/notes/iip3-cubic-range.md). The upper -3 dB corner misses its stretch goal at
+every corner. The input IP3 is taken with -45 dBm tones and checked 10 dB lower, each level
+also run with the tones inverted.
 
-The input IP3 is taken with -45 dBm tones and checked 10 dB lower, each level also run with
-the tones inverted (doc/notes/iip3-cubic-range.md). The first revision's -7.8 dBm at tt was
-read at -30 dBm, where a fifth-order term still cancels part of the IM3 products, so the
-stretch goal of -8 dBm is not shown at tt.
+The typical figures (tt without mismatch), the minimum and maximum of every row, the plots
+and the application notes are in the datasheet, doc/datasheet.md. The production test with
+its pass limit is doc/tester.md. signoff/pending holds what is still open, and doc/notes/
+holds each design failure met so far with its cause and fix.
 
 ![Gain and S11 at tt in every mode](doc/plots/ac_tt.png)
 
-The plot is drawn by doc/plots/make_plots.py from the typical ac run that `make tt` leaves
-in build/.
-
-### Over the corners
-
-The table gives the worst figure of each row over the eight fixed-seed mismatch samples at
-each locked corner (the stretch rows and those without samples, from their one run). Each
-extracted column comes from the signoff run of `bash .ci/run` on revision a0b2e6c, with
-lna_stage1, both lna_stage2 and both lna_modesw simulated from their extracted layouts and
-every other cell from its schematic. Each schematic column comes from `make schematic-rows`
-on revision d2213cb, which runs the same rows with those three cells taken from their
-schematics (without wire-load estimates); the circuits and benches of the two revisions are
-the same. Both were written by doc/results_table.py from the runs' spec/values.csv. ss_cold
-and ss_hot, and ff_cold and ff_hot, hold the same power figure, because the power row runs
-every process corner at 1.8 V and 27 C; the detector row runs at 27 C, so ss_cold and ss_hot
-give the same detector figure too.
-
-| Row | Limit | tt schematic | tt extracted | ss_cold schematic | ss_cold extracted | ss_hot schematic | ss_hot extracted | ff_cold schematic | ff_cold extracted | ff_hot schematic | ff_hot extracted |
-|---|---|---|---|---|---|---|---|---|---|---|---|
-| gain | at least 14 dB | 18.11 | 17.71 | 17.34 | 16.6 | 18.57 | 17.87 | 17.75 | 17.65 | 15.61 | 15.26 |
-| s11 | at most -9 dB | -14.63 | -12.79 | -14.02 | -11.59 | -12.05 | -10.46 | -14.1 | -13.65 | -13.89 | -12.23 |
-| nf | at most 4 dB | 3.012 | 3.097 | 2.661 | 2.79 | 3.598 | 3.758 | 2.347 | 2.356 | 3.82 | 3.905 |
-| iip3 | at least -12 dBm | -9.332 | -8.594 | -11.76 | -11.89 | -11.48 | -10.5 | -8.559 | -8.052 | -8.117 | -7.49 |
-| isolation | at least 30 dB | 39.41 | 41.25 | 39.96 | 41.92 | 36.06 | 37.15 | 44.02 | 47.39 | 36.13 | 37.52 |
-| detector | at most 1.5 dB | 0.05658 | 0.03862 | 0.1832 | 0.1157 | 0.1832 | 0.1157 | 0.1 | 0.1064 | 0.2111 | 0.2025 |
-| power | at most 27 mW | 22.56 | 23.11 | 20.05 | 20.36 | 20.05 | 20.36 | 26.1 | 26.96 | 26.1 | 26.96 |
-| bandwidth | at least 2 GHz (stretch) | 1.301 | 1.14 | 1.208 | 1.058 | 1.149 | 1.011 | 1.495 | 1.308 | 1.336 | 1.182 |
-| iip3_stretch | at least -8 dBm (stretch) | -9.045 | -8.444 | -9.824 | -9.488 | -10.86 | -10.13 | -8.408 | -7.917 | -7.914 | -7.428 |
-| function_tt | at least 14 dB | 19.47 | 19.24 |  |  |  |  |  |  |  |  |
-| function | at least 14 dB | 19.47 | 19.24 | 19.24 | 18.87 | 20.16 | 19.76 | 18.92 | 18.84 | 16.79 | 16.58 |
-| stability | at least 45 deg | 74.16 | 73.23 | 72.09 | 71.23 | 74.68 | 73.88 | 74.23 | 73.22 | 75.73 | 74.79 |
-| startup | at most 5 us | 0.3879 | 0.4101 | 0.9467 | 0.976 | 0.6033 | 0.6321 | 0.1768 | 0.1946 | 0.305 | 0.3276 |
-| supply_kick | at most 0.01 | 0.001538 | 0.00144 | 0.001485 | 0.001385 | 0.001522 | 0.001427 | 0.001571 | 0.001476 | 0.001643 | 0.001536 |
-
-Every binding row is met at every locked corner after extraction. The closest to their
-limits are the power at ff (26.96 mW against 27 mW), the input IP3 at ss_cold (-11.89 dBm
-against -12 dBm) and the noise figure at ff_hot (3.905 dB against 4.0 dB).
-doc/notes/extraction.md gives what extraction cost each row and why: mostly capacitance at
-the input and at out1 (S11 up to 2.4 dB worse, the upper -3 dB corner about 12% lower), and
-for the power, the kit's models, which shift the threshold of a 5 um finger further at the
-fast corners than that of one wide device. Of the design targets that were to leave room for
-extraction, S11 (-10 dB) and the noise figure (3.8 dB, 4.0 dB at ff_hot) are still met, the
-power target of 26.5 mW at ff is missed, and the intercept target of -11.5 dBm, missed at
-ss_cold on the schematic already (doc/notes/iip3-cubic-range.md), is missed there by 0.39 dB.
-The upper -3 dB corner misses its stretch goal at every corner.
-
-The rows of the model, the logic bench and the logic flow have no figure yet. They and every
-part of the specification that is not built yet stand in signoff/pending with their reasons,
-and doc/notes/ holds each design failure met so far.
+The plot is drawn by doc/plots/make_plots.py from the typical ac run of `make typical`.
 
 ### The drawn core
 
@@ -135,7 +116,7 @@ the decoder's kit cells stay schematic.
 
 The block rows of signoff/lna_core.toml, each on its cell alone with its bias from a kit pfet
 mirror unit at the typical current, without mismatch, from the run of `bash .ci/run` on
-revision a0b2e6c:
+revision 93cbba2 (the same figures as on a0b2e6c):
 
 | Row | Limit | tt | ss_hot | ff_cold | ff_hot |
 |---|---|---|---|---|---|
@@ -296,19 +277,47 @@ amplitude follows from the committed typical calibration in lna/calibration.json
 | model/ | lna.va, the Verilog-A model |
 | layout/ | Magic scripts of the drawn cells (lna_stage1, lna_stage2, lna_modesw) |
 | benches/ | ngspice testbenches of every row, the shared surroundings, benches/core/ for the block rows of the drawn cells, benches/blocks/ for block benches, benches/model/ for the model fit, benches/logic/ for the decoder testbench, benches/probe_top.py (writes the probed top of the stability bench), benches/sweeps.mk and benches/gate_study.py (runs outside CI) |
-| lna/ | measurement code (numpy, scipy, scikit-rf), the gate-contact check (KLayout's Python module), the detector calibration, the model fit and bench, and the tester computation |
+| lna/ | measurement code (numpy, scipy, scikit-rf), the gate-contact check (KLayout's Python module), the detector calibration, the model fit and bench, the tester computation and its generated guard band (guard_band.json) |
 | signoff/ | lna.toml (every row, kind models), lna_core.toml (the drawn cells, kind analog), the copy of the locked limits, pending list |
 | tests/ | pytest suite, tests/cases/ (inputs the project writes), tests/faults/ (planted faults) |
-| doc/ | tester.md, design_review.rst, notes/ (design failures with cause and fix, and the records of the runs outside CI), plots/, results_table.py, layout_png.py |
+| doc/ | datasheet.md and its generator datasheet.py (with the template datasheet.md.in), tester.md, design_review.rst, notes/ (design failures with cause and fix, and the records of the runs outside CI), plots/ and the scripts that draw them, guard_band.py, model_curves.py, results_table.py, bench_times.py, layout_png.py |
 
 ## CI run time
 
-A whole `bash .ci/run` of revision a0b2e6c in a fresh clone with an empty HOME took
-51.4 minutes of wall time and 294 minutes of CPU on 8 cores, and ended SIGNOFF PASS for
-lna_core and SIGNOFF OPEN for lna, with exit code 0. The spec check of lna took 1558 s and its
-two planted faults 1421 s, most of it the detector fault, which reruns the detector row at
-every corner and sample. The drawn cells, DRC, LVS, extraction and both layout faults took
-about 30 s, and pytest 54 s. This is above the 30 minutes that CI aims at, because the
-extracted core simulates every finger as a device of its own, which makes the transient
-benches four to five times slower than on the schematic (doc/notes/extraction.md). On a
-machine of 2 cores it is expected to take about three times as long.
+A whole `bash .ci/run` of revision 93cbba2 in a clean clone with an empty HOME took 1654 s
+(27.6 minutes) of wall time on 8 cores, and ended SIGNOFF PASS for lna_core and SIGNOFF PASS
+for lna, with exit code 0. Its parts:
+
+| Part | Wall time |
+|---|---|
+| lna_core: DRC, LVS, extraction, block rows and both layout faults | 24 s, the sum of its checks |
+| build, pytest (410 tests, 41.5 s), the gate-contact check and the rest | about 64 s, the remainder |
+| lna: spec check, 22 items | 1410 s |
+| lna: four planted faults, run side by side | 156 s |
+
+The benches of the lna spec check, from the times at which each run folder's files were
+written (doc/bench_times.py on the run's spec folder). The runs share the 8 cores, so the
+summed run time is CPU time rather than wall time.
+
+| Bench | Runs | Summed run time (min) | Longest run (s) |
+|---|---|---|---|
+| detector | 41 | 79.6 | 122 |
+| twotone | 45 | 66.2 | 107 |
+| function | 5 | 14.5 | 191 |
+| model | 5 | 6.9 | 93 |
+| stability | 5 | 2.3 | 29 |
+| ac | 45 | 1.7 | 3 |
+| power | 40 | 1.6 | 3 |
+| noise | 40 | 1.6 | 3 |
+| flow | 1 | 0.9 | 56 |
+| startup | 5 | 0.3 | 4 |
+| logic | 1 | 0.0 | 0 |
+
+The faults reran one row each: crossed_detector_select one detector run (154 s),
+follower_coupling_cap_decimal one model bench run (106 s), output_shunt_gate_on_vss one ac
+run with its layout rebuilt (8 s) and crossed_select_lines the logic bench (3 s). The logic
+bench's run folder holds only files written within its last second, so its time reads as
+zero. The detector and twotone rows dominate, with 40 sampled runs each on the extracted core,
+where every finger is a device of its own and the transients run four to five times slower
+than on the schematic (doc/notes/extraction.md). On a machine of 2 cores the run is expected
+to take about three times as long.

@@ -104,3 +104,6 @@ The model's IIP3 from its own two-tone run and from the card's equations (lna/mo
 agree within 0.002 dB at every corner. The largest fit residual is at ff_cold, at the ends of
 the fitted band. One bench run took 64 s at tt and 67 s at ss_hot, both running at once on
 this machine, of which the two transients of the transistor two-tone take about 35 s.
+
+The signoff run of `bash .ci/run` in a clean clone of revision 93cbba2 gave the same figures
+at every corner, to the digits shown.
