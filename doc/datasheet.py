@@ -27,7 +27,6 @@ signoff/pending lists it as NAME:spec:ROW.
 """
 
 import argparse
-import csv
 import fnmatch
 import json
 import math
@@ -42,8 +41,8 @@ ROOT = Path(__file__).resolve().parents[1]
 sys.path.insert(0, str(ROOT))
 from lna import MeasurementError
 from lna import mode_current
+from lna.sweep_table import check_values_csv
 
-HEADER = ["row", "where", "value", "unit", "netlist"]
 NETLISTS = {"schematic", "layout", "configured"}
 TYPICAL = "tt"
 # where a figure comes from, by bench; a deck bench simulates lna_top with the [[cell]] layouts
@@ -139,32 +138,20 @@ def read_values(paths, rows, corners):
     """Every figure of the runs, as row name -> list of (value, corner, conditions, sample)."""
     figures = {}
     for path in paths:
-        path = Path(path)
         try:
-            text = path.read_text()
-        except OSError as error:
-            raise DatasheetError(f"{path}: {error}") from None
-        lines = list(csv.reader(text.splitlines()))
-        if not lines or lines[0] != HEADER:
-            raise DatasheetError(f"{path}: the header is not {','.join(HEADER)}")
-        for number, fields in enumerate(lines[1:], 2):
-            source = f"{path}:{number}"
-            if len(fields) != len(HEADER):
-                raise DatasheetError(f"{source}: {len(fields)} fields, {len(HEADER)} expected")
-            name, where, value, unit, netlist = fields
+            entries = check_values_csv(Path(path))
+        except MeasurementError as error:
+            raise DatasheetError(str(error)) from None
+        for entry in entries:
+            source = f"{path}:{entry['line']}"
+            name, unit = entry["row"], entry["unit"]
             if name not in rows:
                 raise DatasheetError(f"{source}: row '{name}' is not in the configuration")
             if unit != rows[name].get("unit", ""):
                 raise DatasheetError(f"{source}: unit '{unit}', the row's is '{rows[name].get('unit', '')}'")
-            if netlist not in NETLISTS:
-                raise DatasheetError(f"{source}: netlist '{netlist}'")
-            try:
-                number_value = float(value)
-            except ValueError:
-                raise DatasheetError(f"{source}: value '{value}' is not a number") from None
-            if not math.isfinite(number_value):
-                raise DatasheetError(f"{source}: value '{value}' is not finite")
-            figures.setdefault(name, []).append((number_value, *parse_where(where, corners, source)))
+            if entry["netlist"] not in NETLISTS:
+                raise DatasheetError(f"{source}: netlist '{entry['netlist']}'")
+            figures.setdefault(name, []).append((entry["value"], *parse_where(entry["where"], corners, source)))
     return figures
 
 

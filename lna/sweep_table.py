@@ -145,8 +145,10 @@ def printed_figures(folder, with_post):
 
 def check_values_csv(folder):
     """Rows of spec/values.csv, which signoff writes last, so a run that
-    stopped early has none."""
-    path = Path(folder) / "spec" / "values.csv"
+    stopped early has none. A path to the file itself is read as it is."""
+    path = Path(folder)
+    if path.is_dir():
+        path = path / "spec" / "values.csv"
     try:
         with open(path, newline="") as stream:
             lines = list(csv.reader(stream))
@@ -159,7 +161,7 @@ def check_values_csv(folder):
         if len(fields) != len(CSV_HEADER) or not re.fullmatch(NUMBER, fields[2]):
             raise MeasurementError(f"{path}, line {number_of_line}: "
                                    "not a row, place, number, unit and netlist")
-        rows.append(dict(zip(CSV_HEADER, fields)) | {"value": float(fields[2])})
+        rows.append(dict(zip(CSV_HEADER, fields)) | {"value": float(fields[2]), "line": number_of_line})
     return rows
 
 
