@@ -284,6 +284,25 @@ schematics were being entered, and its findings were fixed before the runs recor
      - 100 fingers of 20 x 20 um, 40,000 um2, which fits 0.05 mm2.
      - Not covered: lna_decap is not drawn (only stage 1, the second stages and the mode
        switches are), so its area stays the estimate.
+   * - RL1
+     - Dual-mode power at ff with low passives, 1.8 V, 27 C over more samples: 4 of 32 and 6
+       of 60 exceed 27 mW (worst 27.85 mW), mean + 3 sigma 28.7 to 28.9 mW, while the row's
+       eight seeds peak at 26.96 mW. The reference current (sigma 2.7%) moves every current
+       together.
+     - serious
+     - Not built yet: the reference resistor and mirror units enlarged by area, and a project
+       row with 32 samples and statistic = "3sigma".
+     - Waits (signoff/pending power-3sigma).
+   * - RL2
+     - The stage-2 gate fingers are fed from one end (128.5 ohm of nfet and 44.6 ohm of pfet
+       gate resistance in each second stage), and ``make gate-contacts`` checks stage 1
+       only. With these resistors in the extracted netlist NF at ff_hot reaches 4.01 dB in one
+       of eight samples.
+     - serious
+     - Not built yet: the stage-2 devices redrawn with a poly bar contacted at both ends of
+       every finger, the check run on every drawn cell and the gate study extended to every
+       stage.
+     - Waits (signoff/pending gate-contacts-stage2).
    * - RL3
      - The tester read the gain at 900 MHz, single-output mode, 1.8 V and 27 C, with a guard
        band of 0.2025 dB, the worst detector error of 40 draws, while the gain row holds the
@@ -321,6 +340,14 @@ schematics were being entered, and its findings were fixed before the runs recor
        1.0 dB) at the five locked corners; tests/test_model_fit.py (low corner with two poles,
        cubic behind a known pole); the planted fault follower_coupling_cap_decimal on row
        model_gain_tt.
+   * - RL5
+     - NF margin at hot, low-supply conditions is under 0.1 dB once the drawn gate
+       resistances are counted, and the IIP3 at ss_cold has mean - 3 sigma of -12.13 dBm
+       over 24 samples.
+     - serious
+     - Not built yet: design targets on the extracted core (NF 3.8 dB, IIP3 mean - 3 sigma
+       -11.5 dBm at ss_cold and ss_hot) and ``make samples32`` extended to power, IIP3 and NF.
+     - Waits (signoff/pending margins-32).
    * - RL6
      - CI took 45.6 minutes on a quiet machine and 98 minutes on a busy one. The crossed
        detector fault reran the detector row at five corners and eight samples, 40 runs of

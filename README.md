@@ -146,6 +146,10 @@ ends, and estimates the gate resistance of the drawn fingers (1.00 ohm for the n
 for the pfet). The recorded estimate of `make gate-study` (doc/notes/stage1-input-estimates.md)
 puts these at about 0.04 dB of noise figure.
 
+The stage-2 devices still keep the generator's alternating gate contacts, so each of their
+fingers is fed from one end. The check and the gate study do not cover them yet, and the
+item stands in signoff/pending (gate-contacts-stage2) with the power and mismatch margins.
+
 ![lna_stage1](doc/plots/layout_lna_stage1.png)
 ![lna_stage2](doc/plots/layout_lna_stage2.png)
 ![lna_modesw](doc/plots/layout_lna_modesw.png)
