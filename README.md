@@ -317,6 +317,10 @@ summed run time is CPU time rather than wall time.
 | startup | 5 | 0.3 | 4 |
 | logic | 1 | 0.0 | 0 |
 
+A later clean-clone run of revision 9478a1f, which changed only documents and the values.csv
+reader of the document scripts, took 1770 s (spec check 1544 s, faults 103 s), ended SIGNOFF
+PASS for both configurations and wrote a spec/values.csv identical to that of 93cbba2.
+
 The faults reran one row each: crossed_detector_select one detector run (154 s),
 follower_coupling_cap_decimal one model bench run (106 s), output_shunt_gate_on_vss one ac
 run with its layout rebuilt (8 s) and crossed_select_lines the logic bench (3 s). The logic
