@@ -20,9 +20,16 @@ build/layout/%.gds: layout/%.tcl
 	@if grep -q -i -E '^error|invalid command|can.t read|wrong # args' build/layout/$*.log; then cat build/layout/$*.log; rm -f $@; exit 1; fi
 	@test -s $@ || { cat build/layout/$*.log; echo "no GDS written for $*"; exit 1; }
 
-# no simulation holds gate resistance, so the stage-1 fingers are checked on the GDS
-gate-contacts: build/layout/lna_stage1.gds
-	python3 -m lna.gate_contacts $< --cell lna_stage1
+# No simulation holds gate resistance, so the fingers of the stages that carry the
+# signal are checked on the GDS. lna_modesw is left out because its gates only take
+# DC control levels, where gate resistance adds no noise.
+GATE_CELLS := lna_stage1 lna_stage2
+
+gate-contacts: $(GATE_CELLS:%=build/layout/%.gds)
+	@status=0; for cell in $(GATE_CELLS); do \
+		echo "gate contacts of $$cell:"; \
+		python3 -m lna.gate_contacts build/layout/$$cell.gds --cell $$cell || status=1; \
+	done; exit $$status
 
 layout-plots: $(DRAWN:%=doc/plots/layout_%.png)
 

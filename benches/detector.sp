@@ -1,5 +1,5 @@
 detector: test-mode reading of each output, tone off and then -30 dbm at 900 mhz
-.param source_noisy=1 en_a=1 en_b=0 det_sel=0 tone_on=50n
+.param source_noisy=1 en_a=1 en_b=0 det_sel=0 tone_on=20n
 .include benches/lna_bench.spice
 
 vsup vsup 0 {vdd}
@@ -15,15 +15,20 @@ vctl_det_sel ctl_det_sel_n 0 {vdd*(1-det_sel)}
 .control
 * single-output modes, so a crossed or stuck selection reads the off output
 * the run starts from its operating point, where det_out already rests, so the
-* tone-off reading needs only the 20 ns window before the tone
-tran 10p 350n 0 10p
+* tone-off reading needs only the 20 ns window before the tone. after 230 ns of
+* tone the reading lies within 0.3% of its value after 300 ns (ss_hot settles
+* slowest), and the step stays at 10 ps, because 12.5 ps lowers the tt reading
+* by 0.3% (doc/notes/bench-time.md)
+tran 10p 250n 0 10p
 write detector_a.raw v(vs) v(out_a) v(out_b) v(det_out) v(tone)
+rusage trantime tranpoints traniter
 
 alterparam en_a=0
 alterparam en_b=1
 alterparam det_sel=1
 reset
-tran 10p 350n 0 10p
+tran 10p 250n 0 10p
 write detector_b.raw v(vs) v(out_a) v(out_b) v(det_out) v(tone)
+rusage trantime tranpoints traniter
 .endc
 .end

@@ -1,4 +1,4 @@
-"""Stage-1 netlists with the estimated gate resistance of its drawn fingers."""
+"""Extracted stage netlists with the estimated gate resistance of every finger."""
 import argparse
 import re
 import sys
@@ -6,66 +6,113 @@ from pathlib import Path
 
 # silicided gate poly of the kit, ohm per square
 POLY_SHEET = 48.2
+BOTH_ENDS = 12
+ONE_END = 3
 
-DEVICES = {"XMN": ("ng", "out1 ng vss vss"), "XMP": ("pg", "out1 pg vdd vdd")}
+STAGES = ("lna_stage1", "lna_stage2")
+GATES = ("ng", "pg")
 
+# stage 2 as first drawn: finger width, finger count and ends factor of each gate
+STAGE2_ONE_END = {"ng": (8.0, 4, ONE_END), "pg": (10.0, 24, ONE_END)}
+
+# per stage, None for its fingers as extracted, each contacted at both ends
 CASES = {
-    "none": None,
-    "drawn": (12, 1),
-    "ten_um_both_ends": (12, 2),
-    "ten_um_one_end": (3, 2),
+    "none": {},
+    "stage1": {"lna_stage1": None},
+    "drawn": {"lna_stage1": None, "lna_stage2": None},
+    "stage2_one_end": {"lna_stage1": None, "lna_stage2": STAGE2_ONE_END},
 }
 
+MOS = re.compile(r"^(X\S+) (\S+) (\S+) (\S+) (\S+) (sky130_fd_pr__[np]fet_01v8\S*) (.*)$")
 
-def geometry(netlist, name):
-    match = re.search(rf"^{name} .* L=([\d.]+) W=([\d.]+) nf=(\d+)", netlist, re.M)
+
+def gate_resistance(width, length, ends_factor, fingers=1):
+    """Distributed gate resistance of fingers in parallel, ends_factor 12 for both ends, 3 for one."""
+    return POLY_SHEET * width / (ends_factor * length * fingers)
+
+
+def size(parameters, key, line):
+    match = re.search(rf"(?:^| ){key}=([\d.eE+-]+)", parameters)
     if match is None:
-        raise ValueError(f"no device {name} with L, W and nf in the stage-1 netlist")
-    return float(match[1]), float(match[2]), int(match[3])
+        raise ValueError(f"no {key}= on the device line: {line}")
+    return float(match[1])
 
 
-def gate_resistance(length, width, fingers, ends_factor, finger_scale=1):
-    """Distributed gate resistance, ends_factor 12 for contacts at both ends, 3 for one."""
-    finger = width / fingers * finger_scale
-    return POLY_SHEET * finger / (ends_factor * length * fingers / finger_scale)
+def study_netlist(netlist, fingers=None):
+    """The netlist with a resistor in series with the gate of every finger on ng or pg.
 
+    fingers maps a gate to (width, count, ends_factor) of another drawing, whose total
+    resistance is then shared among the extracted fingers of that gate.
+    """
+    lines = netlist.splitlines()
+    devices = [(index, MOS.match(line)) for index, line in enumerate(lines)]
+    devices = [(index, match) for index, match in devices if match and match[3] in GATES]
+    counts = {gate: sum(match[3] == gate for _, match in devices) for gate in GATES}
+    for gate in GATES:
+        if counts[gate] == 0:
+            raise ValueError(f"no transistor with its gate on {gate}")
+    if not any(line.startswith(".ends") for line in lines):
+        raise ValueError("no .ends")
 
-def study_netlist(netlist, case):
-    if CASES[case] is None:
-        return netlist, {}
-    ends_factor, finger_scale = CASES[case]
-    values = {}
-    for name, (gate, terminals) in DEVICES.items():
-        length, width, fingers = geometry(netlist, name)
-        values[name] = gate_resistance(length, width, fingers, ends_factor, finger_scale)
+    totals = {gate: 0.0 for gate in GATES}
+    added = {}
+    for index, match in devices:
+        name, drain, gate, source, bulk, model, parameters = match.groups()
+        width = size(parameters, "w", lines[index])
+        length = size(parameters, "l", lines[index])
+        if fingers is None:
+            value = gate_resistance(width, length, BOTH_ENDS)
+        else:
+            drawn_width, drawn_count, ends_factor = fingers[gate]
+            value = gate_resistance(drawn_width, length, ends_factor, drawn_count) * counts[gate]
         inner = f"{gate}_{name.lower()}"
-        netlist = netlist.replace(f"{name} {terminals}",
-                                  f"{name} {terminals.replace(gate, inner, 1)}", 1)
-        netlist = netlist.replace("\n.ends", f"\nRGATE_{name} {gate} {inner} {values[name]:.4g}\n.ends", 1)
-    return netlist, values
+        lines[index] = f"{name} {drain} {inner} {source} {bulk} {model} {parameters}"
+        added[index] = f"Rgate_{name.lower()} {gate} {inner} {value:.6g}"
+        totals[gate] += 1.0 / value
+
+    text = []
+    for index, line in enumerate(lines):
+        text.append(line)
+        if index in added:
+            text.append(added[index])
+    return "\n".join(text) + "\n", {gate: 1.0 / totals[gate] for gate in GATES}
 
 
 def main(argv=None):
     parser = argparse.ArgumentParser(description=__doc__)
-    parser.add_argument("netlist", type=Path)
+    parser.add_argument("extracted", type=Path, help="folder with lna_stage1.spice and lna_stage2.spice")
     parser.add_argument("folder", type=Path)
     options = parser.parse_args(argv)
-    netlist = options.netlist.read_text()
-    for case in CASES:
-        try:
-            text, values = study_netlist(netlist, case)
-        except ValueError as error:
-            print(f"gate_study: {error}", file=sys.stderr)
+
+    netlists = {}
+    for stage in STAGES:
+        path = options.extracted / f"{stage}.spice"
+        if not path.is_file():
+            print(f"gate_study: no extracted netlist {path}", file=sys.stderr)
             return 1
+        netlists[stage] = path.read_text()
+
+    for case, stages in CASES.items():
         place = options.folder / case
         place.mkdir(parents=True, exist_ok=True)
-        (place / "lna_stage1.spice").write_text(
-            f"* written by benches/gate_study.py, case {case}\n" + text)
-        (place / "study.toml").write_text(
-            'include = "signoff/lna.toml"\n\n[[cell]]\nname = "lna_stage1"\n'
-            f'netlist = "{place}/lna_stage1.spice"\n')
-        shown = ", ".join(f"{name} {value:.2f} ohm" for name, value in values.items())
-        print(f"{case}: {shown or 'no gate resistance'}")
+        config = [f"# generated by benches/gate_study.py, case {case}",
+                  'include = "signoff/lna.toml"']
+        shown = []
+        for stage in STAGES:
+            text = netlists[stage]
+            if stage in stages:
+                try:
+                    text, totals = study_netlist(text, stages[stage])
+                except ValueError as error:
+                    print(f"gate_study: {stage}: {error}", file=sys.stderr)
+                    return 1
+                shown.append(f"{stage} ng {totals['ng']:.2f} ohm, pg {totals['pg']:.2f} ohm")
+            (place / f"{stage}.spice").write_text(
+                f"* generated by benches/gate_study.py from {options.extracted / stage}.spice, "
+                f"case {case}\n" + text)
+            config += ["", "[[cell]]", f'name = "{stage}"', f'netlist = "{place / stage}.spice"']
+        (place / "study.toml").write_text("\n".join(config) + "\n")
+        print(f"{case}: {'; '.join(shown) or 'no gate resistance'}")
     return 0
 
 

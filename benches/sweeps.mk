@@ -1,4 +1,7 @@
-.PHONY: crossings samples32 returns gate-study schematic-rows
+.PHONY: crossings samples32 returns gate-netlists gate-study schematic-rows
+
+# simulations at once in each sweep
+SWEEP_JOBS ?= 4
 
 sweep_comma := ,
 sweep_empty :=
@@ -145,30 +148,34 @@ build/crossings/crossings.toml: benches/sweeps.mk
 crossings: all build/crossings/crossings.toml
 	@echo "not run at the crossings: $(CROSSING_BENCHES_HELD) (its deck sets 27 C and 1.8 V itself); the detector bench of the whole amplifier runs there at 27 C"
 	-signoff sim build/crossings/crossings.toml $(CROSSING_AMPLIFIER) --corner $(call sweep_list,$(CROSSINGS)) \
-		--samples 0 -j 4 --out build/crossings/amplifier > build/crossings/amplifier.txt
+		--samples 0 -j $(SWEEP_JOBS) --out build/crossings/amplifier > build/crossings/amplifier.txt
 	-signoff sim build/crossings/crossings.toml $(CROSSING_BLOCKS) --corner $(call sweep_list,$(CROSSINGS)) \
-		--samples 0 -j 4 --schematic --out build/crossings/blocks > build/crossings/blocks.txt
+		--samples 0 -j $(SWEEP_JOBS) --schematic --out build/crossings/blocks > build/crossings/blocks.txt
 	-signoff sim build/crossings/crossings.toml detector --corner $(call sweep_list,$(CROSSINGS)) \
-		--samples 0 -j 4 --at temp=27 --out build/crossings/detector > build/crossings/detector.txt
+		--samples 0 -j $(SWEEP_JOBS) --at temp=27 --out build/crossings/detector > build/crossings/detector.txt
 	python3 -m lna.sweep_table --config build/crossings/crossings.toml --corners $(call sweep_list,$(CROSSINGS)) \
 		crossings --run build/crossings/amplifier $(call sweep_list,$(CROSSING_AMPLIFIER)) \
 		--run build/crossings/blocks $(call sweep_list,$(CROSSING_BLOCKS)) \
 		--run build/crossings/detector detector > build/crossings/tables.md; \
 		status=$$?; cat build/crossings/tables.md; exit $$status
 
-# mismatch of the noise and linearity rows at the hot corners
-SAMPLE_ROWS := nf iip3
-SAMPLE_BENCHES := noise twotone
-SAMPLE_CORNERS := ss_hot ff_hot
+# the rows with least margin over 32 samples, each where it is worst; noise and two-tone
+# runs hold the estimated gate resistance of the drawn stages (gate-study's drawn case)
 SAMPLE_COUNT := 32
+SAMPLE_STUDY := build/gate_study/drawn/study.toml
+SAMPLE_RUNS := noise:nf:ss_hot,ff_hot twotone:iip3:ss_cold,ss_hot power:power:ff_cold
 
-samples32: all
+samples32: gate-netlists
 	@mkdir -p build/samples32
-	-signoff sim signoff/lna.toml $(SAMPLE_BENCHES) --corner $(call sweep_list,$(SAMPLE_CORNERS)) \
-		--samples $(SAMPLE_COUNT) -j 4 --out build/samples32/runs > build/samples32/runs.txt
-	python3 -m lna.sweep_table --config signoff/lna.toml --corners $(call sweep_list,$(SAMPLE_CORNERS)) \
-		samples --rows $(call sweep_list,$(SAMPLE_ROWS)) --samples $(SAMPLE_COUNT) build/samples32/runs \
-		> build/samples32/table.md; status=$$?; cat build/samples32/table.md; exit $$status
+	@rm -f build/samples32/table.md
+	@status=0; for run in $(SAMPLE_RUNS); do \
+		bench=$${run%%:*}; rest=$${run#*:}; row=$${rest%%:*}; corners=$${rest#*:}; \
+		config=$(SAMPLE_STUDY); [ $$bench = power ] && config=signoff/lna.toml; \
+		signoff sim $$config $$bench --corner $$corners --samples $(SAMPLE_COUNT) -j $(SWEEP_JOBS) \
+			--out build/samples32/$$bench > build/samples32/$$bench.txt; \
+		python3 -m lna.sweep_table --config $$config --corners $$corners samples --rows $$row \
+			--samples $(SAMPLE_COUNT) build/samples32/$$bench >> build/samples32/table.md || status=1; \
+	done; cat build/samples32/table.md; exit $$status
 
 # the mixer's 1 kohm returned to vss (as in every bench), ac-coupled, or to 0.9 v
 RETURN_CORNERS := ss_hot ff_hot
@@ -176,23 +183,31 @@ RETURN_CORNERS := ss_hot ff_hot
 returns: all
 	@mkdir -p build/returns
 	-signoff sim signoff/lna.toml noise twotone --corner $(call sweep_list,$(RETURN_CORNERS)) \
-		--samples 0 -j 4 --out build/returns/vss > build/returns/vss.txt
+		--samples 0 -j $(SWEEP_JOBS) --out build/returns/vss > build/returns/vss.txt
 	-signoff sim signoff/lna.toml noise twotone --corner $(call sweep_list,$(RETURN_CORNERS)) \
-		--samples 0 -j 4 --at load_dc_ohm=1e12 --out build/returns/ac_coupled > build/returns/ac_coupled.txt
+		--samples 0 -j $(SWEEP_JOBS) --at load_dc_ohm=1e12 --out build/returns/ac_coupled > build/returns/ac_coupled.txt
 	-signoff sim signoff/lna.toml noise twotone --corner $(call sweep_list,$(RETURN_CORNERS)) \
-		--samples 0 -j 4 --at load_return_v=0.9 --out build/returns/return_0v9 > build/returns/return_0v9.txt
+		--samples 0 -j $(SWEEP_JOBS) --at load_return_v=0.9 --out build/returns/return_0v9 > build/returns/return_0v9.txt
 	@grep -h "^noise \|^twotone " build/returns/vss.txt build/returns/ac_coupled.txt build/returns/return_0v9.txt
 
-# noise figure with the estimated gate resistance of stage 1, which no sign-off run holds
-GATE_CASES := none drawn ten_um_both_ends ten_um_one_end
+# noise figure with the estimated gate resistance of the drawn stages, which no sign-off
+# run holds; stage1 against none and drawn against stage1 give the cost of each stage
+GATE_CASES := none stage1 drawn stage2_one_end
 GATE_CORNERS := tt ss_hot ff_hot
+GATE_RUNS := build/gate_study
 
-gate-study: all
+gate-netlists: all
 	@mkdir -p build/gate_study
-	python3 benches/gate_study.py build/xschem/lna_stage1.spice build/gate_study
+	signoff extract signoff/lna.toml lna_stage1 lna_stage2 --to build/gate_study/extracted
+	python3 benches/gate_study.py build/gate_study/extracted build/gate_study
+
+gate-study: gate-netlists
+	@mkdir -p $(GATE_RUNS)
 	@for case in $(GATE_CASES); do \
 		signoff sim build/gate_study/$$case/study.toml noise --corner $(call sweep_list,$(GATE_CORNERS)) \
-			--samples 0 -j 3 --out build/gate_study/$$case/run | grep "^noise " | sed "s/^/$$case: /" || exit 1; \
+			--samples 0 -j $(SWEEP_JOBS) --out $(GATE_RUNS)/$$case/run > $(GATE_RUNS)/$$case.txt \
+			|| { cat $(GATE_RUNS)/$$case.txt; exit 1; }; \
+		grep "^noise " $(GATE_RUNS)/$$case.txt | sed "s/^/$$case: /"; \
 	done
 
 # every row on the schematic netlists of the drawn cells, for the column beside the
@@ -335,10 +350,10 @@ build/guard_band/guard_band.toml: benches/sweeps.mk
 
 guard-band: all build/guard_band/guard_band.toml
 	-signoff sim build/guard_band/guard_band.toml ac --corner $(call sweep_list,$(GUARD_CORNERS)) \
-		--at vdd=1.62,1.8,1.98 --at temp=-40,27,85 --samples $(GUARD_SAMPLES) -j 3 \
+		--at vdd=1.62,1.8,1.98 --at temp=-40,27,85 --samples $(GUARD_SAMPLES) -j $(SWEEP_JOBS) \
 		--out build/guard_band/ac > build/guard_band/ac.txt
 	-signoff sim build/guard_band/guard_band.toml detector --corner $(call sweep_list,$(GUARD_DETECTOR_NOMINAL)) \
-		--samples 0 -j 3 --out build/guard_band/detector_nominal > build/guard_band/detector_nominal.txt
+		--samples 0 -j $(SWEEP_JOBS) --out build/guard_band/detector_nominal > build/guard_band/detector_nominal.txt
 	-signoff sim build/guard_band/guard_band.toml detector --corner $(call sweep_list,$(GUARD_DETECTOR_SAMPLED)) \
-		--samples $(GUARD_SAMPLES) -j 3 --out build/guard_band/detector_sampled > build/guard_band/detector_sampled.txt
+		--samples $(GUARD_SAMPLES) -j $(SWEEP_JOBS) --out build/guard_band/detector_sampled > build/guard_band/detector_sampled.txt
 	python3 doc/guard_band.py

@@ -20,14 +20,19 @@ vctl_det_sel ctl_det_sel_n 0 {vdd}
 * difference, which drops the even-order products and the settling of the
 * bias networks (3.4 pf and 20 kohm at the stage-1 pfet gate) that at -55 dbm
 * still leak into the im3 bins. ngspice keeps only the points at or after
-* tstart, so each record starts 0.1 ns ahead of its window at 50 ns.
-tran 5p 70n 49.9n 5p
+* tstart, so each record starts 0.1 ns ahead of its window at 50 ns. the window
+* is one 10 ns period, because the tones and the im3 products all lie on its
+* 100 mhz grid. the window must not start earlier and the step must stay at 5 ps
+* (doc/notes/bench-time.md).
+tran 5p 60n 49.9n 5p
 write twotone.raw v(vs) v(out_a) v(out_b)
+rusage trantime tranpoints traniter
 
 alterparam polarity=-1
 reset
-tran 5p 70n 49.9n 5p
+tran 5p 60n 49.9n 5p
 write twotone_inverted.raw v(vs) v(out_a) v(out_b)
+rusage trantime tranpoints traniter
 
 * at -30 dbm, and at -40 dbm in some samples at ss_cold, a fifth-order term
 * still cancels part of the im3 products, so the intercept is taken at -45 dbm
@@ -35,12 +40,14 @@ write twotone_inverted.raw v(vs) v(out_a) v(out_b)
 alterparam tone_dbm=-55
 alterparam polarity=1
 reset
-tran 5p 70n 49.9n 5p
+tran 5p 60n 49.9n 5p
 write twotone_low.raw v(vs) v(out_a) v(out_b)
+rusage trantime tranpoints traniter
 
 alterparam polarity=-1
 reset
-tran 5p 70n 49.9n 5p
+tran 5p 60n 49.9n 5p
 write twotone_low_inverted.raw v(vs) v(out_a) v(out_b)
+rusage trantime tranpoints traniter
 .endc
 .end

@@ -128,7 +128,7 @@ could not see.
      - serious
      - The plate stands in the stage-1 schematic on rf_in, the quieter side. Stage 1 is drawn
        in fingers of 5 um contacted at both ends, estimated at 1.0 and 1.4 ohm and 0.04 dB of
-       NF (doc/notes/stage1-input-estimates.md).
+       NF (doc/notes/gate-resistance.md).
      - Covered: row nf on the extracted stage 1, whose bank puts 229 fF on rf_in; ``make
        gate-contacts`` on the built GDS in CI (1.00 and 1.36 ohm estimated from the drawn
        fingers) and its planted fault; ``make gate-study``, recorded
@@ -290,19 +290,28 @@ schematics were being entered, and its findings were fixed before the runs recor
        eight seeds peak at 26.96 mW. The reference current (sigma 2.7%) moves every current
        together.
      - serious
-     - Not built yet: the reference resistor and mirror units enlarged by area, and a project
-       row with 32 samples and statistic = "3sigma".
-     - Waits (signoff/pending power-3sigma).
+     - The reference resistor is 16 units of 0.35 x 2.1 um (four in series by four in
+       parallel), the core nfets 100/1 and 2 x 400/1, the core pfet mirror 32/2 and its
+       output 128/2. The reference sigma fell from 3.95% to 0.91% and the power at ff with low
+       passives, 1.8 V, 27 C had mean + 3 sigma 26.28 mW over 32 samples
+       (doc/notes/reference-mismatch.md); with the margin changes of RL5 it is 26.24 mW
+       (doc/notes/margins.md, attempt 3).
+     - Covered: project row power_3sigma (32 samples, statistic "3sigma", ff_cold at 1.8 V
+       and 27 C, limit 27 mW) in CI, beside the locked power row.
    * - RL2
      - The stage-2 gate fingers are fed from one end (128.5 ohm of nfet and 44.6 ohm of pfet
        gate resistance in each second stage), and ``make gate-contacts`` checks stage 1
        only. With these resistors in the extracted netlist NF at ff_hot reaches 4.01 dB in one
        of eight samples.
      - serious
-     - Not built yet: the stage-2 devices redrawn with a poly bar contacted at both ends of
-       every finger, the check run on every drawn cell and the gate study extended to every
-       stage.
-     - Waits (signoff/pending gate-contacts-stage2).
+     - Stage 2 is drawn like stage 1, with a poly bar contacted in line with every finger at
+       both ends; the nfet is split into 8 fingers of 4 um. The estimates are 8.03 and 11.16
+       ohm, 0.013 to 0.017 dB of NF for each second stage and 0.040 to 0.042 dB for stage 1
+       (doc/notes/gate-resistance.md).
+     - Covered: ``make gate-contacts`` on lna_stage1 and lna_stage2 in CI; the planted layout
+       fault stage2_gate_contacts_one_end of signoff/lna_core.toml, whose fingers are fed from
+       one end, fails it; ``make gate-study`` and ``make samples32`` run the noise bench with
+       a resistor in series with every extracted finger's gate.
    * - RL3
      - The tester read the gain at 900 MHz, single-output mode, 1.8 V and 27 C, with a guard
        band of 0.2025 dB, the worst detector error of 40 draws, while the gain row holds the
@@ -312,13 +321,15 @@ schematics were being entered, and its findings were fixed before the runs recor
      - The pass limit is 14 dB plus three terms from ``make guard-band``, each mean + 3 sigma
        over 16 mismatch samples at its worst of five tester corners at 1.8 V and 27 C (tt,
        ss with high passives, ff with low passives, and both crossings of transistor and
-       capacitor corners): detector error with its sign 0.72 dB, offset from the 900 MHz
-       single-output reading to the band and mode minimum 0.68 dB, drop to the worst supply
-       and temperature 2.86 dB. The limit of 18.27 dB rejects all 16 samples at ff with low
-       passives and at ss with low passives and 3 of 16 at tt, because the gain falls 1.3 to
-       1.6 dB from 1.8 V to 1.62 V and a further 0.4 to 0.8 dB at -40 C, which a reading at
-       1.8 V and 27 C cannot see. That yield is stated in doc/tester.md and is not hidden by
-       shrinking a term; the margin at low supply and cold stays on the pending list.
+       capacitor corners). The first run gave a limit of 18.27 dB, which rejected every sample
+       at ff with low passives and at ss with low passives and 3 of 16 at tt, and found 14.10 dB
+       at ff with low passives, 1.62 V and -40 C. After the margin changes of RL5 the terms are
+       0.69 dB of detector error with its sign, 0.67 dB of offset and 2.44 dB of drop, the
+       limit 17.80 dB. It rejects the 16 samples at ss with low passives, which the detector
+       reads 0.51 to 0.56 dB low while their lowest gain over supply and temperature is
+       15.80 dB, and no sample of the other corners; the lowest gain of the grid is 15.51 dB
+       (doc/notes/guard-band.md). The yield is stated in doc/tester.md and is not raised by
+       shrinking a term.
      - Covered: tests/test_tester.py (readings just above and below the limit, missing or
        garbled guard-band file) and tests/test_guard_band.py; the tables of doc/tester.md,
        written by doc/guard_band.py from the runs, outside CI.

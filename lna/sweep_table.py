@@ -312,8 +312,8 @@ def sample_table(config, rows, corners, samples, folder):
         by_sample = values.setdefault((entry["row"], match[1]), {})
         by_sample.setdefault(int(match[2]), []).append(entry["value"])
     printed = summaries(folder)
-    lines = ["| Row | Figure | Corner | Limit | Worst | Median | Best | Samples | Missed "
-             "| Void |", "|---" * 10 + "|"]
+    lines = ["| Row | Figure | Corner | Limit | Worst | Median | Best | Mean | Sigma "
+             "| 3 sigma bound | Samples | Missed | Void |", "|---" * 13 + "|"]
     misses, voids = [], []
     for row in rows:
         limit = row_limit(config, row)
@@ -344,13 +344,22 @@ def sample_table(config, rows, corners, samples, folder):
             misses += [f"{row} at {corner}, sample {sample}: "
                        f"{shown(worst_each[sample])} {limit.unit}".rstrip()
                        + f" against {limit.text}" for sample in missed]
-            figures = ["none"] * 3
+            figures = ["none"] * 6
             if ranked:
-                figures = [shown(value) for value in
-                           (ranked[0], statistics.median(ranked), ranked[-1])]
+                figures[:3] = [shown(value) for value in
+                               (ranked[0], statistics.median(ranked), ranked[-1])]
+                figures[3] = shown(statistics.mean(ranked))
+            if len(ranked) > 1:
+                figures[4:] = [shown(value) for value in spread(ranked, limit)]
             lines.append(f"| {row} | {limit.figure} | {corner} | {limit.text} | "
                          + " | ".join(figures) + f" | {len(ranked)} | {len(missed)} | {void} |")
     return "\n".join(lines) + "\n", misses, voids
+
+
+def spread(values, limit):
+    """Sample standard deviation and the side of mean -/+ 3 sigma nearer the limit."""
+    mean, sigma = statistics.mean(values), statistics.stdev(values)
+    return sigma, min(mean - 3 * sigma, mean + 3 * sigma, key=limit.margin)
 
 
 def listed(title, items, empty):

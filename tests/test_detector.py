@@ -174,6 +174,18 @@ def test_tone_must_start_off_and_stay_on(tmp_path):
         detector.figures(folder, write_calibration(tmp_path))
 
 
+def test_tone_off_window_from_the_first_point(tmp_path):
+    # the bench switches the tone on over 20 to 20.01 ns and reads from t = 0
+    folder = write_folder(tmp_path)
+    write_run(folder / "detector_a.raw", 18.0, tone_at=20.005e-9)
+    result = detector.figures(folder, write_calibration(tmp_path))
+    assert result["gain_true_a_db"] == pytest.approx(18.0, abs=1e-4)
+    assert result["gain_error_db"] < 1e-3
+    write_run(folder / "detector_a.raw", 18.0, tone_at=19.5e-9)
+    with pytest.raises(MeasurementError, match="20 ns before the tone"):
+        detector.figures(folder, write_calibration(tmp_path))
+
+
 def test_cli_fails_without_input(tmp_path):
     run = run_post("detector", tmp_path)
     assert run.returncode != 0 and printed_figures(run.stdout) == {}

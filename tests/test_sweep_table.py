@@ -193,10 +193,14 @@ def sample_lines():
 def test_sample_table(tmp_path, capsys):
     code, out, _ = run_main(sample_run(tmp_path, sample_lines()), capsys)
     assert code == 0
-    assert "| nf | nf_max_db | hot | at most 4 dB | 4.2 | 3.35 | 3 | 4 | 1 | 0 |" in out
-    assert "| nf | nf_max_db | cold | at most 4 dB | 3.2 | 2.35 | 2 | 4 | 0 | 0 |" in out
-    assert "| iip3 | iip3_min_dbm | hot | at least -12 dBm | -13 | -10.5 | -9 | 4 | 1 | 0 |" in out
-    assert "| iip3 | iip3_min_dbm | cold | at least -12 dBm | -12 | -9.5 | -8 | 4 | 0 | 0 |" in out
+    assert ("| nf | nf_max_db | hot | at most 4 dB | 4.2 | 3.35 | 3 | 3.475 | 0.5252 | 5.051 "
+            "| 4 | 1 | 0 |") in out
+    assert ("| nf | nf_max_db | cold | at most 4 dB | 3.2 | 2.35 | 2 | 2.475 | 0.5252 | 4.051 "
+            "| 4 | 0 | 0 |") in out
+    assert ("| iip3 | iip3_min_dbm | hot | at least -12 dBm | -13 | -10.5 | -9 | -10.75 | 1.708 "
+            "| -15.87 | 4 | 1 | 0 |") in out
+    assert ("| iip3 | iip3_min_dbm | cold | at least -12 dBm | -12 | -9.5 | -8 | -9.75 | 1.708 "
+            "| -14.87 | 4 | 0 | 0 |") in out
     assert "- nf at hot, sample 3: 4.2 dB against at most 4 dB" in out
     assert "- iip3 at hot, sample 2: -13 dBm against at least -12 dBm" in out
     assert out.count("\n- ") == 2
@@ -212,10 +216,12 @@ def test_sample_takes_its_worst_value(tmp_path, capsys, second, first_is_second)
     code, out, _ = run_main(sample_run(tmp_path, lines), capsys)
     assert code == 0
     if second < -12:
-        assert "| iip3 | iip3_min_dbm | hot | at least -12 dBm | -14 | -12 | -10 | 4 | 2 | 0 |" in out
+        assert ("| iip3 | iip3_min_dbm | hot | at least -12 dBm | -14 | -12 | -10 | -12 | 1.826 "
+                "| -17.48 | 4 | 2 | 0 |") in out
         assert "- iip3 at hot, sample 3: -14 dBm against at least -12 dBm" in out
     else:
-        assert "| iip3 | iip3_min_dbm | hot | at least -12 dBm | -13 | -10.5 | -9 | 4 | 1 | 0 |" in out
+        assert ("| iip3 | iip3_min_dbm | hot | at least -12 dBm | -13 | -10.5 | -9 | -10.75 | 1.708 "
+                "| -15.87 | 4 | 1 | 0 |") in out
 
 
 @pytest.mark.parametrize("damage", [
@@ -249,8 +255,10 @@ def test_void_samples_are_read_from_their_runs(tmp_path, capsys):
         "twotone cold mismatch: iip3_min_dbm=-12..-8(sigma 1.7)\n")
     code, out, _ = run_main(argv, capsys)
     assert code == 1
-    assert "| iip3 | iip3_min_dbm | hot | at least -12 dBm | -13 | -10 | -9 | 3 | 1 | 1 |" in out
-    assert "| iip3 | iip3_min_dbm | cold | at least -12 dBm | -12 | -9.5 | -8 | 4 | 0 | 0 |" in out
+    assert ("| iip3 | iip3_min_dbm | hot | at least -12 dBm | -13 | -10 | -9 | -10.67 | 2.082 "
+            "| -16.91 | 3 | 1 | 1 |") in out
+    assert ("| iip3 | iip3_min_dbm | cold | at least -12 dBm | -12 | -9.5 | -8 | -9.75 | 1.708 "
+            "| -14.87 | 4 | 0 | 0 |") in out
     assert ("- twotone at hot: 1 of 4 runs (samples 4), for example the post of bench "
             "twotone exited with 1") in out
 

@@ -247,10 +247,10 @@ def test_unreadable_record_fails(tmp_path, name, text):
 
 def test_typical_run_record():
     # tt at 27 c with the extracted core, where the bench's true gains are
-    # 18.620 dB (out_a) and 18.621 dB (out_b)
+    # 19.384 dB (out_a) and 19.384 dB (out_b)
     verdicts = tester.judge(tester.load_record(CASES / "tester_tt.csv"))
-    assert verdicts["a"].enabled.gain_db == pytest.approx(18.620, abs=0.05)
-    assert verdicts["b"].enabled.gain_db == pytest.approx(18.621, abs=0.05)
+    assert verdicts["a"].enabled.gain_db == pytest.approx(19.384, abs=0.05)
+    assert verdicts["b"].enabled.gain_db == pytest.approx(19.384, abs=0.05)
     assert all(verdict.passed for verdict in verdicts.values())
 
 

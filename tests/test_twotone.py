@@ -176,6 +176,19 @@ def test_short_record_keeps_whole_periods(tmp_path):
     assert short["iip3_a_dbm"] == pytest.approx(exact(*CUBIC_A, 0.02, 0.02), abs=0.01)
 
 
+def test_one_period_record_as_the_bench_writes(tmp_path):
+    drift = " + 3*v(vs)*v(vs) + 0.05*exp(-time/68n) + 0.02*time/45n"
+    folder = simulate(tmp_path, out_a=polynomial(*CUBIC_A, drift),
+                      stop="60n", start="49.9n")
+    plot = read_plot(folder / "twotone_low_inverted.raw")
+    assert twotone.window(plot.scale) == pytest.approx((50e-9, 60e-9))
+    result = twotone.figures(folder)
+    assert result["iip3_a_dbm"] == pytest.approx(exact(*CUBIC_A, 0.02, 0.02), abs=0.01)
+    assert result["iip3_b_dbm"] == pytest.approx(exact(*CUBIC_B, 0.02, 0.02), abs=0.01)
+    assert result["iip3_a_low_dbm"] == pytest.approx(
+        exact(*CUBIC_A, 0.02 * LOW, 0.02 * LOW), abs=0.05)
+
+
 def test_record_shorter_than_a_period(tmp_path):
     with pytest.raises(MeasurementError, match="no whole 10 ns period"):
         twotone.figures(simulate(tmp_path, stop="9n"))

@@ -18,21 +18,21 @@ C {sky130_fd_pr/res_high_po.sym} 500 100 0 0 {name=R1 W=0.35 L=5 model=res_high_
 C {devices/lab_pin.sym} 500 70 0 0 {name=l3 lab=vdrain}
 C {devices/lab_pin.sym} 500 130 0 0 {name=l4 lab=gate}
 C {devices/lab_pin.sym} 480 100 0 0 {name=l5 lab=vss}
-C {sky130_fd_pr/res_high_po.sym} 500 250 0 0 {name=R2 W=0.35 L=32 model=res_high_po spiceprefix=X mult=1}
+C {sky130_fd_pr/res_high_po.sym} 500 250 0 0 {name=R2 W=0.35 L=128 model=res_high_po spiceprefix=X mult=1}
 C {devices/lab_pin.sym} 500 220 0 0 {name=l6 lab=gate}
 C {devices/lab_pin.sym} 500 280 0 0 {name=l7 lab=vss}
 C {devices/lab_pin.sym} 480 250 0 0 {name=l8 lab=vss}
-T {gate at 0.865 of the switched supply: follower and sink keep headroom at 1.62 v} 520 270 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 200 400 0 0 {name=MF W=120 L=0.3 nf=24 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+T {gate at 0.96 of the switched supply: with the longer sink the current holds at 1.62 v and rises less at 1.8 v} 520 270 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 200 400 0 0 {name=MF W=120 L=0.15 nf=24 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 220 370 0 1 {name=l9 lab=vdrain}
 C {devices/lab_pin.sym} 180 400 0 0 {name=l10 lab=gate}
 C {devices/lab_pin.sym} 220 430 0 1 {name=l11 lab=src}
 C {devices/lab_pin.sym} 220 400 0 1 {name=l12 lab=vss}
-T {gm 14 ms at 1.07 ma (tt); l = 0.3 against flicker noise} 240 420 0 0 0.2 0.2 {}
-C {sky130_fd_pr/res_generic_po.sym} 200 600 0 0 {name=RS W=4 L=46 model=res_generic_po spiceprefix=X mult=1}
+T {l = 0.15: more gm per ma than 0.3, and the 1/f term stays small at 120 um} 240 420 0 0 0.2 0.2 {}
+C {sky130_fd_pr/res_generic_po.sym} 200 600 0 0 {name=RS W=4 L=64 model=res_generic_po spiceprefix=X mult=1}
 C {devices/lab_pin.sym} 200 570 0 0 {name=l13 lab=src}
 C {devices/lab_pin.sym} 200 630 0 0 {name=l14 lab=vss}
-T {sink about 550 ohm: quieter per milliampere than a mos sink, and 184 um2 for matching} 220 620 0 0 0.2 0.2 {}
+T {sink about 770 ohm, quieter per milliampere than a mos sink. with the 0.96 gate divider it keeps the current at 1.62 v and takes less at 1.8 v} 220 620 0 0 0.2 0.2 {}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 500 600 0 0 {name=CO1 model=cap_mim_m3_1 W=30 L=30 MF=1 spiceprefix=X}
 C {devices/lab_pin.sym} 500 570 0 0 {name=l15 lab=out}
 C {devices/lab_pin.sym} 500 630 0 0 {name=l16 lab=src}

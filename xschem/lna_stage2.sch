@@ -19,18 +19,20 @@ C {sky130_fd_pr/cap_mim_m3_1.sym} 500 0 0 0 {name=CP model=cap_mim_m3_1 W=30 L=3
 C {devices/lab_pin.sym} 500 -30 0 0 {name=l3 lab=out1}
 C {devices/lab_pin.sym} 500 30 0 0 {name=l4 lab=pg}
 T {1.85 pf, five times the pmos gate} 520 20 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 200 200 0 0 {name=MN W=32 L=0.25 nf=4 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 200 200 0 0 {name=MN W=32 L=0.25 nf=8 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 220 170 0 1 {name=l5 lab=out2}
 C {devices/lab_pin.sym} 180 200 0 0 {name=l6 lab=ng}
 C {devices/lab_pin.sym} 220 230 0 1 {name=l7 lab=vss}
 C {devices/lab_pin.sym} 220 200 0 1 {name=l8 lab=vss}
 T {self-biased at 1.26 ma; gm2 with the pmos 21 ms (tt)} 240 220 0 0 0.2 0.2 {}
+T {nf as drawn: 4 um fingers contacted at both ends, about 8 ohm of gate} 240 250 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} 200 400 0 0 {name=MP W=240 L=0.15 nf=24 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 220 370 0 1 {name=l9 lab=vdd}
 C {devices/lab_pin.sym} 180 400 0 0 {name=l10 lab=pg}
 C {devices/lab_pin.sym} 220 430 0 1 {name=l11 lab=out2}
 C {devices/lab_pin.sym} 220 400 0 1 {name=l12 lab=vdd}
-T {12 x the vbp2 unit (20/0.15): low vov keeps the out2 swing linear at 1.62 v} 240 420 0 0 0.2 0.2 {}
+T {6 x the vbp2 unit (40/0.15): low vov keeps the out2 swing linear at 1.62 v} 240 420 0 0 0.2 0.2 {}
+T {nf as drawn: 10 um fingers contacted at both ends, about 11 ohm of gate} 240 450 0 0 0.2 0.2 {}
 C {sky130_fd_pr/res_generic_po.sym} 500 200 0 0 {name=RF2 W=2 L=48 model=res_generic_po spiceprefix=X mult=1}
 C {devices/lab_pin.sym} 500 170 0 0 {name=l13 lab=fb}
 C {devices/lab_pin.sym} 500 230 0 0 {name=l14 lab=ng}

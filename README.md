@@ -124,7 +124,7 @@ revision 93cbba2 (the same figures as on a0b2e6c):
 | stage2_gain, vout2/vout1 into the follower input at 0.7 GHz | at least 1.1 | 1.43 | 1.51 | 1.42 | 1.14 |
 | modesw_drop, series pfet at 1.3 mA | at most 60 mV | 35.8 mV | 45.6 mV | 28.8 mV | 37.1 mV |
 
-Magic's extraction puts 2057 fF of wiring capacitance in lna_stage1, 645 fF in lna_stage2 and
+Magic's extraction puts 2057 fF of wiring capacitance in lna_stage1, 649 fF in lna_stage2 and
 62 fF in lna_modesw, of which about 82 fF for every 30 x 30 um MIM unit is the overlap of its
 plates that Magic adds beside the device (doc/notes/extraction.md).
 
@@ -138,17 +138,16 @@ has a poly contact in line with it at both ends, on a poly bar that the script a
 the generator contacts alternate ends below 0.26 um. The faults met while drawing are in
 doc/notes/layout-drawing.md, and what extraction cost each row in doc/notes/extraction.md.
 
-The gate resistance of the stage-1 devices enters no sign-off run, because the kit's MOS
-models have no gate resistance and extraction is capacitance only. It enters only through
-`make gate-contacts`, which `make check` runs in CI: it reads the built stage-1 GDS with
-KLayout's Python module, fails on any finger without a poly contact in line with it at both
-ends, and estimates the gate resistance of the drawn fingers (1.00 ohm for the nfet, 1.36 ohm
-for the pfet). The recorded estimate of `make gate-study` (doc/notes/stage1-input-estimates.md)
-puts these at about 0.04 dB of noise figure.
-
-The stage-2 devices still keep the generator's alternating gate contacts, so each of their
-fingers is fed from one end. The check and the gate study do not cover them yet, and the
-item stands in signoff/pending (gate-contacts-stage2) with the power and mismatch margins.
+The gate resistance of the drawn stages enters no sign-off run, because the kit's MOS models
+have no gate resistance and extraction is capacitance only. It enters only through
+`make gate-contacts`, which `make check` runs in CI: it reads the built GDS of lna_stage1 and
+lna_stage2 with KLayout's Python module, fails on any finger without a poly contact in line
+with it at both ends, and estimates the gate resistance of the drawn fingers (stage 1: 1.00 ohm
+for the nfet, 1.36 ohm for the pfet; stage 2: 8.03 ohm and 11.16 ohm). `make gate-study`
+(doc/notes/gate-resistance.md) puts a resistor in series with the gate of every extracted
+finger and gives 0.040 to 0.042 dB of noise figure for stage 1 and 0.013 to 0.017 dB for each second
+stage. lna_modesw is not checked, because its gates take only DC control levels and each of
+its fingers is fed from one end.
 
 ![lna_stage1](doc/plots/layout_lna_stage1.png)
 ![lna_stage2](doc/plots/layout_lna_stage2.png)
@@ -161,9 +160,9 @@ The pictures are drawn from the built GDS by doc/layout_png.py (`make layout-plo
 | Command | What it runs | Record |
 |---|---|---|
 | `make crossings` | ac, noise, twotone, detector and the block benches at 15 crossings of process, supply, temperature and passives | doc/notes/crossings.md |
-| `make samples32` | rows nf and iip3 with 32 mismatch samples at ss_hot and ff_hot | doc/notes/mismatch-32.md |
+| `make samples32` | rows nf (ss_hot, ff_hot), iip3 (ss_cold, ss_hot) and power (ff_cold at 1.8 V, 27 C) with 32 mismatch samples, noise and two-tone with the estimated gate resistance | doc/notes/mismatch-32.md |
 | `make returns` | noise and twotone with the mixer input returned to vss, AC-coupled and to 0.9 V | doc/notes/output-coupling.md |
-| `make gate-study` | noise with the estimated stage-1 gate resistance | doc/notes/stage1-input-estimates.md |
+| `make gate-study` | noise with the estimated gate resistance of the drawn stages | doc/notes/gate-resistance.md |
 | `make calibration` | the typical detector calibration, lna/calibration.json | |
 | `make guard-band` | ac over the supply and temperature grid at the tester's five process and passive corners with 16 mismatch samples, and the detector with 16 samples at three of them and without mismatch at the other two; doc/guard_band.py then writes lna/guard_band.json | doc/tester.md, doc/notes/guard-band.md |
 | `make schematic-rows` | every row with the drawn cells taken from their schematics | the schematic columns above |

@@ -71,11 +71,12 @@ row of the specification is lost after extraction, so the circuit was not change
 
 ## Gate resistance
 
-No simulation holds gate resistance. `make gate-contacts` reads the built stage-1 GDS and
-fails on any finger without a poly contact in line with it at both ends. It also estimates
-the gate resistance from the drawn fingers: 1.00 ohm for the nfet (80 fingers) and 1.36 ohm
-for the pfet (74 fingers), the values of the recorded estimate in
-doc/notes/stage1-input-estimates.md, which `make gate-study` puts at 0.04 dB of noise figure.
+No simulation holds gate resistance. `make gate-contacts` reads the built GDS of lna_stage1
+and lna_stage2 and fails on any finger without a poly contact in line with it at both ends.
+It also estimates the gate resistance from the drawn fingers: 1.00 ohm for the stage-1 nfet
+(80 fingers), 1.36 ohm for the stage-1 pfet (74 fingers), 8.03 ohm for the stage-2 nfet
+(8 fingers) and 11.16 ohm for the stage-2 pfet (24 fingers). doc/notes/gate-resistance.md
+gives what `make gate-study` makes of them in noise figure.
 
 ## Simulation time
 

@@ -68,3 +68,7 @@ intercept is -11.74 dBm at ss_cold and -11.36 dBm at ss_hot. The design target o
 is missed at ss_cold by 0.24 dB, after the attempts above and those of
 doc/notes/noise-fast-hot.md and doc/notes/stage2-mismatch.md. A run costs four transients of
 20 ns windows, about 19 s of CPU.
+
+The window was later shortened to one 10 ns period, 50 to 60 ns, because the tones and the
+IM3 products all lie on its 100 MHz grid (doc/notes/bench-time.md). The figures above are
+those of the 20 ns window, and a run on the extracted core now takes about 50 s of CPU.

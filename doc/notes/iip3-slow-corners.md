@@ -51,3 +51,10 @@ given in the README.
 
 After attempt 4 the row is met at every corner over the mismatch samples of the signoff run
 given in the README. The worst sample is -11.9 dBm at ss_hot, so the margin there is small.
+
+## Later change
+
+The follower was later shortened to 120/0.15 with a 4/64 um sink and a gate divider of 0.96,
+and the vbp2 unit became 40/0.15 at 230 uA, for the noise and intercept margins over
+mismatch. The figures above are those of the revision that carried this note, and the
+present sizes and figures are given in margins.md.

@@ -47,3 +47,20 @@ gate bars, ng to out1 fell to 15 fF and S11 at tt improved from -12.2 to -12.4 d
 schematic in that run). The strips that carry out1 now keep metal 1 only over their middle
 30% (viasrc 30), where the centre strap takes them, and out1 to vss and vdd fell to 54 and
 53 fF, ng to out1 to 12 fF.
+
+## Stage-2 fingers fed from one end (gate-contact check)
+
+The first stage-2 drawing kept the generator's gate contacts, which alternate between the two
+ends of the fingers below L 0.26 um. DRC, LVS and every simulation passed, but the gate-contact
+check failed all 28 fingers when it was run on lna_stage2 (514 ohm a finger on the nfet,
+1071 ohm on the pfet). Stage 2 now has gate bars like stage 1, the nfet as 8 fingers of 4 um
+(doc/notes/gate-resistance.md), and `make gate-contacts` covers both stages. The same slip is
+kept as the planted layout fault tests/faults/stage2_gate_contacts_one_end.patch.
+
+## Stage-2 pfet bars short of the fingers (gate-contact check)
+
+The stage-2 gate bars were first drawn as tall as the generator's contact pads. On the pfet
+(L 0.15 um) those pads stop 0.025 um short of the fingers that have no contact at that end,
+so each bar joined only the fingers the generator had already contacted. The check found two
+poly groups of 12 fingers, each fed from one end. The pfet bars now reach to 0.1 um of the
+diffusion.

@@ -49,4 +49,11 @@ Over the eight mismatch samples of `signoff sim signoff/lna.toml ac noise twoton
 --corner tt,ss_cold,ss_hot,ff_cold,ff_hot --samples 8` on the revision that carries this note,
 the noise figure is at most 3.92 dB at ff_hot (target 4.0 dB), 3.71 dB at ss_hot, 3.11 dB at
 tt, 2.75 dB at ss_cold and 2.41 dB at ff_cold (target 3.8 dB). The estimated gate resistance
-of the drawn stage 1 adds about 0.04 dB more (doc/notes/stage1-input-estimates.md).
+of the drawn stage 1 adds about 0.04 dB more (doc/notes/gate-resistance.md).
+
+## Later change
+
+The follower was later shortened to 120/0.15 with a 4/64 um sink and a gate divider of 0.96,
+and the vbp2 unit became 40/0.15 at 230 uA, for the noise and intercept margins over
+mismatch. The figures above are those of the revision that carried this note, and the
+present sizes and figures are given in margins.md.

@@ -38,3 +38,10 @@ benches/surroundings.spice. On revision 54a9bb4 (circuits as committed at 867475
 
 The rows do not depend on the return any more. The noise figure of the resistor sink is
 counted in the ff_hot budget of doc/notes/noise-fast-hot.md.
+
+## Later change
+
+The follower was later shortened to 120/0.15 with a 4/64 um sink and a gate divider of 0.96,
+and the vbp2 unit became 40/0.15 at 230 uA, for the noise and intercept margins over
+mismatch. The figures above are those of the revision that carried this note, and the
+present sizes and figures are given in margins.md.

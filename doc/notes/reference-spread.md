@@ -16,3 +16,10 @@ the device's strength.
 The block bench benches/blocks/stage1_bias.sp now gives 25.5 uA at tt and 29.1 uA at ff
 with low resistors, 1.8 V and 27 C (+13.9%), from `signoff sim signoff/lna.toml
 stage1_bias --corner ff_cold --schematic --at temp=27 --at vdd=1.8`.
+
+## Later change
+
+The reference resistor and the core and output mirrors of lna_bias were later enlarged to cut
+the mismatch spread of the supply current, which lowered the reference by 2.7 to 4.3% over
+the corners. The figures above are those of the revision that carried this note, and the
+present sizes and currents are given in reference-mismatch.md.

@@ -22,3 +22,10 @@ and the gm stays near 100 mS because the mobility rises in the cold. The stage-1
 
 The reference rises by 13.9% at ff with low resistors and 27 C, within the plan's 15%. It
 first rose by 19%, see reference-spread.md.
+
+## Later change
+
+The reference resistor and the core and output mirrors of lna_bias were later enlarged to cut
+the mismatch spread of the supply current, which lowered the reference by 2.7 to 4.3% over
+the corners. The figures above are those of the revision that carried this note, and the
+present sizes and currents are given in reference-mismatch.md.

@@ -23,3 +23,10 @@ the stage-2 devices and their bias. The remaining spread of the total gain at ss
 0.6 dB over eight samples, is common to both outputs. A reference resistor of four times the
 area narrowed the IIP3 spread there from 1.06 to 0.75 dB, but its wider res_high_po moves more
 with the resistor corner and raised the power at ff to 26.7 mW, so it was not kept.
+
+## Later change
+
+The follower was later shortened to 120/0.15 with a 4/64 um sink and a gate divider of 0.96,
+and the vbp2 unit became 40/0.15 at 230 uA, for the noise and intercept margins over
+mismatch. The figures above are those of the revision that carried this note, and the
+present sizes and figures are given in margins.md.
