@@ -356,9 +356,16 @@ schematics were being entered, and its findings were fixed before the runs recor
        resistances are counted, and the IIP3 at ss_cold has mean - 3 sigma of -12.13 dBm
        over 24 samples.
      - serious
-     - Not built yet: design targets on the extracted core (NF 3.8 dB, IIP3 mean - 3 sigma
-       -11.5 dBm at ss_cold and ss_hot) and ``make samples32`` extended to power, IIP3 and NF.
-     - Waits (signoff/pending margins-32).
+     - The follower is 120/0.15 (was 120/0.3) with its gate divider at 0.96 and its sink at
+       4/64, the vbp2 unit four 10/0.15 fingers at 230 uA, and the stage-1 mirror 9.4/1
+       (doc/notes/margins.md, three recorded attempts, the third kept). With the
+       gate-resistance estimates of every drawn stage in, the worst NF over the eight samples
+       is 3.73 dB at ff_hot; over 32 samples NF is at most 3.73 dB at ss_hot and ff_hot (mean
+       + 3 sigma 3.78 dB), IIP3 mean - 3 sigma is -10.65 dBm at ss_cold and -11.09 dBm at
+       ss_hot, and the power mean + 3 sigma 26.24 mW (doc/notes/mismatch-32.md).
+     - Covered: the locked rows nf and iip3 over eight samples in CI; project row
+       power_3sigma in CI; ``make samples32`` (NF at ss_hot and ff_hot and IIP3 at ss_cold and
+       ss_hot with gate resistance, power at ff_cold, 32 samples each), outside CI.
    * - RL6
      - CI took 45.6 minutes on a quiet machine and 98 minutes on a busy one. The crossed
        detector fault reran the detector row at five corners and eight samples, 40 runs of

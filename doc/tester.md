@@ -51,15 +51,15 @@ through
 
     step = vt ln I0(A / (k vt))
 
-where vt is the thermal voltage at 27 C (25.865 mV) and k = 1.684778 is the typical
+where vt is the thermal voltage at 27 C (25.865 mV) and k = 1.669036 is the typical
 calibration in lna/calibration.json, made by `make calibration`. The gain is 20 log10(2 A / E),
 where E is the EMF amplitude of the source (20 mV for -30 dBm available from 50 ohm). A step
 of at most one digit (0.1 mV) is taken as no step, because each reading can be off by half a
 digit.
 
-At tt and 27 C, the detector bench on the extracted core of revision 8efffe1 gives a step of
-20.5 mV and a gain of 18.62 dB at 900 MHz on both outputs. The tone-off level is the hold level
-of the detector, 0.524 V for out_a and 0.526 V for out_b in that run. Outside test mode det_out
+At tt and 27 C, the detector bench on the extracted core as committed in 362a5d1 gives a step of
+24.2 mV and a gain of 19.38 dB at 900 MHz on both outputs. The tone-off level is the hold level
+of the detector, 0.527 V for out_a and 0.529 V for out_b in that run. Outside test mode det_out
 is high impedance and the voltmeter reads 0 V.
 
 ## Pass limits
@@ -123,48 +123,50 @@ bench's 900 MHz gain moved by the detector error of the run without mismatch.
 
 | Corner | Detector error (dB) | Offset to the band minimum (dB) | Drop to the worst supply and temperature (dB) | Samples |
 |---|---|---|---|---|
-| tt | nominal 0.003 | 0.571 (largest 0.561) | 2.626 (largest 2.438) | 16 |
-| ss_1v8 | 0.291 (nominal 0.250) | 0.679 (largest 0.668) | 2.524 (largest 2.321) | 16 |
-| ff_1v8 | nominal -0.052 | 0.470 (largest 0.462) | 2.476 (largest 2.311) | 16 |
-| ff_1v8_high_rc | 0.724 (nominal 0.688) | 0.640 (largest 0.629) | 2.862 (largest 2.649) | 16 |
-| ss_1v8_low_rc | -0.483 (nominal -0.565) | 0.506 (largest 0.498) | 2.107 (largest 1.955) | 16 |
+| tt | nominal 0.000 | 0.565 (largest 0.558) | 2.244 (largest 2.161) | 16 |
+| ss_1v8 | 0.275 (nominal 0.233) | 0.672 (largest 0.665) | 2.216 (largest 2.129) | 16 |
+| ff_1v8 | nominal -0.044 | 0.461 (largest 0.456) | 2.110 (largest 2.039) | 16 |
+| ff_1v8_high_rc | 0.685 (nominal 0.655) | 0.627 (largest 0.621) | 2.444 (largest 2.357) | 16 |
+| ss_1v8_low_rc | -0.498 (nominal -0.544) | 0.501 (largest 0.495) | 1.860 (largest 1.792) | 16 |
 
 Each figure with samples is mean + 3 sigma over the mismatch samples, with the largest sample beside it.
 
 | Term | dB | Basis | Run |
 |---|---|---|---|
 | gain row of the specification | 14.0000 | | |
-| detector error | 0.7235 | predicted less true gain, higher output, mean + 3 sigma over 16 samples at ff_1v8_high_rc | build/guard_band/detector_sampled |
-| offset to the band and mode minimum | 0.6793 | 900 MHz single-output gain less the lowest gain from 0.4 to 1.0 GHz in every mode, mean + 3 sigma over 16 samples at ss_1v8 | build/guard_band/ac |
-| drop to the worst supply and temperature | 2.8623 | band and mode minimum at 1.8 V and 27 C less its lowest over 1.62 to 1.98 V and -40 to 85 C, mean + 3 sigma over 16 samples at ff_1v8_high_rc (lowest at 1.62 V, -40 C) | build/guard_band/ac |
-| pass limit | 18.2652 | sum of the above | |
+| detector error | 0.6851 | predicted less true gain, higher output, mean + 3 sigma over 16 samples at ff_1v8_high_rc | build/guard_band/detector_sampled |
+| offset to the band and mode minimum | 0.6719 | 900 MHz single-output gain less the lowest gain from 0.4 to 1.0 GHz in every mode, mean + 3 sigma over 16 samples at ss_1v8 | build/guard_band/ac |
+| drop to the worst supply and temperature | 2.4441 | band and mode minimum at 1.8 V and 27 C less its lowest over 1.62 to 1.98 V and -40 to 85 C, mean + 3 sigma over 16 samples at ff_1v8_high_rc (lowest at 1.62 V, -40 C) | build/guard_band/ac |
+| pass limit | 17.8011 | sum of the above | |
 
-The runs are those of `make guard-band` on the working tree ahead of revision da308d6:
+The runs are those of `make guard-band` on the working tree ahead of revision bed037f:
 
 - build/guard_band/ac: `signoff sim build/guard_band/guard_band.toml ac --corner tt,ss_1v8,ff_1v8,ff_1v8_high_rc,ss_1v8_low_rc --at vdd=1.62,1.8,1.98 --at temp=-40,27,85 --samples 16`
 - build/guard_band/detector_nominal: `signoff sim build/guard_band/guard_band.toml detector --corner tt,ff_1v8 --samples 0`
 - build/guard_band/detector_sampled: `signoff sim build/guard_band/guard_band.toml detector --corner ff_1v8_high_rc,ss_1v8_low_rc,ss_1v8 --samples 16`
 
-With one voltmeter digit added, the smallest passing step is 19.27 mV at -30 dBm, which reads as 18.29 dB (formerly 8.39 mV at 14.2025 dB).
+With one voltmeter digit added, the smallest passing step is 17.86 mV at -30 dBm, which reads as 17.83 dB (formerly 8.53 mV at 14.2025 dB).
 
-| Corner | Samples | Reading from | Lowest reading (dB) | Rejected at 14.2025 dB | Rejected at 18.27 dB |
+| Corner | Samples | Reading from | Lowest reading (dB) | Rejected at 14.2025 dB | Rejected at 17.80 dB |
 |---|---|---|---|---|---|
-| tt | 16 | ac bench, moved by the nominal detector error | 18.25 | 0 | 3 |
-| ss_1v8 | 16 | detector bench | 19.76 | 0 | 0 |
-| ff_1v8 | 16 | ac bench, moved by the nominal detector error | 16.81 | 0 | 16 |
-| ff_1v8_high_rc | 16 | detector bench | 20.26 | 0 | 0 |
-| ss_1v8_low_rc | 16 | detector bench | 16.34 | 0 | 16 |
+| tt | 16 | ac bench, moved by the nominal detector error | 19.22 | 0 | 0 |
+| ss_1v8 | 16 | detector bench | 20.65 | 0 | 0 |
+| ff_1v8 | 16 | ac bench, moved by the nominal detector error | 17.92 | 0 | 0 |
+| ff_1v8_high_rc | 16 | detector bench | 21.17 | 0 | 0 |
+| ss_1v8_low_rc | 16 | detector bench | 17.49 | 0 | 16 |
 
 <!-- end of the table generated by doc/guard_band.py -->
 
 In these runs the drop to 1.62 V and -40 C is the largest term at every corner. Averaged over
-the samples, the lowest gain falls by 1.3 to 1.6 dB from 1.8 V to 1.62 V and by a further 0.4 to
-0.8 dB from 27 C to -40 C, which a reading at 1.8 V and 27 C cannot see. The limit therefore rejects every ff_1v8 and ss_1v8_low_rc
-sample and 3 of the 16 tt samples, while none of the 80 samples fail the former 14.2025 dB.
-These rejections do not come from adding terms of different corners, because 14 dB plus the
-three terms of ff_1v8_high_rc alone is 18.23 dB. Note that ff_1v8 also holds the lowest gain of the grid,
-14.10 dB at 1.62 V and -40 C (mean - 3 sigma 13.71 dB over its 16 samples), so these parts
-cannot be passed on a reading at 1.8 V. doc/notes/guard-band.md gives the details.
+the samples, the lowest gain falls by 1.2 to 1.4 dB from 1.8 V to 1.62 V and by a further 0.4 to
+0.8 dB from 27 C to -40 C, which a reading at 1.8 V and 27 C cannot see. The limit of 17.80 dB
+rejects every ss_1v8_low_rc sample and no sample of the other four corners, while none of the
+80 samples fail the former 14.2025 dB. The ss_1v8_low_rc parts are rejected because the
+detector reads them 0.51 to 0.56 dB low (the detector error column), not because their gain is
+low: their lowest gain over the supply and temperature grid is 15.80 dB. 14 dB plus the three
+terms of ff_1v8_high_rc alone is 17.76 dB, so adding terms of different corners costs 0.04 dB.
+The lowest gain of the grid is 15.51 dB, at ff_1v8, 1.62 V and -40 C (mean - 3 sigma 15.30 dB
+over its 16 samples). doc/notes/guard-band.md gives the details.
 
 A step of two digits in a disabled setting means at least 7.7 mV on the disabled output, about
 21 dB below the typical enabled output and well outside the 30 dB of the isolation row. The
@@ -207,10 +209,10 @@ rounded to 0.1 mV. Settings 2 and 4 come from the same deck run with det_sel inv
 
 ```
 en_a,en_b,det_sel,tone_dbm,tone_off_v,tone_on_v
-1,0,0,-30.0,0.5243,0.5449
-1,0,1,-30.0,0.5258,0.5258
-0,1,1,-30.0,0.5258,0.5464
-0,1,0,-30.0,0.5243,0.5243
+1,0,0,-30.0,0.5270,0.5513
+1,0,1,-30.0,0.5286,0.5285
+0,1,1,-30.0,0.5286,0.5528
+0,1,0,-30.0,0.5270,0.5270
 ```
 
 A record cannot be judged, and the part must be retested, when:
@@ -229,8 +231,8 @@ A record cannot be judged, and the part must be retested, when:
 The command prints one line per output and then PASS or FAIL.
 
 ```
-out_a: pass, gain 18.63 dB from a 20.6 mV step (at least 19.3 mV)
-out_b: pass, gain 18.63 dB from a 20.6 mV step (at least 19.3 mV)
+out_a: pass, gain 19.40 dB from a 24.3 mV step (at least 17.9 mV)
+out_b: pass, gain 19.38 dB from a 24.2 mV step (at least 17.9 mV)
 PASS
 ```
 

@@ -50,149 +50,151 @@ detector bench of the whole amplifier stands in for it there.
 
 ## Results
 
-The tables come from `make crossings` on revision 54a9bb4 (circuits as committed at 8674757,
-two-tone bench with inverted tones at -45 and -55 dBm), and are written by
-lna/sweep_table.py.
+The tables come from `make crossings` on the circuits committed at 362a5d1 (bias with the
+16-unit reference, follower 120/0.15, stage 2 drawn with its gates contacted at both ends,
+two-tone window of 10 ns and detector tone of 230 ns), and are written by lna/sweep_table.py.
+The columns isolation_tt and detector_tt are the typical project rows that read the same
+figures.
 
 ### ac
 
-| Crossing | gain (at least 14 dB) | s11 (at most -9 dB) | isolation (at least 30 dB) | bandwidth, stretch (at least 2 GHz) |
-|---|---|---|---|---|
-| ff_hot_high_vdd | 18.05 pass | -13.14 pass | 37.81 pass | 1.347 miss |
-| ss_cold_high_vdd | 21.11 pass | -13.82 pass | 42.46 pass | 1.224 miss |
-| ss_hot_low_rc | 16.15 pass | -13.23 pass | 36.17 pass | 1.193 miss |
-| ff_cold_high_rc | 21.1 pass | -12.88 pass | 44.28 pass | 1.32 miss |
-| sf_hot | 17.53 pass | -12.22 pass | 37.03 pass | 1.219 miss |
-| fs_hot | 17.31 pass | -12.26 pass | 36.22 pass | 1.187 miss |
-| tt_hot | 17.45 pass | -12.27 pass | 36.66 pass | 1.203 miss |
-| sf_hot_low_rc | 16.13 pass | -13.02 pass | 37.02 pass | 1.25 miss |
-| sf_hot_high_rc | 18.96 pass | -11.23 pass | 37.13 pass | 1.165 miss |
-| fs_hot_low_rc | 15.92 pass | -13.13 pass | 36.23 pass | 1.219 miss |
-| fs_hot_high_rc | 18.73 pass | -11.19 pass | 36.3 pass | 1.132 miss |
-| sf_cold_low_rc | 15.11 pass | -15.06 pass | 41.43 pass | 1.3 miss |
-| sf_cold_high_rc | 17.62 pass | -13.08 pass | 41.6 pass | 1.22 miss |
-| fs_cold_low_rc | 15.24 pass | -15.39 pass | 40.58 pass | 1.272 miss |
-| fs_cold_high_rc | 17.72 pass | -12.96 pass | 40.73 pass | 1.188 miss |
+| Crossing | gain (at least 14 dB) | s11 (at most -9 dB) | isolation (at least 30 dB) | bandwidth, stretch (at least 2 GHz) | isolation_tt (at least 30 dB) |
+|---|---|---|---|---|---|
+| ff_hot_high_vdd | 18.55 pass | -12.78 pass | 40.6 pass | 1.228 miss | 40.6 pass |
+| ss_cold_high_vdd | 21.1 pass | -12.53 pass | 45.37 pass | 1.089 miss | 45.37 pass |
+| ss_hot_low_rc | 16.81 pass | -12.54 pass | 38.09 pass | 1.104 miss | 38.09 pass |
+| ff_cold_high_rc | 21.41 pass | -12.05 pass | 48.29 pass | 1.176 miss | 48.29 pass |
+| sf_hot | 17.81 pass | -11.46 pass | 39.24 pass | 1.101 miss | 39.24 pass |
+| fs_hot | 17.83 pass | -11.47 pass | 38.25 pass | 1.085 miss | 38.25 pass |
+| tt_hot | 17.86 pass | -11.48 pass | 38.77 pass | 1.093 miss | 38.77 pass |
+| sf_hot_low_rc | 16.65 pass | -12.47 pass | 39.22 pass | 1.145 miss | 39.22 pass |
+| sf_hot_high_rc | 19 pass | -10.37 pass | 39.34 pass | 1.042 miss | 39.34 pass |
+| fs_hot_low_rc | 16.65 pass | -12.5 pass | 38.25 pass | 1.131 miss | 38.25 pass |
+| fs_hot_high_rc | 19.03 pass | -10.35 pass | 38.33 pass | 1.026 miss | 38.33 pass |
+| sf_cold_low_rc | 15.55 pass | -14.59 pass | 44.48 pass | 1.183 miss | 44.48 pass |
+| sf_cold_high_rc | 17.59 pass | -11.76 pass | 44.65 pass | 1.083 miss | 44.65 pass |
+| fs_cold_low_rc | 16.16 pass | -14.68 pass | 43.35 pass | 1.179 miss | 43.35 pass |
+| fs_cold_high_rc | 18.28 pass | -11.74 pass | 43.49 pass | 1.074 miss | 43.49 pass |
 
 ### noise
 
 | Crossing | nf (at most 4 dB) |
 |---|---|
-| ff_hot_high_vdd | 3.307 pass |
-| ss_cold_high_vdd | 2.178 pass |
-| ss_hot_low_rc | 3.799 pass |
-| ff_cold_high_rc | 2.137 pass |
-| sf_hot | 3.622 pass |
-| fs_hot | 3.665 pass |
-| tt_hot | 3.637 pass |
-| sf_hot_low_rc | 3.764 pass |
-| sf_hot_high_rc | 3.505 pass |
-| fs_hot_low_rc | 3.806 pass |
-| fs_hot_high_rc | 3.55 pass |
-| sf_cold_low_rc | 2.747 pass |
-| sf_cold_high_rc | 2.557 pass |
-| fs_cold_low_rc | 2.738 pass |
-| fs_cold_high_rc | 2.564 pass |
+| ff_hot_high_vdd | 3.255 pass |
+| ss_cold_high_vdd | 2.241 pass |
+| ss_hot_low_rc | 3.702 pass |
+| ff_cold_high_rc | 2.163 pass |
+| sf_hot | 3.613 pass |
+| fs_hot | 3.595 pass |
+| tt_hot | 3.596 pass |
+| sf_hot_low_rc | 3.678 pass |
+| sf_hot_high_rc | 3.556 pass |
+| fs_hot_low_rc | 3.661 pass |
+| fs_hot_high_rc | 3.538 pass |
+| sf_cold_low_rc | 2.703 pass |
+| sf_cold_high_rc | 2.616 pass |
+| fs_cold_low_rc | 2.612 pass |
+| fs_cold_high_rc | 2.532 pass |
 
 ### twotone
 
 | Crossing | iip3 (at least -12 dBm) | iip3_stretch, stretch (at least -8 dBm) |
 |---|---|---|
-| ff_hot_high_vdd | -6.57 pass | -6.57 pass |
-| ss_cold_high_vdd | -11.3 pass | -11.3 miss |
-| ss_hot_low_rc | -8.331 pass | -8.331 miss |
-| ff_cold_high_rc | -10.45 pass | -10.45 miss |
-| sf_hot | -9.187 pass | -9.187 miss |
-| fs_hot | -9.279 pass | -9.279 miss |
-| tt_hot | -9.181 pass | -9.181 miss |
-| sf_hot_low_rc | -8.1 pass | -8.1 miss |
-| sf_hot_high_rc | -10.67 pass | -10.67 miss |
-| fs_hot_low_rc | -8.079 pass | -8.079 miss |
-| fs_hot_high_rc | -10.96 pass | -10.96 miss |
-| sf_cold_low_rc | -7.645 pass | -7.645 pass |
-| sf_cold_high_rc | -8.703 pass | -8.703 miss |
-| fs_cold_low_rc | -7.86 pass | -7.86 pass |
-| fs_cold_high_rc | -9.026 pass | -9.026 miss |
+| ff_hot_high_vdd | -6.708 pass | -6.708 pass |
+| ss_cold_high_vdd | -10.25 pass | -10.25 miss |
+| ss_hot_low_rc | -8.064 pass | -8.064 miss |
+| ff_cold_high_rc | -9.772 pass | -9.772 miss |
+| sf_hot | -8.622 pass | -8.622 miss |
+| fs_hot | -8.995 pass | -8.995 miss |
+| tt_hot | -8.744 pass | -8.744 miss |
+| sf_hot_low_rc | -7.65 pass | -7.65 pass |
+| sf_hot_high_rc | -10.01 pass | -10.01 miss |
+| fs_hot_low_rc | -7.908 pass | -7.908 pass |
+| fs_hot_high_rc | -10.79 pass | -10.79 miss |
+| sf_cold_low_rc | -7.084 pass | -7.084 pass |
+| sf_cold_high_rc | -8.946 pass | -8.946 miss |
+| fs_cold_low_rc | -7.427 pass | -7.427 pass |
+| fs_cold_high_rc | -8.613 pass | -8.613 miss |
 
 ### stage1_bias
 
 | Crossing | stage1_idd_ma | stage1_gmn_ms | stage1_gmp_ms | stage1_gm_ms | iref_ua | stage1_vout_v | stage1_vsd_p_v | stage1_vsg_p_v |
 |---|---|---|---|---|---|---|---|---|
-| ff_hot_high_vdd | 9.943 | 78.82 | 43.05 | 121.9 | 33.89 | 0.8506 | 1.129 | 1.127 |
-| ss_cold_high_vdd | 5.589 | 70.42 | 37.41 | 107.8 | 19.75 | 0.863 | 1.117 | 1.276 |
-| ss_hot_low_rc | 8.7 | 69.76 | 36.77 | 106.5 | 34.47 | 0.8693 | 0.7507 | 1.206 |
-| ff_cold_high_rc | 5.377 | 72.42 | 39.07 | 111.5 | 18.6 | 0.8288 | 1.151 | 1.183 |
-| sf_hot | 7.492 | 66.77 | 35.6 | 102.4 | 28.44 | 0.8023 | 0.8177 | 1.188 |
-| fs_hot | 7.412 | 66.5 | 35.29 | 101.8 | 28.67 | 0.8639 | 0.7561 | 1.063 |
-| tt_hot | 7.459 | 66.7 | 35.55 | 102.2 | 28.56 | 0.8331 | 0.7869 | 1.125 |
-| sf_hot_low_rc | 8.572 | 71.32 | 37.69 | 109 | 33.33 | 0.8181 | 0.8019 | 1.22 |
-| sf_hot_high_rc | 6.681 | 62.94 | 33.83 | 96.77 | 24.96 | 0.7898 | 0.8302 | 1.163 |
-| fs_hot_low_rc | 8.549 | 71.29 | 37.6 | 108.9 | 33.61 | 0.8805 | 0.7395 | 1.097 |
-| fs_hot_high_rc | 6.579 | 62.53 | 33.39 | 95.91 | 25.15 | 0.8509 | 0.7691 | 1.036 |
-| sf_cold_low_rc | 5.917 | 74.22 | 38.52 | 112.7 | 24.15 | 0.8206 | 0.7994 | 1.324 |
-| sf_cold_high_rc | 4.507 | 63.44 | 34.05 | 97.49 | 17.97 | 0.8 | 0.82 | 1.282 |
-| fs_cold_low_rc | 5.852 | 74.27 | 38.25 | 112.5 | 24.48 | 0.8814 | 0.7386 | 1.195 |
-| fs_cold_high_rc | 4.394 | 62.92 | 33.4 | 96.32 | 18.19 | 0.86 | 0.76 | 1.151 |
+| ff_hot_high_vdd | 8.764 | 74.34 | 40.65 | 115 | 31.31 | 0.8351 | 1.145 | 1.096 |
+| ss_cold_high_vdd | 4.897 | 65.34 | 35.16 | 100.5 | 18.25 | 0.8527 | 1.127 | 1.255 |
+| ss_hot_low_rc | 7.859 | 66.5 | 35.25 | 101.8 | 32.41 | 0.8568 | 0.7632 | 1.18 |
+| ff_cold_high_rc | 4.72 | 67.06 | 36.65 | 103.7 | 17.16 | 0.8193 | 1.161 | 1.164 |
+| sf_hot | 6.733 | 63.2 | 33.95 | 97.15 | 26.72 | 0.7906 | 0.8294 | 1.164 |
+| fs_hot | 6.636 | 62.81 | 33.52 | 96.33 | 26.83 | 0.8518 | 0.7682 | 1.038 |
+| tt_hot | 6.688 | 63.05 | 33.82 | 96.87 | 26.78 | 0.8212 | 0.7988 | 1.101 |
+| sf_hot_low_rc | 7.744 | 67.89 | 36.12 | 104 | 31.35 | 0.8061 | 0.8139 | 1.196 |
+| sf_hot_high_rc | 5.987 | 59.32 | 32.16 | 91.48 | 23.42 | 0.7784 | 0.8416 | 1.14 |
+| fs_hot_low_rc | 7.679 | 67.68 | 35.86 | 103.5 | 31.49 | 0.8679 | 0.7521 | 1.071 |
+| fs_hot_high_rc | 5.877 | 58.82 | 31.62 | 90.44 | 23.52 | 0.8393 | 0.7807 | 1.013 |
+| sf_cold_low_rc | 5.331 | 69.99 | 36.78 | 106.8 | 22.81 | 0.8124 | 0.8076 | 1.307 |
+| sf_cold_high_rc | 4.038 | 59.33 | 32.31 | 91.64 | 16.94 | 0.7923 | 0.8277 | 1.267 |
+| fs_cold_low_rc | 5.233 | 69.73 | 36.32 | 106 | 22.96 | 0.8727 | 0.7473 | 1.177 |
+| fs_cold_high_rc | 3.914 | 58.6 | 31.54 | 90.15 | 17.03 | 0.852 | 0.768 | 1.135 |
 
 ### stage2_block
 
 | Crossing | stage2_gain (1.1 to 1.7) | stage2_rin_ohm (450 to 700) | stage2_idd_ma | stage2_cin_ff |
 |---|---|---|---|---|
-| ff_hot_high_vdd | 1.395 pass | 532.9 pass | 2.293 | 373.1 |
-| ss_cold_high_vdd | 1.662 pass | 541.1 pass | 1.01 | 347.8 |
-| ss_hot_low_rc | 1.279 pass | 562.7 pass | 1.422 | 351.9 |
-| ff_cold_high_rc | 1.659 pass | 536.5 pass | 1.348 | 355.9 |
-| sf_hot | 1.333 pass | 604.2 pass | 1.256 | 336 |
-| fs_hot | 1.338 pass | 603.4 pass | 1.313 | 338.5 |
-| tt_hot | 1.338 pass | 603.1 pass | 1.286 | 337.3 |
-| sf_hot_low_rc | 1.242 pass | 569.5 pass | 1.413 | 354.6 |
-| sf_hot_high_rc | 1.456 pass | 644.8 pass | 1.141 | 322.2 |
-| fs_hot_low_rc | 1.243 pass | 569.6 pass | 1.476 | 357.1 |
-| fs_hot_high_rc | 1.464 pass | 643.2 pass | 1.193 | 324.8 |
-| sf_cold_low_rc | 1.07 miss | 561.1 pass | 0.7542 | 366.5 |
-| sf_cold_high_rc | 1.211 pass | 646 pass | 0.589 | 327.5 |
-| fs_cold_low_rc | 1.112 pass | 550.4 pass | 0.831 | 372.2 |
-| fs_cold_high_rc | 1.267 pass | 630.4 pass | 0.6502 | 332.3 |
+| ff_hot_high_vdd | 1.405 pass | 526.9 pass | 2.326 | 372.1 |
+| ss_cold_high_vdd | 1.672 pass | 536 pass | 1.032 | 345.4 |
+| ss_hot_low_rc | 1.305 pass | 552.3 pass | 1.494 | 351.5 |
+| ff_cold_high_rc | 1.667 pass | 531.5 pass | 1.366 | 353.9 |
+| sf_hot | 1.351 pass | 595.5 pass | 1.294 | 334.4 |
+| fs_hot | 1.362 pass | 593 pass | 1.372 | 337.5 |
+| tt_hot | 1.359 pass | 593.6 pass | 1.334 | 336 |
+| sf_hot_low_rc | 1.26 pass | 560.7 pass | 1.461 | 353.8 |
+| sf_hot_high_rc | 1.473 pass | 636.3 pass | 1.172 | 320.1 |
+| fs_hot_low_rc | 1.267 pass | 559.3 pass | 1.547 | 356.8 |
+| fs_hot_high_rc | 1.49 pass | 632.5 pass | 1.244 | 323.2 |
+| sf_cold_low_rc | 1.086 miss | 552.6 pass | 0.7813 | 365.6 |
+| sf_cold_high_rc | 1.223 pass | 638.3 pass | 0.6051 | 325 |
+| fs_cold_low_rc | 1.141 pass | 538.8 pass | 0.88 | 372.6 |
+| fs_cold_high_rc | 1.297 pass | 618 pass | 0.6852 | 330.9 |
 
 ### modesw_block
 
 | Crossing | modesw_drop_mv (at most 60) | modesw_isolation_db (at least 40) | modesw_ron_ohm | modesw_leak_na |
 |---|---|---|---|---|
-| ff_hot_high_vdd | 35.57 pass | 43.1 pass | 27.36 | 5216 |
-| ss_cold_high_vdd | 39.08 pass | 47.04 pass | 30.06 | 0.04818 |
-| ss_hot_low_rc | 50.66 pass | 41.47 pass | 38.97 | 20.46 |
-| ff_cold_high_rc | 33.86 pass | 49.2 pass | 26.04 | 4.558 |
-| sf_hot | 49.57 pass | 41.6 pass | 38.13 | 75.9 |
-| fs_hot | 43.51 pass | 41.42 pass | 33.47 | 704.3 |
-| tt_hot | 46.2 pass | 41.57 pass | 35.54 | 252.3 |
-| sf_hot_low_rc | 49.57 pass | 41.94 pass | 38.13 | 75.9 |
-| sf_hot_high_rc | 49.57 pass | 41.38 pass | 38.13 | 75.9 |
-| fs_hot_low_rc | 43.51 pass | 41.76 pass | 33.47 | 704.3 |
-| fs_hot_high_rc | 43.51 pass | 41.13 pass | 33.47 | 704.3 |
-| sf_cold_low_rc | 51.55 pass | 47.2 pass | 39.65 | 0.005526 |
-| sf_cold_high_rc | 51.55 pass | 46.57 pass | 39.65 | 0.005526 |
-| fs_cold_low_rc | 42.41 pass | 46.52 pass | 32.62 | 0.1142 |
-| fs_cold_high_rc | 42.41 pass | 45.88 pass | 32.62 | 0.1142 |
+| ff_hot_high_vdd | 35.57 pass | 43.48 pass | 27.36 | 5216 |
+| ss_cold_high_vdd | 39.08 pass | 46.84 pass | 30.06 | 0.04818 |
+| ss_hot_low_rc | 50.66 pass | 41.64 pass | 38.97 | 20.46 |
+| ff_cold_high_rc | 33.86 pass | 49.07 pass | 26.04 | 4.558 |
+| sf_hot | 49.57 pass | 42.09 pass | 38.13 | 75.9 |
+| fs_hot | 43.51 pass | 41.61 pass | 33.47 | 704.3 |
+| tt_hot | 46.2 pass | 41.87 pass | 35.54 | 252.3 |
+| sf_hot_low_rc | 49.57 pass | 42.38 pass | 38.13 | 75.9 |
+| sf_hot_high_rc | 49.57 pass | 41.86 pass | 38.13 | 75.9 |
+| fs_hot_low_rc | 43.51 pass | 41.9 pass | 33.47 | 704.3 |
+| fs_hot_high_rc | 43.51 pass | 41.37 pass | 33.47 | 704.3 |
+| sf_cold_low_rc | 51.55 pass | 46.95 pass | 39.65 | 0.005526 |
+| sf_cold_high_rc | 51.55 pass | 46.39 pass | 39.65 | 0.005526 |
+| fs_cold_low_rc | 42.41 pass | 46.21 pass | 32.62 | 0.1142 |
+| fs_cold_high_rc | 42.41 pass | 45.65 pass | 32.62 | 0.1142 |
 
 ### buffer_block
 
 | Crossing | buffer_gain (0.5 to 0.8) | buffer_current_ma (0.5 to 1.8) |
 |---|---|---|
-| ff_hot_high_vdd | 0.6278 pass | 1.499 pass |
-| ss_cold_high_vdd | 0.6632 pass | 1.171 pass |
-| ss_hot_low_rc | 0.5841 pass | 0.9803 pass |
-| ff_cold_high_rc | 0.6702 pass | 1.23 pass |
-| sf_hot | 0.6049 pass | 0.9376 pass |
-| fs_hot | 0.595 pass | 0.8663 pass |
-| tt_hot | 0.6001 pass | 0.9023 pass |
-| sf_hot_low_rc | 0.5938 pass | 1.052 pass |
-| sf_hot_high_rc | 0.6132 pass | 0.8301 pass |
-| fs_hot_low_rc | 0.5844 pass | 0.972 pass |
-| fs_hot_high_rc | 0.6028 pass | 0.767 pass |
-| sf_cold_low_rc | 0.6124 pass | 1.067 pass |
-| sf_cold_high_rc | 0.6337 pass | 0.8407 pass |
-| fs_cold_low_rc | 0.6033 pass | 0.9805 pass |
-| fs_cold_high_rc | 0.6237 pass | 0.7719 pass |
+| ff_hot_high_vdd | 0.6933 pass | 1.482 pass |
+| ss_cold_high_vdd | 0.7223 pass | 1.097 pass |
+| ss_hot_low_rc | 0.6533 pass | 0.9337 pass |
+| ff_cold_high_rc | 0.7424 pass | 1.24 pass |
+| sf_hot | 0.6671 pass | 0.9125 pass |
+| fs_hot | 0.6591 pass | 0.8475 pass |
+| tt_hot | 0.6632 pass | 0.8803 pass |
+| sf_hot_low_rc | 0.6602 pass | 1.029 pass |
+| sf_hot_high_rc | 0.6712 pass | 0.8034 pass |
+| fs_hot_low_rc | 0.6527 pass | 0.9555 pass |
+| fs_hot_high_rc | 0.6627 pass | 0.7462 pass |
+| sf_cold_low_rc | 0.6832 pass | 1.075 pass |
+| sf_cold_high_rc | 0.6993 pass | 0.8386 pass |
+| fs_cold_low_rc | 0.6791 pass | 0.9978 pass |
+| fs_cold_high_rc | 0.6943 pass | 0.7771 pass |
 
 ### decap_block
 
@@ -216,65 +218,64 @@ lna/sweep_table.py.
 
 ### detector
 
-| Crossing | detector (at most 1.5 dB) |
-|---|---|
-| ff_hot_high_vdd | 0.04981 pass |
-| ss_cold_high_vdd | 0.4148 pass |
-| ss_hot_low_rc | 0.6643 pass |
-| ff_cold_high_rc | 0.8416 pass |
-| sf_hot | 0.1573 pass |
-| fs_hot | 0.1263 pass |
-| tt_hot | 0.1388 pass |
-| sf_hot_low_rc | 0.5727 pass |
-| sf_hot_high_rc | 0.2097 pass |
-| fs_hot_low_rc | 0.5312 pass |
-| fs_hot_high_rc | 0.2309 pass |
-| sf_cold_low_rc | 0.5727 pass |
-| sf_cold_high_rc | 0.2097 pass |
-| fs_cold_low_rc | 0.5312 pass |
-| fs_cold_high_rc | 0.2309 pass |
+| Crossing | detector (at most 1.5 dB) | detector_tt (at most 1.5 dB) |
+|---|---|---|
+| ff_hot_high_vdd | 0.07886 pass | 0.07886 pass |
+| ss_cold_high_vdd | 0.3726 pass | 0.3726 pass |
+| ss_hot_low_rc | 0.6552 pass | 0.6552 pass |
+| ff_cold_high_rc | 0.8055 pass | 0.8055 pass |
+| sf_hot | 0.1822 pass | 0.1822 pass |
+| fs_hot | 0.1284 pass | 0.1284 pass |
+| tt_hot | 0.1506 pass | 0.1506 pass |
+| sf_hot_low_rc | 0.574 pass | 0.574 pass |
+| sf_hot_high_rc | 0.1514 pass | 0.1514 pass |
+| fs_hot_low_rc | 0.5144 pass | 0.5144 pass |
+| fs_hot_high_rc | 0.2007 pass | 0.2007 pass |
+| sf_cold_low_rc | 0.574 pass | 0.574 pass |
+| sf_cold_high_rc | 0.1514 pass | 0.1514 pass |
+| fs_cold_low_rc | 0.5144 pass | 0.5144 pass |
+| fs_cold_high_rc | 0.2007 pass | 0.2007 pass |
 
 Misses:
 
-- ff_hot_high_vdd, ac, bandwidth, stretch: 1.347 GHz against at least 2 GHz
-- ss_cold_high_vdd, ac, bandwidth, stretch: 1.224 GHz against at least 2 GHz
-- ss_hot_low_rc, ac, bandwidth, stretch: 1.193 GHz against at least 2 GHz
-- ff_cold_high_rc, ac, bandwidth, stretch: 1.32 GHz against at least 2 GHz
-- sf_hot, ac, bandwidth, stretch: 1.219 GHz against at least 2 GHz
-- fs_hot, ac, bandwidth, stretch: 1.187 GHz against at least 2 GHz
-- tt_hot, ac, bandwidth, stretch: 1.203 GHz against at least 2 GHz
-- sf_hot_low_rc, ac, bandwidth, stretch: 1.25 GHz against at least 2 GHz
-- sf_hot_high_rc, ac, bandwidth, stretch: 1.165 GHz against at least 2 GHz
-- fs_hot_low_rc, ac, bandwidth, stretch: 1.219 GHz against at least 2 GHz
-- fs_hot_high_rc, ac, bandwidth, stretch: 1.132 GHz against at least 2 GHz
-- sf_cold_low_rc, ac, bandwidth, stretch: 1.3 GHz against at least 2 GHz
-- sf_cold_high_rc, ac, bandwidth, stretch: 1.22 GHz against at least 2 GHz
-- fs_cold_low_rc, ac, bandwidth, stretch: 1.272 GHz against at least 2 GHz
-- fs_cold_high_rc, ac, bandwidth, stretch: 1.188 GHz against at least 2 GHz
-- ss_cold_high_vdd, twotone, iip3_stretch, stretch: -11.3 dBm against at least -8 dBm
-- ss_hot_low_rc, twotone, iip3_stretch, stretch: -8.331 dBm against at least -8 dBm
-- ff_cold_high_rc, twotone, iip3_stretch, stretch: -10.45 dBm against at least -8 dBm
-- sf_hot, twotone, iip3_stretch, stretch: -9.187 dBm against at least -8 dBm
-- fs_hot, twotone, iip3_stretch, stretch: -9.279 dBm against at least -8 dBm
-- tt_hot, twotone, iip3_stretch, stretch: -9.181 dBm against at least -8 dBm
-- sf_hot_low_rc, twotone, iip3_stretch, stretch: -8.1 dBm against at least -8 dBm
-- sf_hot_high_rc, twotone, iip3_stretch, stretch: -10.67 dBm against at least -8 dBm
-- fs_hot_low_rc, twotone, iip3_stretch, stretch: -8.079 dBm against at least -8 dBm
-- fs_hot_high_rc, twotone, iip3_stretch, stretch: -10.96 dBm against at least -8 dBm
-- sf_cold_high_rc, twotone, iip3_stretch, stretch: -8.703 dBm against at least -8 dBm
-- fs_cold_high_rc, twotone, iip3_stretch, stretch: -9.026 dBm against at least -8 dBm
-- sf_cold_low_rc, stage2_block, stage2_gain: 1.07 against 1.1 to 1.7
+- ff_hot_high_vdd, ac, bandwidth, stretch: 1.228 GHz against at least 2 GHz
+- ss_cold_high_vdd, ac, bandwidth, stretch: 1.089 GHz against at least 2 GHz
+- ss_hot_low_rc, ac, bandwidth, stretch: 1.104 GHz against at least 2 GHz
+- ff_cold_high_rc, ac, bandwidth, stretch: 1.176 GHz against at least 2 GHz
+- sf_hot, ac, bandwidth, stretch: 1.101 GHz against at least 2 GHz
+- fs_hot, ac, bandwidth, stretch: 1.085 GHz against at least 2 GHz
+- tt_hot, ac, bandwidth, stretch: 1.093 GHz against at least 2 GHz
+- sf_hot_low_rc, ac, bandwidth, stretch: 1.145 GHz against at least 2 GHz
+- sf_hot_high_rc, ac, bandwidth, stretch: 1.042 GHz against at least 2 GHz
+- fs_hot_low_rc, ac, bandwidth, stretch: 1.131 GHz against at least 2 GHz
+- fs_hot_high_rc, ac, bandwidth, stretch: 1.026 GHz against at least 2 GHz
+- sf_cold_low_rc, ac, bandwidth, stretch: 1.183 GHz against at least 2 GHz
+- sf_cold_high_rc, ac, bandwidth, stretch: 1.083 GHz against at least 2 GHz
+- fs_cold_low_rc, ac, bandwidth, stretch: 1.179 GHz against at least 2 GHz
+- fs_cold_high_rc, ac, bandwidth, stretch: 1.074 GHz against at least 2 GHz
+- ss_cold_high_vdd, twotone, iip3_stretch, stretch: -10.25 dBm against at least -8 dBm
+- ss_hot_low_rc, twotone, iip3_stretch, stretch: -8.064 dBm against at least -8 dBm
+- ff_cold_high_rc, twotone, iip3_stretch, stretch: -9.772 dBm against at least -8 dBm
+- sf_hot, twotone, iip3_stretch, stretch: -8.622 dBm against at least -8 dBm
+- fs_hot, twotone, iip3_stretch, stretch: -8.995 dBm against at least -8 dBm
+- tt_hot, twotone, iip3_stretch, stretch: -8.744 dBm against at least -8 dBm
+- sf_hot_high_rc, twotone, iip3_stretch, stretch: -10.01 dBm against at least -8 dBm
+- fs_hot_high_rc, twotone, iip3_stretch, stretch: -10.79 dBm against at least -8 dBm
+- sf_cold_high_rc, twotone, iip3_stretch, stretch: -8.946 dBm against at least -8 dBm
+- fs_cold_high_rc, twotone, iip3_stretch, stretch: -8.613 dBm against at least -8 dBm
+- sf_cold_low_rc, stage2_block, stage2_gain: 1.086 against 1.1 to 1.7
 
 ## Reading
 
-Every binding row holds at every crossing: the noise figure is at most 3.81 dB (fs with low
-passives at 85 C), the gain at least 15.1 dB (sf with low passives at -40 C), S11 at most
--11.2 dB (fs with high passives at 85 C), the isolation at least 36.2 dB (ss with low passives
-at 85 C), the input intercept at least -11.3 dBm (ss at 1.98 V, -40 C) and the detector error
-at most 0.84 dB (ff with high passives at 27 C). Every two-tone run passed the cubic-range
-check. The stretch rows miss as they do at the locked corners. The detector bench runs at
-27 C, so the hot and cold variants of each sf and fs crossing give the same detector figure.
+Every binding row holds at every crossing: the noise figure is at most 3.70 dB (ss with low
+passives at 85 C), the gain at least 15.55 dB (sf with low passives at -40 C), S11 at most
+-10.35 dB (fs with high passives at 85 C), the isolation at least 38.1 dB (ss with low passives
+at 85 C), the input intercept at least -10.79 dBm (fs with high passives at 85 C) and the
+detector error at most 0.81 dB (ff with high passives at 27 C). Every two-tone run passed the
+cubic-range check. The stretch rows miss as they do at the locked corners. The detector bench
+runs at 27 C, so the hot and cold variants of each sf and fs crossing give the same detector
+figure.
 
-The stage-2 block gain of 1.07 at sf with low passives at -40 C is below the block budget of
-1.1. The whole amplifier there holds 15.1 dB of gain, 2.75 dB of noise figure and -7.6 dBm of
-intercept, so no crossing was added as a row of its own.
+The stage-2 block gain of 1.086 at sf with low passives at -40 C is below the block budget of
+1.1, as it was before (1.07). The whole amplifier there holds 15.55 dB of gain, 2.70 dB of
+noise figure and -7.08 dBm of intercept, so no crossing was added as a row of its own.

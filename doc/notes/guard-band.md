@@ -34,58 +34,68 @@ and bench, and draws the same mismatch (at ss_1v8 the 900 MHz gain of out_a in t
 the detector bench's true gain within 0.09 dB, sample by sample), so the offset and the drop are
 taken sample by sample.
 
-The run recorded here is `make guard-band` on the working tree ahead of revision da308d6, with
+The run recorded here is `make guard-band` with `SWEEP_JOBS=4` on the working tree ahead of
+revision bed037f, whose circuits are those committed in 362a5d1 (doc/notes/margins.md), with
 the drawn cells simulated from their extracted layouts and the other cells from their
-schematics. It took 2268 s of wall time on a machine shared with other runs, of which about 12
-minutes went to the ac grid and the rest to the detector bench, at about 1.8 minutes a run with
-three at a time.
+schematics. It took 2497 s of wall time on a machine shared with other runs: about 9 minutes
+for the ac grid, 2 minutes for the detector runs without mismatch and 30 minutes for the 51
+sampled detector runs, four at a time.
+
+The first run of the target, on the working tree ahead of revision da308d6 before the margin
+changes, gave a limit of 18.27 dB (0.72, 0.68 and 2.86 dB for the three terms). Its figures
+are kept below where they explain a change.
 
 ## Results
 
 The per-corner figures, the terms and the reject shares are the generated tables of
-doc/tester.md. The limit is 18.27 dB: 14 dB, 0.72 dB of detector error (ff_1v8_high_rc),
-0.68 dB of offset (ss_1v8) and 2.86 dB of drop (ff_1v8_high_rc). The smallest passing step at
--30 dBm is 19.27 mV, against 8.39 mV before. At the new limit 3 of 16 tt samples, all 16 ff_1v8
-samples and all 16 ss_1v8_low_rc samples are rejected, and none at ss_1v8 or ff_1v8_high_rc. No
-sample of any corner fails the former limit.
+doc/tester.md. The limit is 17.80 dB: 14 dB, 0.69 dB of detector error (ff_1v8_high_rc),
+0.67 dB of offset (ss_1v8) and 2.44 dB of drop (ff_1v8_high_rc). The smallest passing step at
+-30 dBm is 17.86 mV. At the limit all 16 ss_1v8_low_rc samples are rejected and none of the
+other corners. In the first run, 3 of 16 tt samples and all 16 ff_1v8 samples were rejected
+too. No sample of any corner fails the former limit of 14.2025 dB.
+
+The drop term fell by 0.42 dB and the gain at 1.8 V and 27 C rose by about 0.8 dB with the
+shorter follower of doc/notes/margins.md, which brought tt and ff_1v8 inside the limit. At
+ss_1v8_low_rc the detector reads 0.51 to 0.56 dB low, so its parts read 17.49 dB at the
+lowest while their lowest gain over the grid is 15.80 dB: they are rejected for the
+detector's error, not for their gain.
 
 The detector error is taken with its sign, because only a reading that promises more gain than
-the output has can pass a low part. At ss_1v8_low_rc the detector reads low (-0.60 to -0.52 dB
-over the samples), so its magnitude, the figure of the detector row, would have put that
-crossing among the two worst places, while in the dangerous direction ss_1v8 is second
-(0.22 to 0.27 dB). The first run of the target sampled only the two crossings and was stopped
-for this reason. ss_1v8 was added to the sampled corners and the whole target run again.
+the output has can pass a low part. At ss_1v8_low_rc the detector reads low, so its magnitude,
+the figure of the detector row, would have put that crossing among the two worst places, while
+in the dangerous direction ss_1v8 is second (mean + 3 sigma 0.28 dB). The first run of the
+target sampled only the two crossings and was stopped for this reason. ss_1v8 was added to the
+sampled corners and the whole target run again.
 
 ## Surprises
 
-The drop to the worst supply and temperature is the largest term, 2.1 to 2.9 dB (mean + 3 sigma)
+The drop to the worst supply and temperature is the largest term, 1.9 to 2.4 dB (mean + 3 sigma)
 at every corner, and the worst point is 1.62 V and -40 C at every corner, not the hot end. In
-the ac run the mean of the lowest gain at tt is 18.03 dB at 1.8 V and 27 C, 16.57 dB at 1.62 V
-and 27 C, 15.88 dB at 1.62 V and -40 C, and 16.91 dB at 1.62 V and 85 C. The gain holds over
+the ac run the mean of the lowest gain at tt is 18.86 dB at 1.8 V and 27 C, 17.51 dB at 1.62 V
+and 27 C, 16.86 dB at 1.62 V and -40 C, and 17.82 dB at 1.62 V and 85 C. The gain holds over
 temperature far better than over supply.
 
 ff_1v8 (ff transistors, low passives) at 1.62 V and -40 C has the lowest gain of the grid,
-14.10 dB, with a mean of 14.58 dB and a mean - 3 sigma of 13.71 dB over its 16 samples. No
-locked corner holds this combination (ff_cold runs at 1.98 V and ff_hot at 85 C), and the
-crossings record has no ff case at 1.62 V and -40 C either. The gain row is met by every sample
-of this run, but by 0.10 dB at the lowest, and the spread suggests that some parts would miss
-it. ss_1v8_low_rc at the same point has a mean - 3 sigma of 14.05 dB.
+15.51 dB, with a mean of 15.78 dB and a mean - 3 sigma of 15.30 dB over its 16 samples. No
+locked corner holds this combination (ff_cold runs at 1.98 V and ff_hot at 85 C). In the first
+run this point read 14.10 dB at the lowest and 13.71 dB at mean - 3 sigma, under the gain row's
+limit, and it stood on the pending list. ss_1v8_low_rc at the same point now has a mean -
+3 sigma of 15.59 dB.
 
-At ff_1v8_high_rc the detector error is 0.67 to 0.71 dB at 1.8 V, below the 0.84 dB that the
+At ff_1v8_high_rc the detector error is 0.64 to 0.67 dB at 1.8 V, below the 0.81 dB that the
 crossings record gives at 1.98 V for the same transistor and passive corners. The tester works
 at 1.8 V, so the smaller figure applies.
 
 Adding the terms, each at its own worst corner, costs little here: 14 dB plus the three terms
-of ff_1v8_high_rc alone is 18.23 dB, 0.04 dB below the limit, because that corner holds the
-worst detector error and the worst drop. The rejections of ff_1v8 and ss_1v8_low_rc therefore
-follow from the drop itself, and a limit read at 1.8 V and 27 C cannot pass parts whose gain
-at 1.62 V and -40 C is this close to 14 dB.
+of ff_1v8_high_rc alone is 17.76 dB, 0.04 dB below the limit, because that corner holds the
+worst detector error and the worst drop.
 
 ## Not run
 
-The detector bench was not sampled at tt and ff_1v8. Their runs without mismatch read 0.003 and
--0.052 dB, below the sampled ss_1v8 and ff_1v8_high_rc. The skewed corners sf and fs are not
-among the tester corners. The crossings record puts their detector error at most 0.57 dB in
-magnitude, at 1.62 V, and their gain is not run over the supply and temperature grid here.
+The detector bench was not sampled at tt and ff_1v8. Their runs without mismatch read 0.000 and
+-0.044 dB, below the sampled ss_1v8 and ff_1v8_high_rc. The skewed corners sf and fs are not
+among the tester corners. The crossings record (doc/notes/crossings.md) puts their detector
+error at most 0.57 dB in magnitude, and their gain is not run over the supply and temperature
+grid here.
 The reject share at tt and ff_1v8 comes from the ac bench's 900 MHz gain moved by the detector
 error of the run without mismatch, not from the detector bench over mismatch.
