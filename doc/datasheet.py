@@ -115,8 +115,19 @@ def pending_reason(pending, config_name, row):
     return None
 
 
+# a row with a statistic over its samples writes, e.g., "ff_cold temp=27 vdd=1.8, 3sigma of 32
+# samples" on two lines, the bounds below and above the mean
+STATISTIC = re.compile(r"(?P<where>.*), (?P<statistic>3sigma|sigma/mean|sigma|mean) of (?P<count>\d+) samples")
+
+
 def parse_where(text, corners, source):
-    """Corner, conditions and sample number of one where field."""
+    """Corner, conditions and sample number of one where field.
+
+    The statistic of a row over its samples is kept as the last condition.
+    """
+    statistic = STATISTIC.fullmatch(text)
+    if statistic:
+        text = statistic["where"]
     words = text.split(" ")
     if not words or words[0] not in corners:
         raise DatasheetError(f"{source}: unknown corner in '{text}'")
@@ -131,6 +142,8 @@ def parse_where(text, corners, source):
         if not re.fullmatch(r"[a-z_]\w*=\S+", word, re.I):
             raise DatasheetError(f"{source}: unreadable condition '{word}' in '{text}'")
         conditions.append(word)
+    if statistic:
+        conditions.append(f"{statistic['statistic']} of {statistic['count']} samples")
     return corner, tuple(conditions), sample
 
 
@@ -204,6 +217,12 @@ def coverage(entries, corner_order):
         if sample is not None:
             samples.setdefault((corner, condition), set()).add(sample)
     text = ", ".join(corners) if len(corners) < 3 else f"{len(corners)} corners"
+    statistics = sorted({condition[-1] for _, _, condition, _ in entries
+                         if condition and condition[-1].endswith(" samples")})
+    if statistics:
+        text += ", " + ", ".join(statistics)
+        if any(word.startswith("3sigma") for word in statistics):
+            text += " (min and max are mean - 3 sigma and mean + 3 sigma)"
     if samples:
         counts = sorted({len(found) for found in samples.values()})
         text += f", {'/'.join(map(str, counts))} samples" + " each" * (len(corners) > 1)

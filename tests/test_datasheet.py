@@ -142,3 +142,48 @@ def test_typical_log_with_two_values_fails(tmp_path, mode_run):
     code, output = generate(tmp_path, mode_run, case=case)
     assert code == 1
     assert not output.exists()
+
+
+STATISTIC_ROW = '''
+[[spec]]
+name = "gain_3sigma"
+figure = "ac.gain_min_db"
+min = 14
+unit = "dB"
+about = "voltage gain over more samples"
+corners = ["ff_cold"]
+reason = "where the gain is lowest"
+samples = 32
+statistic = "3sigma"
+'''
+
+
+def statistic_case(tmp_path, where):
+    case = tmp_path / "case"
+    shutil.copytree(CASE, case)
+    with open(case / "lna_case.toml", "a") as config:
+        config.write(STATISTIC_ROW)
+    with open(case / "values.csv", "a") as values:
+        values.write(f'gain_3sigma,"{where}",15.5,dB,schematic\n')
+        values.write(f'gain_3sigma,"{where}",16.5,dB,schematic\n')
+    return case
+
+
+def test_statistic_row_gives_its_bounds(tmp_path, mode_run):
+    case = statistic_case(tmp_path, "ff_cold temp=27 vdd=1.8, 3sigma of 32 samples")
+    code, output = generate(tmp_path, mode_run, case=case)
+    assert code == 0
+    row = table_row(output.read_text(), "gain_3sigma")
+    assert row[2].startswith("ff_cold, 3sigma of 32 samples")
+    assert row[3] == "15.5" and row[5] == "16.5"
+
+
+@pytest.mark.parametrize("where", [
+    "ff_cold temp=27 vdd=1.8, 4sigma of 32 samples",
+    "ff_cold temp=27 vdd=1.8, 3sigma of many samples",
+])
+def test_garbled_statistic_fails(tmp_path, mode_run, where):
+    case = statistic_case(tmp_path, where)
+    code, output = generate(tmp_path, mode_run, case=case)
+    assert code == 1
+    assert not output.exists()

@@ -38,54 +38,60 @@ en_a en_b test_en det_sel -- lna_ctrl (sky130_fd_sc_hd cells) -- off_a off_b det
 
 The table gives the worst figure of each row over the eight fixed-seed mismatch samples at
 each locked corner, and for the rows without samples the figure of their one run. It comes
-from the signoff run of `bash .ci/run` in a clean clone of revision 93cbba2, with lna_stage1,
+from the signoff run of `bash .ci/run` in a clean clone of revision 1386dd3, with lna_stage1,
 both lna_stage2 and both lna_modesw simulated from their extracted layouts and every other
 cell from its schematic, and is written by doc/results_table.py from the run's
 spec/values.csv. The power row runs every process corner at 1.8 V and 27 C, so ss_cold and
 ss_hot, and ff_cold and ff_hot, hold the same power figure. The detector row runs at 27 C, so
-ss_cold and ss_hot give the same detector figure too. Rows detector_tt, isolation_tt and
-model_gain_tt are the short typical rows that the planted faults fail, and model_band and
-model_iip3 compare the model with the transistors over the band and on IIP3.
+ss_cold and ss_hot give the same detector figure too. power_3sigma is the dual-output power at
+ff with low passives, 1.8 V and 27 C over 32 mismatch samples as mean + 3 sigma. Rows
+detector_tt, isolation_tt and model_gain_tt are the short typical rows that the planted faults
+fail, and model_band and model_iip3 compare the model with the transistors over the band and
+on IIP3.
 
 | Row | Limit | tt | ss_cold | ss_hot | ff_cold | ff_hot |
 |---|---|---|---|---|---|---|
-| gain | at least 14 dB | 17.71 | 16.6 | 17.87 | 17.65 | 15.26 |
-| s11 | at most -9 dB | -12.79 | -11.59 | -10.46 | -13.65 | -12.23 |
-| nf | at most 4 dB | 3.097 | 2.79 | 3.758 | 2.356 | 3.905 |
-| iip3 | at least -12 dBm | -8.594 | -11.89 | -10.5 | -8.052 | -7.49 |
-| isolation | at least 30 dB | 41.25 | 41.92 | 37.15 | 47.39 | 37.52 |
-| detector | at most 1.5 dB | 0.03862 | 0.1157 | 0.1157 | 0.1064 | 0.2025 |
-| power | at most 27 mW | 23.11 | 20.36 | 20.36 | 26.96 | 26.96 |
-| bandwidth | at least 2 GHz (stretch) | 1.14 | 1.058 | 1.011 | 1.308 | 1.182 |
-| iip3_stretch | at least -8 dBm (stretch) | -8.444 | -9.488 | -10.13 | -7.917 | -7.428 |
-| function_tt | at least 14 dB | 19.24 |  |  |  |  |
-| function | at least 14 dB | 19.24 | 18.87 | 19.76 | 18.84 | 16.58 |
-| stability | at least 45 deg | 73.23 | 71.23 | 73.88 | 73.22 | 74.79 |
-| startup | at most 5 us | 0.4101 | 0.976 | 0.6321 | 0.1946 | 0.3276 |
-| model | at most 0.5 dB | 0.06802 | 0.04606 | 0.04008 | 0.06456 | 0.07838 |
+| gain | at least 14 dB | 18.66 | 17.71 | 18.88 | 18.63 | 16.33 |
+| s11 | at most -9 dB | -12.45 | -11.4 | -10.14 | -13.94 | -12.29 |
+| nf | at most 4 dB | 2.997 | 2.659 | 3.635 | 2.278 | 3.671 |
+| iip3 | at least -12 dBm | -8.582 | -10.19 | -10.98 | -8.027 | -7.92 |
+| isolation | at least 30 dB | 41.91 | 42.37 | 37.97 | 48.08 | 38.6 |
+| detector | at most 1.5 dB | 0.0233 | 0.1024 | 0.1024 | 0.0959 | 0.2048 |
+| power | at most 27 mW | 21.72 | 19.04 | 19.04 | 25.57 | 25.57 |
+| bandwidth | at least 2 GHz (stretch) | 1.136 | 1.05 | 1.007 | 1.307 | 1.185 |
+| iip3_stretch | at least -8 dBm (stretch) | -8.331 | -9.336 | -10.4 | -7.912 | -7.764 |
+| function_tt | at least 14 dB | 20 |  |  |  |  |
+| function | at least 14 dB | 20 | 19.58 | 20.54 | 19.68 | 17.52 |
+| stability | at least 45 deg | 72.53 | 70.62 | 73.12 | 72.55 | 73.99 |
+| startup | at most 5 us | 0.5466 | 1.679 | 0.8123 | 0.3313 | 0.5106 |
+| model | at most 0.5 dB | 0.06399 | 0.0419 | 0.03563 | 0.06087 | 0.07724 |
 | logic | at most 0 | 0 |  |  |  |  |
 | logic_reset | at most 0 | 0 |  |  |  |  |
 | flow_slack | at least 0 ns | 0.3649 |  |  |  |  |
 | flow_violations | at most 0 | 0 |  |  |  |  |
-| supply_kick | at most 0.01 | 0.00144 | 0.001385 | 0.001427 | 0.001476 | 0.001536 |
-| detector_tt | at most 1.5 dB | 0.003187 |  |  |  |  |
-| isolation_tt | at least 30 dB | 41.35 |  |  |  |  |
-| model_band | at most 0.5 dB | 0.1206 | 0.1255 | 0.09701 | 0.2975 | 0.1762 |
-| model_iip3 | at most 1 dB | 0.0863 | 0.1691 | 0.1765 | 0.2323 | 0.0525 |
-| model_gain_tt | at least 14 dB | 19.5 |  |  |  |  |
+| supply_kick | at most 0.01 | 0.001376 | 0.001325 | 0.001357 | 0.001431 | 0.001477 |
+| power_3sigma | at most 27 mW |  |  |  | 26.24 |  |
+| detector_tt | at most 1.5 dB | 0.0004525 |  |  |  |  |
+| isolation_tt | at least 30 dB | 42.13 |  |  |  |  |
+| model_band | at most 0.5 dB | 0.09898 | 0.1314 | 0.105 | 0.2682 | 0.1633 |
+| model_iip3 | at most 1 dB | 0.1167 | 0.2199 | 0.1304 | 0.2222 | 0.02673 |
+| model_gain_tt | at least 14 dB | 20.26 |  |  |  |  |
 
 Every binding row and every project row is met at every locked corner after extraction. The
-closest to their limits are the power at ff (26.96 mW against 27 mW), the input IP3 at ss_cold
-(-11.89 dBm against -12 dBm) and the noise figure at ff_hot (3.905 dB against 4.0 dB).
+closest to their limits are the noise figure at ff_hot (3.671 dB against 4.0 dB), the input IP3
+at ss_hot (-10.98 dBm against -12 dBm), S11 at ss_hot (-10.14 dB against -9 dB) and the power at
+ff (25.57 mW against 27 mW, and 26.24 mW as mean + 3 sigma over 32 samples).
 doc/notes/extraction.md gives what extraction cost each row and why: mostly capacitance at the
 input and at out1 (S11 up to 2.4 dB worse, the upper -3 dB corner about 12% lower), and for the
 power, the kit's models, which shift the threshold of a 5 um finger further at the fast
-corners than that of one wide device. Of the design targets that were to leave room for
-extraction, S11 (-10 dB) and the noise figure (3.8 dB, 4.0 dB at ff_hot) are met, the power
-target of 26.5 mW at ff is missed, and the intercept target of -11.5 dBm is missed at ss_cold
-by 0.39 dB (doc/notes/iip3-cubic-range.md). The upper -3 dB corner misses its stretch goal at
-every corner. The input IP3 is taken with -45 dBm tones and checked 10 dB lower, each level
-also run with the tones inverted.
+corners than that of one wide device. The design targets are met: S11 -10 dB; with the
+estimated gate resistance of every drawn stage, which no sign-off run holds, the noise figure
+is at most 3.73 dB over 32 samples at ss_hot and ff_hot (target 3.8 dB); the input IP3 has mean -
+3 sigma of -10.65 dBm at ss_cold and -11.09 dBm at ss_hot over 32 samples (target -11.5 dBm);
+and the power mean + 3 sigma is 26.24 mW (target 26.5 mW) (doc/notes/mismatch-32.md,
+doc/notes/margins.md). The upper -3 dB corner misses its stretch goal at every corner. The
+input IP3 is taken with -45 dBm tones and checked 10 dB lower, each level also run with the
+tones inverted.
 
 The typical figures (tt without mismatch), the minimum and maximum of every row, the plots
 and the application notes are in the datasheet, doc/datasheet.md. The production test with
@@ -116,12 +122,12 @@ the decoder's kit cells stay schematic.
 
 The block rows of signoff/lna_core.toml, each on its cell alone with its bias from a kit pfet
 mirror unit at the typical current, without mismatch, from the run of `bash .ci/run` on
-revision 93cbba2 (the same figures as on a0b2e6c):
+revision 1386dd3:
 
 | Row | Limit | tt | ss_hot | ff_cold | ff_hot |
 |---|---|---|---|---|---|
 | stage1_gain, vout1/vin into both second stages as R and C, 0.4 to 1.0 GHz | at least 7 | 8.40 | 7.60 | 9.42 | 7.57 |
-| stage2_gain, vout2/vout1 into the follower input at 0.7 GHz | at least 1.1 | 1.43 | 1.51 | 1.42 | 1.14 |
+| stage2_gain, vout2/vout1 into the follower input at 0.7 GHz | at least 1.1 | 1.42 | 1.49 | 1.42 | 1.13 |
 | modesw_drop, series pfet at 1.3 mA | at most 60 mV | 35.8 mV | 45.6 mV | 28.8 mV | 37.1 mV |
 
 Magic's extraction puts 2057 fF of wiring capacitance in lna_stage1, 649 fF in lna_stage2 and
@@ -186,7 +192,7 @@ what it uses, builds everything, runs the pytest suite of the measurement code a
 decoder and the gate-contact check, then `signoff run signoff/lna_core.toml` and `signoff run
 signoff/lna.toml`, and prints the pending list.
 
-Six faults are planted as [[fault]] entries, each a patch under tests/faults/ that signoff
+Seven faults are planted as [[fault]] entries, each a patch under tests/faults/ that signoff
 applies to a copy. Each fails a short row, because a fault reruns its row at every corner and
 sample of that row.
 
@@ -198,6 +204,7 @@ sample of that row.
 | lna.toml | sel_a and sel_b crossed in the decoder RTL | logic |
 | lna_core.toml | the pg route of stage 1 drawn into the vdd rail | LVS |
 | lna_core.toml | the stage-1 gate bars without their added contacts, which pass DRC and LVS | `make gate-contacts` |
+| lna_core.toml | the stage-2 gate bars without their added contacts, so every finger is fed from one end | `make gate-contacts` |
 
 ### Model, decoder and tester
 
@@ -287,16 +294,16 @@ amplitude follows from the committed typical calibration in lna/calibration.json
 
 ## CI run time
 
-A whole `bash .ci/run` of revision 93cbba2 in a clean clone with an empty HOME took 1654 s
-(27.6 minutes) of wall time on 8 cores, and ended SIGNOFF PASS for lna_core and SIGNOFF PASS
-for lna, with exit code 0. Its parts:
+A whole `bash .ci/run` of revision 1386dd3 in a clean clone with an empty HOME took 1790 s
+(29.8 minutes) of wall time on 8 cores, on a machine with no other runs, and ended SIGNOFF PASS
+for lna_core and SIGNOFF PASS for lna, with exit code 0. Its parts:
 
 | Part | Wall time |
 |---|---|
-| lna_core: DRC, LVS, extraction, block rows and both layout faults | 24 s, the sum of its checks |
-| build, pytest (410 tests, 41.5 s), the gate-contact check and the rest | about 64 s, the remainder |
-| lna: spec check, 22 items | 1410 s |
-| lna: four planted faults, run side by side | 156 s |
+| lna_core: DRC, LVS, extraction, block rows and the three layout faults | 35 s, the sum of its checks |
+| build, pytest (415 tests, 53.4 s), the gate-contact check and the rest | about 82 s, the remainder |
+| lna: spec check, 23 items | 1556 s |
+| lna: four planted faults, run side by side | 117 s |
 
 The benches of the lna spec check, from the times at which each run folder's files were
 written (doc/bench_times.py on the run's spec folder). The runs share the 8 cores, so the
@@ -304,27 +311,35 @@ summed run time is CPU time rather than wall time.
 
 | Bench | Runs | Summed run time (min) | Longest run (s) |
 |---|---|---|---|
-| detector | 41 | 79.6 | 122 |
-| twotone | 45 | 66.2 | 107 |
-| function | 5 | 14.5 | 191 |
-| model | 5 | 6.9 | 93 |
-| stability | 5 | 2.3 | 29 |
-| ac | 45 | 1.7 | 3 |
-| power | 40 | 1.6 | 3 |
-| noise | 40 | 1.6 | 3 |
-| flow | 1 | 0.9 | 56 |
+| detector | 41 | 89.4 | 143 |
+| twotone | 45 | 65.4 | 102 |
+| function | 5 | 18.7 | 235 |
+| model | 5 | 10.0 | 137 |
+| stability | 5 | 2.8 | 39 |
+| power | 64 | 2.7 | 3 |
+| ac | 45 | 2.4 | 4 |
+| noise | 40 | 2.0 | 4 |
+| flow | 1 | 1.1 | 68 |
 | startup | 5 | 0.3 | 4 |
 | logic | 1 | 0.0 | 0 |
 
-A later clean-clone run of revision 9478a1f, which changed only documents and the values.csv
-reader of the document scripts, took 1770 s (spec check 1544 s, faults 103 s), ended SIGNOFF
-PASS for both configurations and wrote a spec/values.csv identical to that of 93cbba2.
+The power bench runs 64 times: 40 for the locked row and 24 more for the 32 samples of
+power_3sigma at ff_cold, of which the first eight are the locked row's own runs.
 
-The faults reran one row each: crossed_detector_select one detector run (154 s),
-follower_coupling_cap_decimal one model bench run (106 s), output_shunt_gate_on_vss one ac
-run with its layout rebuilt (8 s) and crossed_select_lines the logic bench (3 s). The logic
-bench's run folder holds only files written within its last second, so its time reads as
-zero. The detector and twotone rows dominate, with 40 sampled runs each on the extracted core,
-where every finger is a device of its own and the transients run four to five times slower
-than on the schematic (doc/notes/extraction.md). On a machine of 2 cores the run is expected
-to take about three times as long.
+The faults of lna reran one row each, timed from their run folders: crossed_detector_select one
+detector run (114 s), follower_coupling_cap_decimal one model bench run (99 s),
+output_shunt_gate_on_vss one ac run with its layout rebuilt (8 s) and crossed_select_lines the
+logic bench (2 s). The faults of lna_core took 5.7 s together: stage2_gate_contacts_one_end and
+stage1_gate_contacts_one_end each rebuild a layout and run the gate-contact check, and
+stage1_pg_route_on_vdd_rail fails LVS. The logic bench's run folder holds only files written
+within its last second, so its time reads as zero.
+
+The detector and twotone rows dominate, with 40 sampled runs each on the extracted core, where
+every finger is a device of its own and the transients run four to five times slower than on
+the schematic (doc/notes/extraction.md). The detector transient was cut from 350 to 250 ns and
+the two-tone transient from 70 to 60 ns with a 10 ns window, without easing any row
+(doc/notes/bench-time.md). The locked rows alone take about 26 minutes of the 29.8. The
+previous clean-clone run, of revision 93cbba2 before these changes and without power_3sigma and
+the stage-2 fault, took 1654 s. On a machine of 2 cores the run is expected to take about three
+times as long.
+
