@@ -93,10 +93,24 @@ datasheet:
 	  --typical $(TYPICAL) --typical-run "$(TYPICAL_RUN)" --model-plot-run "$(TYPICAL_RUN)" \
 	  --layout-plot-run "$(LAYOUT_RUN)"
 
-# typical detector calibration, committed as lna/calibration.json
+# detector calibration, committed as lna/calibration.json: the typical k and tone-off levels
+# of the whole amplifier, and the trim slope fitted on the block over samples 9 to 24 at the
+# tester's 1.8 V and 27 C, so that the row detector_trim judges samples 1 to 8 apart from the
+# fit. The posts of these runs read the calibration being made, so their status is left to
+# lna.calibrate, which fails on a missing or garbled run.
+TRIM_CORNERS := tt,ss_cold,ff_cold,ff_1v8_high_rc,ss_1v8_low_rc
+TRIM_AT := --at vdd=1.8 --at temp=27
+CALIBRATION_JOBS ?= 8
+
 calibration: all
 	-signoff sim signoff/lna.toml detector --corner tt --samples 0 | head -n 1
-	python3 -m lna.calibrate build/signoff/lna.sim.detector/spec/detector/tt --corner tt
+	-signoff sim signoff/lna.toml detector_trim --corner tt --samples 0 $(TRIM_AT) \
+		--out build/signoff/trim_typical > build/signoff/trim_typical.txt
+	-signoff sim signoff/lna.toml detector_trim --corner $(TRIM_CORNERS) --samples 24 $(TRIM_AT) \
+		-j $(CALIBRATION_JOBS) --out build/signoff/trim_fit > build/signoff/trim_fit.txt
+	python3 -m lna.calibrate build/signoff/lna.sim.detector/spec/detector/tt --corner tt \
+		--trim-runs build/signoff/trim_fit/spec/detector_trim --fit-samples 9-24 \
+		--block-typical build/signoff/trim_typical/spec/detector_trim/tt_temp_27.0_vdd_1.8
 
 clean:
 	rm -rf build

@@ -249,7 +249,8 @@ GUARD_DETECTOR_SAMPLED := ff_1v8_high_rc ss_1v8_low_rc ss_1v8
 GUARD_DETECTOR_NOMINAL := tt ff_1v8
 GUARD_SAMPLES := 16
 
-# the extra corners and rows live under build/, away from the rows that CI runs. The rows
+# the extra corners (ss_1v8, ff_1v8; signoff/lna.toml holds the crossings) and rows live
+# under build/, away from the rows that CI runs. The rows
 # only bring the figures into spec/values.csv, and each takes the conditions (at) of a row of
 # signoff/lna.toml on the same bench, so that both are read from the same runs.
 define GUARD_CONFIG
@@ -267,22 +268,6 @@ cap = "high"
 [[corner]]
 name = "ff_1v8"
 process = "ff"
-vdd = 1.8
-temp = 27
-res = "low"
-cap = "low"
-
-[[corner]]
-name = "ff_1v8_high_rc"
-process = "ff"
-vdd = 1.8
-temp = 27
-res = "high"
-cap = "high"
-
-[[corner]]
-name = "ss_1v8_low_rc"
-process = "ss"
 vdd = 1.8
 temp = 27
 res = "low"
@@ -336,6 +321,40 @@ unit = "dB"
 about = "gain of out_b predicted from the detector step"
 at = {temp = 27}
 samples = 16
+
+[[spec]]
+name = "guard_detector_trimmed"
+figure = "detector.gain_error_trimmed_high_db"
+max = 1.5
+unit = "dB"
+about = "predicted less true gain with the law trimmed per part, higher of the two outputs"
+at = {temp = 27}
+samples = 16
+
+[[spec]]
+name = "guard_detector_trimmed_nominal"
+figure = "detector.gain_error_trimmed_high_db"
+max = 1.5
+unit = "dB"
+about = "predicted less true gain with the law trimmed per part, higher of the two outputs, without mismatch"
+
+[[spec]]
+name = "guard_predicted_trimmed_a"
+figure = "detector.gain_pred_trimmed_a_db"
+min = 14
+unit = "dB"
+about = "gain of out_a predicted from the detector step with the law trimmed per part"
+at = {temp = 27}
+samples = 16
+
+[[spec]]
+name = "guard_predicted_trimmed_b"
+figure = "detector.gain_pred_trimmed_b_db"
+min = 14
+unit = "dB"
+about = "gain of out_b predicted from the detector step with the law trimmed per part"
+at = {temp = 27}
+samples = 16
 endef
 export GUARD_CONFIG
 
@@ -345,7 +364,8 @@ build/guard_band/guard_band.toml: benches/sweeps.mk
 # as in crossings, signoff's status is left to doc/guard_band.py, which fails on a missing
 # figure. The detector bench takes minutes a run on the extracted core, so it is sampled only
 # at three corners, and doc/guard_band.py fails if the runs without mismatch put one of the
-# two largest errors elsewhere.
+# two largest errors elsewhere. The trimmed detector term is the limit of the detector_trim
+# row of signoff/lna.toml, and doc/guard_band.py also fails when the trimmed runs exceed it.
 .PHONY: guard-band
 
 guard-band: all build/guard_band/guard_band.toml

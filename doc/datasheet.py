@@ -294,17 +294,21 @@ def read_guard_band(path):
         limit = float(data["limit_db"])
         terms = [(str(term["name"]), float(term["value_db"]), str(term["about"]), str(term["run"]))
                  for term in data["terms"]]
-        shares = [(str(share["corner"]), int(share["samples"]), int(share["rejected"]), str(share.get("reading", "")))
+        untrimmed = float(data["untrimmed"]["limit_db"])
+        shares = [(str(share["corner"]), int(share["samples"]), int(share["rejected"]),
+                   int(share["rejected_untrimmed"]), str(share.get("reading", "")))
                   for share in data["reject_share"]]
         generated_by = str(data["generated_by"]).split(";")[0].strip()
     except (ValueError, KeyError, TypeError) as error:
         raise DatasheetError(f"guard band {path} is unreadable ({error!r})") from None
-    numbers = [spec, limit, *(value for _, value, _, _ in terms)]
+    numbers = [spec, limit, untrimmed, *(value for _, value, _, _ in terms)]
     if not all(map(math.isfinite, numbers)) or not terms:
         raise DatasheetError(f"guard band {path} holds no terms or a value that is not finite")
-    if any(samples <= 0 or not 0 <= rejected <= samples for _, samples, rejected, _ in shares):
+    if any(samples <= 0 or not (0 <= rejected <= samples and 0 <= before <= samples)
+           for _, samples, rejected, before, _ in shares):
         raise DatasheetError(f"guard band {path}: a reject share has rejected outside 0 to samples")
-    return {"spec": spec, "limit": limit, "terms": terms, "shares": shares, "generated_by": generated_by}
+    return {"spec": spec, "limit": limit, "untrimmed": untrimmed, "terms": terms, "shares": shares,
+            "generated_by": generated_by}
 
 
 def guard_band_tables(guard):
@@ -313,9 +317,10 @@ def guard_band_tables(guard):
               for name, value, about, run in guard["terms"]]
     if not guard["shares"]:
         return "\n".join(terms) + "\n", "The guard-band file gives no reject share.\n"
-    shares = ["| Corner | Samples | Rejected | Share | Reading |", "|---|---|---|---|---|"]
-    shares += [f"| {corner} | {samples} | {rejected} | {100 * rejected / samples:.3g}% | {escaped(reading)} |"
-               for corner, samples, rejected, reading in guard["shares"]]
+    shares = ["| Corner | Samples | Rejected | Share | Rejected without the trim | Reading |",
+              "|---|---|---|---|---|---|"]
+    shares += [f"| {corner} | {samples} | {rejected} | {100 * rejected / samples:.3g}% | {before} | {escaped(reading)} |"
+               for corner, samples, rejected, before, reading in guard["shares"]]
     return "\n".join(terms) + "\n", "\n".join(shares) + "\n"
 
 
@@ -417,6 +422,7 @@ def build(options):
         "startup_typ": startup["typ"], "startup_max": startup["max"], "startup_limit": startup["limit"],
         "kick_typ": kick["typ"], "kick_max": kick["max"], "kick_limit": kick["limit"],
         "guard_spec": f"{guard['spec']:g}", "guard_limit": f"{guard['limit']:.4g}",
+        "guard_untrimmed": f"{guard['untrimmed']:.4g}",
         "guard_terms": terms, "guard_shares": shares,
         "guard_generated_by": guard["generated_by"],
         "guard_file": Path(options.guard_band).as_posix(),

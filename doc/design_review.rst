@@ -375,3 +375,43 @@ schematics were being entered, and its findings were fixed before the runs recor
        detector run), isolation_tt (one ac run), model_gain_tt (one model bench run) and the
        logic row. The README records the time of each bench and fault.
      - Covered: the faults check of signoff/lna.toml; CI run time in the README.
+
+Review of the later work
+------------------------
+
+The plan for a detector trim and a third output path was reviewed before either was built.
+Entry PR3 concerns the trim. Entries PR1, PR2, PR4 and PR5 concern the third path, which is
+not built yet.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 9 30 25
+
+   * - ID
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - PR3
+     - The tester's guard band came from the locked corners, which pair transistor and
+       capacitor corners so that the coupling ratio r and the slope factor n of the detector
+       cancel. At ff transistors with high capacitors the detector alone was 0.53 dB off, and
+       0.84 dB on the whole amplifier at ff with high passives in the crossings record.
+     - serious
+     - The coupling MIMs are about 500 fF (20 times the follower gate), which cuts the r term
+       between capacitor corners from 0.38 to 0.11 dB, and the gate bias is two stacked diodes
+       in weak inversion, so that the tone-off level follows the thresholds rather than the
+       bias resistor. The tester corrects k for each part from its tone-off reading, with the
+       slope fitted by ``make calibration`` on samples 9 to 24. On the block the worst error
+       fell from 0.48 to 0.30 dB over samples 1 to 8 at five points, not to the 0.13 dB
+       expected, because n also moves by 0.16 to 0.2 dB with the resistor corner through the
+       sink current, which one tone-off reading cannot tell apart. On the whole amplifier the
+       detector term of the guard band fell from 0.55 to 0.40 dB and the tester limit from
+       17.67 to 17.52 dB (doc/notes/detector-trim.md, doc/tester.md).
+     - Covered: project row detector_trim (corrected block error at most 0.40 dB, the detector
+       term of the trimmed guard band) and detector_untrimmed at tt, ss_cold, ff_cold and both
+       crossings at 1.8 V and 27 C over eight samples in CI; the detector bench prints the
+       corrected prediction; tests/test_tester.py, tests/test_detector.py and
+       tests/test_calibrate.py (correction by a known tone-off offset, garbled or missing
+       tone-off reading, missing trim); the trimmed and untrimmed guard bands of doc/tester.md
+       from ``make guard-band``, outside CI.

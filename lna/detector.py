@@ -1,4 +1,5 @@
 import json
+import re
 from pathlib import Path
 
 import numpy as np
@@ -16,6 +17,9 @@ READING_TEMPERATURE = 27.0
 VT = BOLTZMANN * (zero_Celsius + READING_TEMPERATURE) / CHARGE
 CALIBRATION = Path(__file__).with_name("calibration.json")
 RUNS = {"a": "detector_a.raw", "b": "detector_b.raw"}
+BLOCK_LOG = "run.log"
+BLOCK_LINE = re.compile(r"\s*(off_reading_[ab]_v|(?:step|amplitude)_[ab]_\d+mv)\s*=(.*)$")
+TRIM_TAG = "80mv"
 # the tester reads the step with a voltmeter of 0.1 mv resolution
 RESOLUTION = 0.1e-3
 
@@ -47,8 +51,18 @@ def solve_k(reading, true_amplitude):
     return true_amplitude / (VT * i0_inverse_log(reading / VT))
 
 
+def trimmed_k(k, trim, output, off_level):
+    slope, reference = trim
+    with np.errstate(over="ignore", under="ignore"):
+        part = k * float(np.exp(slope * (off_level - reference[output])))
+    if not np.isfinite(part) or part <= 0:
+        raise MeasurementError(f"trimmed k of out_{output} is {part} at a tone-off "
+                               f"level of {off_level} V")
+    return part
+
+
 def measure(path, output):
-    """Detector step, output amplitude and source amplitude of one run."""
+    """Detector step, output amplitude, source amplitude and tone-off level."""
     plot = read_plot(path, "tran")
     time = timebase(plot)
     gate = plot.real("tone")
@@ -63,14 +77,14 @@ def measure(path, output):
                                "and 20 ns of tone")
 
     detector = plot.real("det_out")
-    reading = (mean_over(time, detector, time[-1] - WINDOW, time[-1])
-               - mean_over(time, detector, tone_on - WINDOW, tone_on))
+    off_level = mean_over(time, detector, tone_on - WINDOW, tone_on)
+    reading = mean_over(time, detector, time[-1] - WINDOW, time[-1]) - off_level
     start, stop = time[-1] - WINDOW, time[-1]
     source = abs(tone(time, plot.real("vs"), TONE, start, stop))
     output_amplitude = abs(tone(time, plot.real(f"out_{output}"), TONE, start, stop))
     if source <= 0 or output_amplitude <= 0:
         raise MeasurementError(f"{plot.source}: no 900 MHz tone")
-    return reading, output_amplitude, source
+    return reading, output_amplitude, source, off_level
 
 
 def load_calibration(path=CALIBRATION):
@@ -88,38 +102,170 @@ def load_calibration(path=CALIBRATION):
     return k
 
 
+def trim_value(value, name):
+    # float() would take true and "1.5" as well
+    if isinstance(value, bool) or not isinstance(value, (int, float)):
+        raise TypeError(f"{name} is {value!r}, not a number")
+    if not np.isfinite(value):
+        raise ValueError(f"{name} is {value}")
+    return float(value)
+
+
+def load_trim(path=CALIBRATION):
+    """Slope of ln k over the tone-off level and the reference level of each output."""
+    path = Path(path)
+    if not path.is_file():
+        raise MeasurementError(f"detector calibration {path.name} is missing; "
+                               "make it with python3 -m lna.calibrate RUN_FOLDER "
+                               "--trim-runs FOLDER")
+    try:
+        trim = json.loads(path.read_text())["trim"]
+        slope = trim_value(trim["slope_per_v"], "slope_per_v")
+        reference = {output: trim_value(trim["reference_v"][output],
+                                        f"reference_v of out_{output}")
+                     for output in RUNS}
+    except (ValueError, KeyError, TypeError) as error:
+        raise MeasurementError(f"detector calibration {path.name} has no usable "
+                               f"trim ({error})") from None
+    return slope, reference
+
+
 def figures(folder, calibration=CALIBRATION):
     k = load_calibration(calibration)
-    result, errors, excess = {}, [], []
+    trim = load_trim(calibration)
+    result, errors = {}, {"": [], "_trimmed": []}
     for output, name in RUNS.items():
-        reading, output_amplitude, source = measure(Path(folder) / name, output)
+        reading, output_amplitude, source, off_level = measure(Path(folder) / name, output)
         true = 20 * np.log10(2 * output_amplitude / source)
-        # a step under the voltmeter's resolution, or of the wrong sign, is read
-        # as the resolution, so a dead or unselected output predicts far too low
-        predicted = 20 * np.log10(2 * amplitude(max(reading, RESOLUTION), k) / source)
         result[f"det_step_{output}_mv"] = reading * 1e3
+        result[f"off_level_{output}_v"] = off_level
         result[f"gain_true_{output}_db"] = true
-        result[f"gain_pred_{output}_db"] = predicted
-        errors.append(abs(predicted - true))
-        excess.append(predicted - true)
+
+        constants = {"": k, "_trimmed": trimmed_k(k, trim, output, off_level)}
+        for kind, constant in constants.items():
+            # a step under the voltmeter's resolution, or of the wrong sign, is
+            # read as the resolution, so a dead or unselected output predicts
+            # far too low
+            predicted = 20 * np.log10(
+                2 * amplitude(max(reading, RESOLUTION), constant) / source)
+            result[f"gain_pred{kind}_{output}_db"] = predicted
+            errors[kind].append(predicted - true)
+
     # signed, positive where the reading promises more gain than the output has
-    return {"gain_error_db": max(errors), "gain_error_high_db": max(excess), **result}
+    summary = {}
+    for kind, values in errors.items():
+        summary[f"gain_error{kind}_db"] = max(abs(value) for value in values)
+        summary[f"gain_error{kind}_high_db"] = max(values)
+    return {**summary, **result}
+
+
+def read_block_log(path):
+    """Tone-off reading and (step, amplitude) in V per tag of each output."""
+    path = Path(path)
+    if not path.is_file():
+        raise MeasurementError(f"{path} is missing")
+    printed = {}
+    for number, line in enumerate(path.read_text(errors="replace").splitlines(), 1):
+        match = BLOCK_LINE.match(line)
+        if not match:
+            continue
+        name, text = match.group(1), match.group(2).strip()
+        try:
+            value = float(text)
+        except ValueError:
+            raise MeasurementError(f"{path} line {number}: {name} is {text!r}, "
+                                   "not a number") from None
+        if not np.isfinite(value):
+            raise MeasurementError(f"{path} line {number}: {name} is {value}")
+        if printed.get(name, value) != value:
+            raise MeasurementError(f"{path}: {name} is printed as both "
+                                   f"{printed[name]} and {value}")
+        printed[name] = value
+
+    runs = {}
+    for output in RUNS:
+        off_name = f"off_reading_{output}_v"
+        if off_name not in printed:
+            raise MeasurementError(f"{path}: no {off_name}")
+        tags = {name.rsplit("_", 1)[1] for name in printed
+                if name.startswith((f"step_{output}_", f"amplitude_{output}_"))}
+        tags = sorted(tags | {TRIM_TAG}, key=lambda tag: int(tag[:-2]))
+        pairs = {}
+        for tag in tags:
+            names = (f"step_{output}_{tag}", f"amplitude_{output}_{tag}")
+            missing = [name for name in names if name not in printed]
+            if missing:
+                raise MeasurementError(f"{path}: no {', '.join(missing)}")
+            reading, true = (printed[name] * 1e-3 for name in names)
+            if reading <= 0 or true <= 0:
+                raise MeasurementError(f"{path}: out_{output} at {tag} gives a "
+                                       f"step of {reading * 1e3:.4g} mV for "
+                                       f"{true * 1e3:.4g} mV")
+            pairs[tag] = reading, true
+        runs[output] = {"off_level": printed[off_name], "tags": pairs}
+
+    if runs["a"]["tags"].keys() != runs["b"]["tags"].keys():
+        raise MeasurementError(f"{path}: out_a and out_b are read at different "
+                               "amplitudes")
+    return runs
+
+
+def load_block(path=CALIBRATION):
+    """k and tone-off levels of the block bench's own typical run.
+
+    The block bench has neither the supply package nor the decoder of lna_top, so
+    its tone-off level sits apart from the amplifier's and it keeps references of its own.
+    """
+    path = Path(path)
+    try:
+        block = json.loads(path.read_text())["trim"]["block"]
+        k = trim_value(block["k"], "block k")
+        reference = {output: trim_value(block["reference_v"][output],
+                                        f"block reference_v of out_{output}")
+                     for output in RUNS}
+    except (OSError, ValueError, KeyError, TypeError) as error:
+        raise MeasurementError(f"detector calibration {path.name} has no usable "
+                               f"block reference ({error})") from None
+    if k <= 0:
+        raise MeasurementError(f"detector calibration {path.name}: block k = {k}")
+    return k, reference
+
+
+def block_figures(folder, calibration=CALIBRATION):
+    slope, _ = load_trim(calibration)
+    k, reference = load_block(calibration)
+    trim = (slope, reference)
+    runs = read_block_log(Path(folder) / BLOCK_LOG)
+    result, errors = {}, {"": [], "_trimmed": []}
+    for output, run in runs.items():
+        constants = {"": k, "_trimmed": trimmed_k(k, trim, output, run["off_level"])}
+        for reading, true in run["tags"].values():
+            for kind, constant in constants.items():
+                errors[kind].append(20 * np.log10(amplitude(reading, constant) / true))
+        result[f"k_true_{output}"] = solve_k(*run["tags"][TRIM_TAG])
+    for output, run in runs.items():
+        result[f"off_level_{output}_v"] = run["off_level"]
+
+    summary = {}
+    for kind, values in errors.items():
+        summary[f"block_error{kind}_db"] = max(abs(value) for value in values)
+        summary[f"block_error{kind}_high_db"] = max(values)
+    return {**summary, **result}
 
 
 def calibrate(folder, corner="tt"):
+    """Typical k and the tone-off level of each output from one run."""
     points = []
     for output, name in RUNS.items():
-        reading, output_amplitude, _ = measure(Path(folder) / name, output)
-        points.append({"run": name, "step_v": reading,
+        reading, output_amplitude, _, off_level = measure(Path(folder) / name, output)
+        points.append({"run": name, "output": output, "step_v": reading,
                        "amplitude_v": output_amplitude,
+                       "off_level_v": off_level,
                        "k": solve_k(reading, output_amplitude)})
     # equal dB errors of opposite sign at the two points, hence the
     # geometric mean
     k = float(np.exp(np.mean([np.log(point["k"]) for point in points])))
-    return {"note": "generated by python3 -m lna.calibrate from one typical "
-                    "run; do not edit",
-            "made_by": "python3 -m lna.calibrate",
-            "corner": corner,
+    return {"corner": corner,
             "law": "step = vt ln I0(A / (k vt))",
             "reading_temperature_c": READING_TEMPERATURE,
             "k": k,

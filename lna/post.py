@@ -12,6 +12,8 @@ BENCHES = {
     "power": transient.power_figures,
     "function": transient.function_figures,
     "detector": detector.figures,
+    "detector_block": detector.block_figures,
+    "detector_trim": detector.block_figures,
     "stability": loop.figures,
     "startup": transient.startup_figures,
     "mode_current": mode_current.figures,

@@ -7,7 +7,8 @@ from dataclasses import dataclass
 from pathlib import Path
 
 from lna import MeasurementError
-from lna.detector import RESOLUTION, amplitude, load_calibration, step
+from lna.detector import CALIBRATION, RESOLUTION, amplitude, load_calibration, \
+    load_trim, step, trimmed_k
 
 SOURCE_OHMS = 50.0
 TONE_DBM = -30.0
@@ -32,6 +33,8 @@ class Reading:
     amplitude_v: float
     gain_db: float
     resolved: bool
+    off_v: float
+    k: float
 
 
 @dataclass(frozen=True)
@@ -41,6 +44,7 @@ class Verdict:
     disabled: Reading
     finding: str
     passed: bool
+    minimum_v: float
 
 
 def source_amplitude(tone_dbm):
@@ -60,20 +64,24 @@ def number(value, name):
     return result
 
 
+def level(value, name):
+    result = number(value, name)
+    if not PIN_RANGE[0] <= result <= PIN_RANGE[1]:
+        raise MeasurementError(f"{name} = {result} V is outside the "
+                               f"{PIN_RANGE[0]} to {PIN_RANGE[1]} V of det_out")
+    return result
+
+
 def read(tone_dbm, tone_off_v, tone_on_v, k=None):
     """Step, output amplitude and gain of one pair of voltmeter readings."""
     k = load_calibration() if k is None else k
     tone_dbm = number(tone_dbm, "tone_dbm")
-    levels = {"tone_off_v": number(tone_off_v, "tone_off_v"),
-              "tone_on_v": number(tone_on_v, "tone_on_v")}
-    for name, level in levels.items():
-        if not PIN_RANGE[0] <= level <= PIN_RANGE[1]:
-            raise MeasurementError(f"{name} = {level} V is outside the "
-                                   f"{PIN_RANGE[0]} to {PIN_RANGE[1]} V of det_out")
+    off = level(tone_off_v, "tone_off_v")
+    on = level(tone_on_v, "tone_on_v")
 
     # readings come in whole digits, so half a digit of margin keeps float
     # noise out of both comparisons
-    rise = levels["tone_on_v"] - levels["tone_off_v"]
+    rise = on - off
     if rise < -1.5 * RESOLUTION:
         raise MeasurementError(f"tone on reads {-rise * 1e3:.4g} mV below tone off")
     resolved = rise > 1.5 * RESOLUTION
@@ -81,7 +89,7 @@ def read(tone_dbm, tone_off_v, tone_on_v, k=None):
     # an unresolved step is taken as one digit, so its gain is an upper bound
     output = amplitude(max(rise, RESOLUTION), k)
     gain = 20 * math.log10(2 * output / source_amplitude(tone_dbm))
-    return Reading(rise, output, gain, resolved)
+    return Reading(rise, output, gain, resolved, off, k)
 
 
 def load_limit(path=GUARD_BAND):
@@ -126,9 +134,10 @@ def pin(value, name):
     raise MeasurementError(f"{name} is {value!r}, not 0 or 1")
 
 
-def readings(rows, k=None):
+def readings(rows, k=None, trim=None):
     """The four settings of a record as {(output, enabled): Reading}."""
     k = load_calibration() if k is None else k
+    trim = load_trim() if trim is None else trim
     result = {}
     for index, row in enumerate(rows, start=1):
         where = f"record row {index}"
@@ -151,9 +160,15 @@ def readings(rows, k=None):
         if abs(tone_dbm - TONE_DBM) > 1e-3:
             raise MeasurementError(f"{where}: tone of {tone_dbm} dBm, the "
                                    f"procedure reads at {TONE_DBM} dBm")
+        # an enabled output is read with the k of its own tone-off level
+        output, enabled = SETTINGS[setting]
         try:
+            constant = k
+            if enabled:
+                constant = trimmed_k(k, trim, output,
+                                     level(row["tone_off_v"], "tone_off_v"))
             result[SETTINGS[setting]] = read(tone_dbm, row["tone_off_v"],
-                                             row["tone_on_v"], k)
+                                             row["tone_on_v"], constant)
         except MeasurementError as error:
             raise MeasurementError(f"{where}: {error}") from None
 
@@ -164,10 +179,11 @@ def readings(rows, k=None):
     return result
 
 
-def judge(rows, k=None, limit_db=None):
+def judge(rows, k=None, limit_db=None, trim=None):
     """Verdict of each output from the four settings of one record."""
     k = load_calibration() if k is None else k
-    table = readings(rows, k)
+    limit_db = load_limit() if limit_db is None else limit_db
+    table = readings(rows, k, trim)
     seen = {key: reading.resolved for key, reading in table.items()}
     pattern = tuple(seen[(output, enabled)]
                     for output in OUTPUTS for enabled in (True, False))
@@ -178,10 +194,10 @@ def judge(rows, k=None, limit_db=None):
         (True, False, False, True): "selection stuck on out_a",
         (False, True, True, False): "selection stuck on out_b",
     }
-    minimum = limit_step(k, limit_db=limit_db)
     verdicts = {}
     for output in OUTPUTS:
         enabled, disabled = table[(output, True)], table[(output, False)]
+        minimum = limit_step(enabled.k, limit_db=limit_db)
         if pattern in shared:
             finding = shared[pattern]
         elif not enabled.resolved and not disabled.resolved:
@@ -194,7 +210,7 @@ def judge(rows, k=None, limit_db=None):
         else:
             finding = "pass"
         verdicts[output] = Verdict(output, enabled, disabled, finding,
-                                   finding == "pass")
+                                   finding == "pass", minimum)
     return verdicts
 
 
@@ -224,16 +240,17 @@ def load_record(path):
     raise MeasurementError(f"record {path.name} is neither .csv nor .json")
 
 
-def describe(verdict, minimum):
+def describe(verdict):
     enabled = verdict.enabled
     if verdict.finding in ("pass", "gain below limit"):
         detail = (f"gain {enabled.gain_db:.2f} dB from a {enabled.step_v * 1e3:.1f} mV "
-                  f"step (at least {minimum * 1e3:.1f} mV)")
+                  f"step (at least {verdict.minimum_v * 1e3:.1f} mV)")
     else:
         detail = (f"step {enabled.step_v * 1e3:.1f} mV enabled, "
                   f"{verdict.disabled.step_v * 1e3:.1f} mV disabled")
     state = "pass" if verdict.passed else f"FAIL, {verdict.finding}"
-    return f"out_{verdict.output}: {state}, {detail}"
+    return (f"out_{verdict.output}: {state}, {detail}, k {enabled.k:.3f} "
+            f"from a tone-off level of {enabled.off_v:.4f} V")
 
 
 def main(argv=None):
@@ -243,18 +260,20 @@ def main(argv=None):
     parser.add_argument("record", help="record of the four settings (.csv or .json)")
     parser.add_argument("--guard-band", default=str(GUARD_BAND),
                         help="pass limit and its terms (default lna/guard_band.json)")
+    parser.add_argument("--calibration", default=str(CALIBRATION),
+                        help="detector k and its trim (default lna/calibration.json)")
     options = parser.parse_args(argv)
     try:
-        k = load_calibration()
+        k = load_calibration(options.calibration)
+        trim = load_trim(options.calibration)
         limit = load_limit(options.guard_band)
-        verdicts = judge(load_record(options.record), k, limit)
-        minimum = limit_step(k, limit_db=limit)
+        verdicts = judge(load_record(options.record), k, limit, trim)
     except (MeasurementError, OSError) as error:
         print(f"lna.tester: {error}", file=sys.stderr)
         return 2
 
     for verdict in verdicts.values():
-        print(describe(verdict, minimum))
+        print(describe(verdict))
     passed = all(verdict.passed for verdict in verdicts.values())
     print("PASS" if passed else "FAIL")
     return 0 if passed else 1

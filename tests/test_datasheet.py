@@ -80,7 +80,8 @@ def test_generated_header_and_application_figures(tmp_path, mode_run):
     assert "| off (en_a = 0, en_b = 0) | 10 mA |" in text
     assert "power bench of the typical run draws 12 mA, against\n12 mA here" in text
     assert "tester limit is 14.3 dB" in text
-    assert "| ss_hot | 8 | 2 | 25% | detector bench |" in text
+    assert "| ss_hot | 8 | 2 | 25% | 3 | detector bench |" in text
+    assert "Without the\ncorrection the limit would be 14.6 dB." in text
     assert re.search(r"lna_stage1 from their extracted layouts", text)
 
 

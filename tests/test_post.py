@@ -10,7 +10,8 @@ from lna import post
 
 def test_every_bench_is_served():
     assert set(post.BENCHES) == {"ac", "noise", "twotone", "power", "function",
-                                 "detector", "stability", "startup", "mode_current"}
+                                 "detector", "stability", "startup", "mode_current",
+                                 "detector_block", "detector_trim"}
 
 
 def test_run_folder_is_required():

@@ -1,5 +1,6 @@
 import json
 import math
+import re
 import subprocess
 import sys
 import tomllib
@@ -12,6 +13,9 @@ from lna import MeasurementError, detector, tester
 K = detector.load_calibration()
 REST = 0.5243
 FULL = detector.step(0.085, K)
+SLOPE = -4.0
+# a trim whose reference is the tone-off level of the rows below, so k stays K
+TRIM = (SLOPE, {"a": REST, "b": REST})
 
 # setting keys of a record: (en_a, en_b, det_sel)
 A_ON, B_OFF, B_ON, A_OFF = (1, 0, 0), (1, 0, 1), (0, 1, 1), (0, 1, 0)
@@ -32,9 +36,9 @@ def healthy(a=FULL, b=FULL):
     return {A_ON: a, B_OFF: 0.0, B_ON: b, A_OFF: 0.0}
 
 
-def findings(rows, k=K):
+def findings(rows, k=K, trim=TRIM):
     return {output: verdict.finding
-            for output, verdict in tester.judge(rows, k).items()}
+            for output, verdict in tester.judge(rows, k, trim=trim).items()}
 
 
 def test_source_amplitude():
@@ -94,7 +98,7 @@ def test_reading_either_side_of_the_limit():
     below = at_limit + detector.RESOLUTION - 0.01e-3
     assert set(findings(at_step(above)).values()) == {"pass"}
     assert set(findings(at_step(below)).values()) == {"gain below limit"}
-    assert tester.judge(at_step(below), K, limit - 0.1)["a"].passed
+    assert tester.judge(at_step(below), K, limit - 0.1, TRIM)["a"].passed
 
 
 def test_former_limit_no_longer_passes():
@@ -133,7 +137,7 @@ def test_unreadable_guard_band_fails(tmp_path, text, message):
 
 
 def test_healthy_part_passes():
-    verdicts = tester.judge(record(healthy()), K)
+    verdicts = tester.judge(record(healthy()), K, trim=TRIM)
     assert [verdict.finding for verdict in verdicts.values()] == ["pass", "pass"]
     assert all(verdict.passed for verdict in verdicts.values())
     assert verdicts["a"].enabled.gain_db == pytest.approx(
@@ -163,7 +167,7 @@ def test_crossed_selection():
 def test_stuck_selection(stuck):
     steps = ({A_ON: FULL, B_OFF: FULL, B_ON: 0.0, A_OFF: 0.0} if stuck == "a"
              else {A_ON: 0.0, B_OFF: 0.0, B_ON: FULL, A_OFF: FULL})
-    verdicts = tester.judge(record(steps), K)
+    verdicts = tester.judge(record(steps), K, trim=TRIM)
     assert {verdict.finding for verdict in verdicts.values()} == \
         {f"selection stuck on out_{stuck}"}
     assert not any(verdict.passed for verdict in verdicts.values())
@@ -201,6 +205,10 @@ GARBLED = {
     "text": lambda rows: rows[0].update(tone_on_v="0.5x"),
     "not a number": lambda rows: rows[0].update(tone_on_v="nan"),
     "infinite": lambda rows: rows[1].update(tone_off_v="inf"),
+    "tone-off text": lambda rows: rows[0].update(tone_off_v="0.52o"),
+    "tone-off not a number": lambda rows: rows[2].update(tone_off_v="nan"),
+    "tone-off far out": lambda rows: rows[0].update(tone_off_v="1e300"),
+    "tone-off missing": lambda rows: rows[2].pop("tone_off_v"),
     "empty": lambda rows: rows[2].update(tone_off_v=""),
     "falls with the tone": lambda rows: rows[0].update(
         tone_on_v=f"{REST - 2 * detector.RESOLUTION:.4f}"),
@@ -219,14 +227,15 @@ GARBLED = {
 @pytest.mark.parametrize("name", sorted(GARBLED))
 def test_garbled_record_fails(name):
     with pytest.raises(MeasurementError):
-        tester.judge(garble(GARBLED[name]), K)
+        tester.judge(garble(GARBLED[name]), K, trim=TRIM)
 
 
 def test_csv_and_json_agree(tmp_path):
     rows = tester.load_record(CASES / "tester_tt.csv")
     path = tmp_path / "record.json"
     path.write_text(json.dumps(rows))
-    assert tester.judge(tester.load_record(path), K) == tester.judge(rows, K)
+    assert tester.judge(tester.load_record(path), K, trim=TRIM) == \
+        tester.judge(rows, K, trim=TRIM)
 
 
 @pytest.mark.parametrize("name, text", [
@@ -242,15 +251,15 @@ def test_unreadable_record_fails(tmp_path, name, text):
     if text is not None:
         path.write_text(text)
     with pytest.raises(MeasurementError):
-        tester.judge(tester.load_record(path), K)
+        tester.judge(tester.load_record(path), K, trim=TRIM)
 
 
 def test_typical_run_record():
     # tt at 27 c with the extracted core, where the bench's true gains are
-    # 19.384 dB (out_a) and 19.384 dB (out_b)
+    # 19.372 dB (out_a) and 19.372 dB (out_b)
     verdicts = tester.judge(tester.load_record(CASES / "tester_tt.csv"))
-    assert verdicts["a"].enabled.gain_db == pytest.approx(19.384, abs=0.05)
-    assert verdicts["b"].enabled.gain_db == pytest.approx(19.384, abs=0.05)
+    assert verdicts["a"].enabled.gain_db == pytest.approx(19.372, abs=0.05)
+    assert verdicts["b"].enabled.gain_db == pytest.approx(19.372, abs=0.05)
     assert all(verdict.passed for verdict in verdicts.values())
 
 
@@ -281,6 +290,94 @@ def test_command(tmp_path):
 
 
 def test_command_without_guard_band(tmp_path):
-    run = run_tester(CASES / "tester_tt.csv", "--guard-band", tmp_path / "none.json")
+    run = run_tester(CASES / "tester_tt.csv", "--guard-band", tmp_path / "none.json",
+                     "--calibration", write_calibration(tmp_path))
     assert run.returncode == 2 and run.stdout == ""
     assert "guard band none.json is missing" in run.stderr
+
+
+def write_calibration(folder, trim=(SLOPE, {"a": 0.5167, "b": 0.5172})):
+    path = folder / "calibration.json"
+    table = {"k": K}
+    if trim is not None:
+        table["trim"] = {"slope_per_v": trim[0], "reference_v": trim[1]}
+    path.write_text(json.dumps(table))
+    return path
+
+
+def shifted(a=0.0, b=0.0, rise=FULL):
+    """A healthy record whose enabled tone-off levels lie off the reference."""
+    rows = [row(B_OFF, 0.0), row(A_OFF, 0.0)]
+    for setting, shift in ((A_ON, a), (B_ON, b)):
+        rows.append({**row(setting, 0.0), "tone_off_v": f"{REST + shift:.4f}",
+                     "tone_on_v": f"{REST + shift + rise:.4f}"})
+    return rows
+
+
+@pytest.mark.parametrize("shift", [-0.012, 0.0065])
+def test_tone_off_level_moves_the_gain_by_the_law(shift):
+    at_reference = tester.judge(shifted(), K, trim=TRIM)
+    moved = tester.judge(shifted(b=shift), K, trim=TRIM)
+    off = float(f"{REST + shift:.4f}")
+    law_db = 20 * SLOPE * (off - REST) / math.log(10)
+
+    assert moved["b"].enabled.off_v == off
+    assert moved["b"].enabled.k == pytest.approx(K * math.exp(SLOPE * (off - REST)),
+                                                 rel=1e-12)
+    assert moved["b"].enabled.gain_db - at_reference["b"].enabled.gain_db == \
+        pytest.approx(law_db, abs=1e-9)
+    assert moved["a"] == at_reference["a"]
+    assert moved["b"].minimum_v == tester.limit_step(moved["b"].enabled.k)
+
+
+def test_disabled_settings_keep_the_typical_k():
+    verdicts = tester.judge(shifted(a=0.01, b=-0.01), K, trim=TRIM)
+    assert verdicts["a"].disabled.k == verdicts["b"].disabled.k == K
+    assert verdicts["a"].enabled.k != K and verdicts["b"].enabled.k != K
+
+
+def test_tone_off_level_decides_a_marginal_part():
+    # k falls by 4 % on a part whose tone-off level is 10 mv above the
+    # reference, so a step that just passes a typical part fails it
+    rise = tester.limit_step(K) + 0.05e-3
+    assert rise < tester.limit_step(detector.trimmed_k(K, TRIM, "a", REST + 0.01))
+
+    def rows(shift):
+        result = at_step(0.0)
+        for entry in result[:2]:
+            entry["tone_off_v"] = f"{REST + shift:.4f}"
+            entry["tone_on_v"] = f"{REST + shift + rise:.9f}"
+        return result
+
+    assert set(findings(rows(0.0)).values()) == {"pass"}
+    assert set(findings(rows(0.01)).values()) == {"gain below limit"}
+
+
+@pytest.mark.parametrize("text, message", [
+    (None, "missing"),
+    (json.dumps({"k": K}), "trim"),
+    (json.dumps({"k": K, "trim": {"slope_per_v": SLOPE, "reference_v": {"a": 0.5}}}),
+     "trim"),
+])
+def test_command_without_trim(tmp_path, text, message):
+    path = tmp_path / "calibration.json"
+    if text is not None:
+        path.write_text(text)
+    run = run_tester(CASES / "tester_tt.csv", "--calibration", path)
+    assert run.returncode == 2 and run.stdout == ""
+    assert message in run.stderr
+
+
+def test_command_prints_the_corrected_k(tmp_path):
+    run = run_tester(CASES / "tester_tt.csv", "--calibration", write_calibration(tmp_path))
+    assert run.returncode == 0, run.stderr
+    lines = run.stdout.splitlines()
+    assert re.fullmatch(r"out_a: pass, gain \S+ dB from a 29\.0 mV step \(at least \S+ mV\), "
+                        rf"k {K:.3f} from a tone-off level of 0\.5167 V", lines[0])
+    assert lines[1].endswith(f"k {K:.3f} from a tone-off level of 0.5172 V")
+
+    trimmed = write_calibration(tmp_path, (SLOPE, {"a": 0.5067, "b": 0.5172}))
+    run = run_tester(CASES / "tester_tt.csv", "--calibration", trimmed)
+    expected = K * math.exp(SLOPE * (0.5167 - 0.5067))
+    assert run.stdout.splitlines()[0].endswith(
+        f"k {expected:.3f} from a tone-off level of 0.5167 V")

@@ -19,10 +19,10 @@ C {devices/ipin.sym} -300 -320 0 0 {name=p7 lab=vbn}
 C {devices/opin.sym} -320 -280 0 0 {name=p8 lab=det_out}
 C {devices/iopin.sym} -320 -240 0 0 {name=p9 lab=vdd}
 C {devices/iopin.sym} -320 -200 0 0 {name=p10 lab=vss}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 0 -520 0 0 {name=C1 model=cap_mim_m3_1 W=8.5 L=8.5 MF=1 spiceprefix=X}
-T {over 5x gate cap at low mim corner} 30 -560 0 0 0.2 0.2 {}
-C {devices/lab_pin.sym} 0 -550 0 0 {name=l1 sig_type=std_logic lab=in_a}
-C {devices/lab_pin.sym} 0 -490 0 0 {name=l2 sig_type=std_logic lab=gate_a}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 0 -520 0 0 {name=C1 model=cap_mim_m3_1 W=15.7 L=15.7 MF=1 spiceprefix=X}
+T {about 20x gate cap: the mim corner moves the ratio by 0.06 db; bottom plate on the output} 30 -560 0 0 0.2 0.2 {}
+C {devices/lab_pin.sym} 0 -550 0 0 {name=l1 sig_type=std_logic lab=gate_a}
+C {devices/lab_pin.sym} 0 -490 0 0 {name=l2 sig_type=std_logic lab=in_a}
 C {sky130_fd_pr/res_high_po.sym} 0 -340 0 0 {name=R1 W=0.35 L=48 model=res_high_po spiceprefix=X mult=1}
 T {50k, isolates gate from bias} 30 -300 0 0 0.2 0.2 {}
 C {devices/lab_pin.sym} 0 -370 0 0 {name=l3 sig_type=std_logic lab=gate_a}
@@ -47,10 +47,10 @@ C {devices/lab_pin.sym} 160 -440 0 0 {name=l6 sig_type=std_logic lab=gate_a}
 C {devices/lab_pin.sym} 200 -470 0 1 {name=l7 sig_type=std_logic lab=vdd}
 C {devices/lab_pin.sym} 200 -410 0 1 {name=l8 sig_type=std_logic lab=hold}
 C {devices/lab_pin.sym} 200 -440 0 1 {name=l9 sig_type=std_logic lab=vss}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 400 -520 0 0 {name=C2 model=cap_mim_m3_1 W=8.5 L=8.5 MF=1 spiceprefix=X}
-T {over 5x gate cap at low mim corner} 430 -560 0 0 0.2 0.2 {}
-C {devices/lab_pin.sym} 400 -550 0 0 {name=l10 sig_type=std_logic lab=in_b}
-C {devices/lab_pin.sym} 400 -490 0 0 {name=l11 sig_type=std_logic lab=gate_b}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 400 -520 0 0 {name=C2 model=cap_mim_m3_1 W=15.7 L=15.7 MF=1 spiceprefix=X}
+T {about 20x gate cap: the mim corner moves the ratio by 0.06 db; bottom plate on the output} 430 -560 0 0 0.2 0.2 {}
+C {devices/lab_pin.sym} 400 -550 0 0 {name=l10 sig_type=std_logic lab=gate_b}
+C {devices/lab_pin.sym} 400 -490 0 0 {name=l11 sig_type=std_logic lab=in_b}
 C {sky130_fd_pr/res_high_po.sym} 400 -340 0 0 {name=R2 W=0.35 L=48 model=res_high_po spiceprefix=X mult=1}
 T {50k, isolates gate from bias} 430 -300 0 0 0.2 0.2 {}
 C {devices/lab_pin.sym} 400 -370 0 0 {name=l12 sig_type=std_logic lab=gate_b}
@@ -155,10 +155,10 @@ C {devices/lab_pin.sym} 1180 -320 0 0 {name=l33 sig_type=std_logic lab=det_on_b}
 C {devices/lab_pin.sym} 1220 -350 0 1 {name=l34 sig_type=std_logic lab=hold}
 C {devices/lab_pin.sym} 1220 -290 0 1 {name=l35 sig_type=std_logic lab=det_out}
 C {devices/lab_pin.sym} 1220 -320 0 1 {name=l36 sig_type=std_logic lab=vdd}
-C {devices/capa.sym} 0 -120 0 0 {name=Cwire_in_a m=1 value=5f}
+C {devices/capa.sym} 0 -120 0 0 {name=Cwire_in_a m=1 value=11f}
 C {devices/lab_pin.sym} 0 -150 0 0 {name=l37 sig_type=std_logic lab=in_a}
 C {devices/lab_pin.sym} 0 -90 0 0 {name=l38 sig_type=std_logic lab=vss}
-C {devices/capa.sym} 120 -120 0 0 {name=Cwire_in_b m=1 value=5f}
+C {devices/capa.sym} 120 -120 0 0 {name=Cwire_in_b m=1 value=11f}
 C {devices/lab_pin.sym} 120 -150 0 0 {name=l39 sig_type=std_logic lab=in_b}
 C {devices/lab_pin.sym} 120 -90 0 0 {name=l40 sig_type=std_logic lab=vss}
 C {devices/capa.sym} 240 -120 0 0 {name=Cwire_gate_a m=1 value=2f}
@@ -186,8 +186,8 @@ C {devices/lab_pin.sym} 0 -810 0 0 {name=l49 sig_type=std_logic lab=sel_a}
 C {devices/lab_pin.sym} 0 -750 0 0 {name=l50 sig_type=std_logic lab=bias_a}
 C {devices/lab_pin.sym} -20 -780 0 0 {name=l51 sig_type=std_logic lab=vss}
 C {sky130_fd_pr/nfet_01v8.sym} 180 -700 0 0 {name=M7
-W=0.42
-L=6
+W=30
+L=1
 nf=1
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
@@ -199,10 +199,10 @@ sa=0 sb=0 sd=0
 model=nfet_01v8
 spiceprefix=X
 }
-T {long diode sets hold near 0.5 v} 210 -660 0 0 0.2 0.2 {}
+T {two diodes in weak inversion: the tone-off level follows the threshold, not the resistor corner} 210 -760 0 0 0.2 0.2 {}
 C {devices/lab_pin.sym} 160 -700 0 0 {name=l52 sig_type=std_logic lab=bias_a}
 C {devices/lab_pin.sym} 200 -730 0 1 {name=l53 sig_type=std_logic lab=bias_a}
-C {devices/lab_pin.sym} 200 -670 0 1 {name=l54 sig_type=std_logic lab=vss}
+C {devices/lab_pin.sym} 200 -670 0 1 {name=l54 sig_type=std_logic lab=mid_a}
 C {devices/lab_pin.sym} 200 -700 0 1 {name=l55 sig_type=std_logic lab=vss}
 T {gate bias from sel_b} 340 -860 0 0 0.3 0.3 {}
 C {sky130_fd_pr/res_high_po.sym} 400 -780 0 0 {name=R4 W=0.35 L=200 model=res_high_po spiceprefix=X mult=1}
@@ -211,8 +211,8 @@ C {devices/lab_pin.sym} 400 -810 0 0 {name=l56 sig_type=std_logic lab=sel_b}
 C {devices/lab_pin.sym} 400 -750 0 0 {name=l57 sig_type=std_logic lab=bias_b}
 C {devices/lab_pin.sym} 380 -780 0 0 {name=l58 sig_type=std_logic lab=vss}
 C {sky130_fd_pr/nfet_01v8.sym} 580 -700 0 0 {name=M8
-W=0.42
-L=6
+W=30
+L=1
 nf=1
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
@@ -224,8 +224,44 @@ sa=0 sb=0 sd=0
 model=nfet_01v8
 spiceprefix=X
 }
-T {long diode sets hold near 0.5 v} 610 -660 0 0 0.2 0.2 {}
+T {two diodes in weak inversion: the tone-off level follows the threshold, not the resistor corner} 610 -760 0 0 0.2 0.2 {}
 C {devices/lab_pin.sym} 560 -700 0 0 {name=l59 sig_type=std_logic lab=bias_b}
 C {devices/lab_pin.sym} 600 -730 0 1 {name=l60 sig_type=std_logic lab=bias_b}
-C {devices/lab_pin.sym} 600 -670 0 1 {name=l61 sig_type=std_logic lab=vss}
+C {devices/lab_pin.sym} 600 -670 0 1 {name=l61 sig_type=std_logic lab=mid_b}
 C {devices/lab_pin.sym} 600 -700 0 1 {name=l62 sig_type=std_logic lab=vss}
+C {sky130_fd_pr/nfet_01v8.sym} 180 -600 0 0 {name=M9
+W=30
+L=1
+nf=1
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=nfet_01v8
+spiceprefix=X
+}
+C {devices/lab_pin.sym} 160 -600 0 0 {name=l54g sig_type=std_logic lab=mid_a}
+C {devices/lab_pin.sym} 200 -630 0 1 {name=l54d sig_type=std_logic lab=mid_a}
+C {devices/lab_pin.sym} 200 -570 0 1 {name=l54s sig_type=std_logic lab=vss}
+C {devices/lab_pin.sym} 200 -600 0 1 {name=l54b sig_type=std_logic lab=vss}
+C {sky130_fd_pr/nfet_01v8.sym} 580 -600 0 0 {name=M10
+W=30
+L=1
+nf=1
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=nfet_01v8
+spiceprefix=X
+}
+C {devices/lab_pin.sym} 560 -600 0 0 {name=l61g sig_type=std_logic lab=mid_b}
+C {devices/lab_pin.sym} 600 -630 0 1 {name=l61d sig_type=std_logic lab=mid_b}
+C {devices/lab_pin.sym} 600 -570 0 1 {name=l61s sig_type=std_logic lab=vss}
+C {devices/lab_pin.sym} 600 -600 0 1 {name=l61b sig_type=std_logic lab=vss}

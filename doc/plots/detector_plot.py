@@ -53,7 +53,7 @@ def draw(block_log, detector_run, target, calibration=detector.CALIBRATION):
     for output, marker in (("a", "o"), ("b", "x")):
         axis.plot(points[output][:, 0], points[output][:, 1], marker, markersize=6, fillstyle="none",
                   label=f"detector block bench, out_{output}")
-        reading, output_amplitude, _ = circuit[output]
+        reading, output_amplitude, _, _ = circuit[output]
         axis.plot([output_amplitude * 1e3], [reading * 1e3], marker, color="C3", markersize=7,
                   label=f"lna_top detector bench, -30 dBm, out_{output}")
     axis.set_xlabel("output amplitude A (mV)")

@@ -169,7 +169,7 @@ The pictures are drawn from the built GDS by doc/layout_png.py (`make layout-plo
 | `make samples32` | rows nf (ss_hot, ff_hot), iip3 (ss_cold, ss_hot) and power (ff_cold at 1.8 V, 27 C) with 32 mismatch samples, noise and two-tone with the estimated gate resistance | doc/notes/mismatch-32.md |
 | `make returns` | noise and twotone with the mixer input returned to vss, AC-coupled and to 0.9 V | doc/notes/output-coupling.md |
 | `make gate-study` | noise with the estimated gate resistance of the drawn stages | doc/notes/gate-resistance.md |
-| `make calibration` | the typical detector calibration, lna/calibration.json | |
+| `make calibration` | the typical detector calibration and its trim, fitted on the detector block over samples 9 to 24 at five corners, lna/calibration.json | doc/notes/detector-trim.md |
 | `make guard-band` | ac over the supply and temperature grid at the tester's five process and passive corners with 16 mismatch samples, and the detector with 16 samples at three of them and without mismatch at the other two; doc/guard_band.py then writes lna/guard_band.json | doc/tester.md, doc/notes/guard-band.md |
 | `make schematic-rows` | every row with the drawn cells taken from their schematics | the schematic columns above |
 | `make layout-plots` | the pictures of the drawn cells in doc/plots/ | |
@@ -236,12 +236,17 @@ with a 5% derate, times the routed result at the slow and fast Liberty corners, 
 route DRC, GDS DRC, antenna and unrouted-net violations (`make flow`, results in build/flow).
 
 doc/tester.md is the production test procedure: one CW tone, a DC voltmeter on det_out,
-tone on minus tone off, and the gain through the committed typical calibration
-(`python3 -m lna.tester RECORD.csv`). Its pass limit is 14 dB plus a guard band of three
+tone on minus tone off, and the gain through the committed calibration, whose law constant is
+corrected for each part from its own tone-off reading (`python3 -m lna.tester RECORD.csv`,
+doc/notes/detector-trim.md). Its pass limit is 14 dB plus a guard band of three
 terms from recorded runs (`make guard-band`, written into lna/guard_band.json and the tables of
 doc/tester.md by doc/guard_band.py): the detector error, the offset from the 900 MHz
 single-output reading to the band and mode minimum, and the drop to the worst supply and
-temperature.
+temperature. The detector term is the limit of the project row detector_trim, which holds
+the corrected error of the detector block at tt, ss_cold, ff_cold and both crossings of
+transistor and capacitor corners (project corners ff_1v8_high_rc and ss_1v8_low_rc) at the
+tester's 1.8 V and 27 C over eight samples, while detector_untrimmed prints the error with
+the typical constant. doc/tester.md gives the guard band with and without the correction.
 
 signoff labels every figure of signoff/lna.toml "schematic" in its tables, although the
 drawn cells are simulated from their extractions (pending row netlist-label, a tool
@@ -273,8 +278,9 @@ ends with SIGNOFF OPEN.
 The mode pins must be driven at all times. A floating pin is an integration error. The
 detector is read in a single-output mode (en_a with det_sel = 0, or en_b with
 det_sel = 1) as the reading with the tone on minus the reading with the tone off, and the
-amplitude follows from the committed typical calibration in lna/calibration.json, made by
-`make calibration`.
+amplitude follows from the calibration in lna/calibration.json, made by `make calibration`:
+the typical constant, corrected for the part from the tone-off reading of the same setting.
+Wait at least 1 us after a setting change and after the tone before each reading.
 
 ## Layout of the repository
 

@@ -27,18 +27,18 @@ The diode places the hold node between 0.42 and 0.55 V at the corners run. There
 
 | Device | Size | Reason |
 |---|---|---|
-| C1, C2 (cap_mim_m3_1) | 8.5 x 8.5 um, 150 fF | coupling, at least 5 times Cp at the low MIM corner |
+| C1, C2 (cap_mim_m3_1) | 15.7 x 15.7 um, about 500 fF | coupling, about 20 times Cp, bottom plate on the output (first 8.5 x 8.5 um, 150 fF) |
 | R1, R2 (res_high_po) | 0.35 x 48 um, 50 kohm | isolates the gate from the bias node |
 | M1, M2 (nfet_01v8) | W 20, L 0.15, nf 4 | near weak inversion at the sink current, small gate capacitance |
 | R3, R4 (res_high_po) | 0.35 x 200 um, 200 kohm | bias feed from sel, fast enough for the gate to settle at entry |
-| M7, M8 (nfet_01v8) | W 0.42, L 6 | diode that sets the hold node near 0.5 V |
+| M7, M8 over M9, M10 (nfet_01v8) | W 30, L 1 each | two stacked diodes in weak inversion that set the hold node near 0.5 V (first one diode of W 0.42, L 6) |
 | C3 (cap_mim_m3_1) | 31 x 31 um, 1.94 pF | hold capacitor, ripple at det_out near 1% of the step |
 | M3 (nfet_01v8) | W 2.2, L 1 | 18 uA sink from vbn (W 10, L 1 at 100 uA), W raised for the narrow-width threshold |
 | M4 (nfet_01v8) | W 2, L 0.15 | sink switch, gate det_on |
 | M5 (nfet_01v8) | W 4, L 0.15 | transmission gate nfet, carries the low hold level |
 | M6 (pfet_01v8) | W 2, L 0.15 | transmission gate pfet |
 
-Wire loads are estimated at 5 fF on in_a and in_b, 2 fF on each gate and bias node, 5 fF on the hold node and 10 fF on det_out.
+Wire loads are estimated at 11 fF on in_a and in_b (5 fF before the larger coupling), 2 fF on each gate and bias node, 5 fF on the hold node and 10 fF on det_out.
 
 The gate capacitance Cp was first estimated from the kit model's operating-point capacitances of M1 at 10 uA (gate to source, drain and body with overlaps, about 20 fF), plus 0.9 fF of poly resistor parasitic at the gate end and the 2 fF wire estimate. The bench measures it at the test-mode operating point as Cp = Cd (1/r - 1), where r = |v(gate_a) / v(in_a)| from an AC run at 900 MHz. At tt this gives r = 0.859 and Cp = 24.6 fF, so Cd/Cp is 6.1. At the low MIM corner (1.78 fF/um2, edge 0.055 um) Cd falls to 130 fF, which is still 5.3 times Cp. Because 1 - r is 0.14, a 15% move of Cd moves r by about 2% (0.2 dB).
 
@@ -100,3 +100,11 @@ The step follows Vt ln I0(r A / (n Vt)) only with an effective n. In the kit's B
 The test-mode supply current is 18.4 uA from vdd plus 2.9 uA from the selected sel line at tt, against the 10 uA planned for the cell. The 10 pF of the voltmeter sets the speed, and the settling budget of 300 ns was kept instead. The off reading keeps 10% of margin to that budget at tt.
 
 Only tt, ss at -40 C and ff at -40 C were run. The hot corners, 27 C at ss and ff, the passive crossings (the combined kit sections used here keep resistors and MIM at nominal) and mismatch were not run with this bench. At every corner the bench feeds vbn from an ideal 100 uA, while the bias cell's current moves with the corner, so the sink current and the settling time will follow it in the full circuit.
+
+## Later change
+
+The coupling MIMs were enlarged and the single gate-bias diode replaced by two stacked diodes,
+so that the tester can correct the law from the tone-off reading (doc/notes/detector-trim.md).
+The Results table above, the gate bias figures (3 uA, 1.2 V) and the settling budget of
+300 ns describe the first sizing. The block bench now takes its supply from {vdd} and vbn
+from lna_bias and runs under signoff at any corner, so the sed commands above no longer apply.
