@@ -70,7 +70,7 @@ mismatch samples 9 to 24 at five corners (doc/notes/detector-trim.md). The gain 
 step of at most one digit (0.1 mV) is taken as no step, because each reading can be off by half
 a digit.
 
-At tt and 27 C, the detector bench on the extracted core as committed in REV_TRIM gives
+At tt and 27 C, the detector bench on the extracted core as committed in bf3a9a4 gives
 a step of 29.1 mV and a gain of 19.37 dB at 900 MHz on both outputs. The tone-off level is the
 hold level of the detector, 0.517 V for both outputs in that run. Outside test mode det_out is
 high impedance and the voltmeter reads 0 V.

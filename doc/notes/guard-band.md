@@ -104,7 +104,7 @@ error of the run without mismatch, not from the detector bench over mismatch.
 
 The run recorded in doc/tester.md is `make guard-band SWEEP_JOBS=7` on the working tree ahead of
 revision 6bc301a, with the enlarged coupling and the stacked gate-bias diodes of
-doc/notes/detector-trim.md, whose circuits are those committed in REV_TRIM. It took about 28
+doc/notes/detector-trim.md, whose circuits are those committed in bf3a9a4. It took about 28
 minutes of wall time, with single detector runs beside it. doc/guard_band.py now computes two
 limits from the same runs: the untrimmed one as before, and the trimmed one, whose detector term
 is the limit of row detector_trim in signoff/lna.toml. The script fails when the trimmed runs
