@@ -76,7 +76,7 @@ tt: all
 
 # datasheet from a whole signoff run and the typical runs, outside CI
 TYPICAL := build/signoff/typical
-TYPICAL_BENCHES := ac noise twotone power detector function stability startup model logic flow detector_block mode_current
+TYPICAL_BENCHES := ac noise twotone power detector function stability startup model logic flow detector_block detector_trim mode_current
 RUN ?= signoff run of signoff/lna.toml on revision $(shell git rev-parse --short HEAD)
 TYPICAL_RUN ?= make typical on revision $(shell git rev-parse --short HEAD)
 LAYOUT_RUN ?= make layout-plots at revision $(shell git log -1 --format=%h -- doc/plots/layout_lna_stage1.png)

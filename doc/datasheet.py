@@ -5,7 +5,7 @@ Its inputs are made by these commands, from the repository root:
   bash .ci/run   (or signoff run signoff/lna.toml)
       the whole run, build/signoff/lna/spec/values.csv
   signoff sim signoff/lna.toml ac noise twotone power detector function stability startup \
-      model logic flow detector_block mode_current --corner tt --samples 0 \
+      model logic flow detector_block detector_trim mode_current --corner tt --samples 0 \
       --out build/signoff/typical -j 2
       the runs at tt without mismatch, which the whole run lacks for the rows with samples
   python3 doc/plots/make_plots.py build/signoff/typical/spec/ac/tt
@@ -50,6 +50,8 @@ COMMAND_SOURCES = {
     "model": "model",
     "logic": "RTL",
     "flow": "routed",
+    "detector_trim": "block",
+    "detector_block": "block",
 }
 SOURCE_WORDS = {
     "extracted": "lna_top in ngspice, {cells} from their extracted layouts, lna_ctrl from its gate netlist "
@@ -58,6 +60,7 @@ SOURCE_WORDS = {
              "layouts, lna_ctrl from its gate netlist and every other cell from its schematic",
     "RTL": "lna_ctrl RTL and its Yosys gate netlist in Icarus",
     "routed": "lna_ctrl routed by the OpenROAD flow (flow/run_flow.sh)",
+    "block": "lna_detector with lna_bias alone in ngspice, both from their schematics, as neither is drawn",
 }
 MODE_NAMES = {"off": "off (en_a = 0, en_b = 0)", "a": "output A (en_a = 1, en_b = 0)",
               "b": "output B (en_a = 0, en_b = 1)", "dual": "dual (en_a = 1, en_b = 1)"}

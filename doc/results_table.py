@@ -6,7 +6,8 @@ import tomllib
 from collections import defaultdict
 from pathlib import Path
 
-CORNERS = ["tt", "ss_cold", "ss_hot", "ff_cold", "ff_hot"]
+# the locked corners, then the project's crossings at the tester's 1.8 V and 27 C
+CORNERS = ["tt", "ss_cold", "ss_hot", "ff_cold", "ff_hot", "ff_1v8_high_rc", "ss_1v8_low_rc"]
 
 
 def limits(path):
@@ -24,6 +25,8 @@ def worst_figures(values, bounds):
             if record["row"] not in bounds:
                 raise ValueError(f"{values}: row {record['row']} has no limit")
             corner = record["where"].split(" ")[0]
+            if corner not in CORNERS:
+                raise ValueError(f"{values}: corner {corner} of row {record['row']} has no column")
             (kind, _), _, _ = bounds[record["row"]]
             value = float(record["value"])
             held = worst[record["row"]].get(corner)

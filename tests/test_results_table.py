@@ -28,6 +28,8 @@ def test_worst_in_both_orders(tmp_path, order):
 def test_unknown_row_and_missing_file_fail(tmp_path):
     with pytest.raises(ValueError):
         results_table.table(write(tmp_path, ["gainx,tt sample 1,18,dB,schematic"]), BOUNDS)
+    with pytest.raises(ValueError):
+        results_table.table(write(tmp_path, ["gain,no_such_corner sample 1,18,dB,schematic"]), BOUNDS)
     with pytest.raises(OSError):
         results_table.table(tmp_path / "none.csv", BOUNDS)
 
@@ -41,4 +43,10 @@ def test_extracted_beside_schematic(tmp_path):
     text = results_table.table(schematic, BOUNDS, extracted)
     assert "| Row | Limit | tt schematic | tt extracted | ss_cold schematic |" in text
     assert "| gain | at least 14 dB | 17 | 16.5 |" in text
-    assert "| nf | at most 4 dB |  |  |  |  |  |  |  |  |  | 3.8 |" in text
+    assert "| nf | at most 4 dB |  |  |  |  |  |  |  |  |  | 3.8 |  |  |  |  |" in text
+
+
+def test_crossing_columns(tmp_path):
+    text = results_table.table(write(tmp_path, ["gain,ss_1v8_low_rc temp=27 vdd=1.8 sample 1,17,dB,schematic"]), BOUNDS)
+    assert text.splitlines()[0].endswith("| ff_1v8_high_rc | ss_1v8_low_rc |")
+    assert "| gain | at least 14 dB |  |  |  |  |  |  | 17 |" in text

@@ -38,7 +38,7 @@ en_a en_b test_en det_sel -- lna_ctrl (sky130_fd_sc_hd cells) -- off_a off_b det
 
 The table gives the worst figure of each row over the eight fixed-seed mismatch samples at
 each locked corner, and for the rows without samples the figure of their one run. It comes
-from the signoff run of `bash .ci/run` in a clean clone of revision 1386dd3, with lna_stage1,
+from the signoff run of `bash .ci/run` in a clean clone of revision 82e55c4, with lna_stage1,
 both lna_stage2 and both lna_modesw simulated from their extracted layouts and every other
 cell from its schematic, and is written by doc/results_table.py from the run's
 spec/values.csv. The power row runs every process corner at 1.8 V and 27 C, so ss_cold and
@@ -47,39 +47,45 @@ ss_cold and ss_hot give the same detector figure too. power_3sigma is the dual-o
 ff with low passives, 1.8 V and 27 C over 32 mismatch samples as mean + 3 sigma. Rows
 detector_tt, isolation_tt and model_gain_tt are the short typical rows that the planted faults
 fail, and model_band and model_iip3 compare the model with the transistors over the band and
-on IIP3.
+on IIP3. The project corners ff_1v8_high_rc and ss_1v8_low_rc are the crossings of transistor
+and capacitor corners at the tester's 1.8 V and 27 C. The rows without a corner list of their
+own run there too, and detector_trim and detector_untrimmed hold the detector block with and
+without the per-part correction (lna_detector and lna_bias from their schematics, as neither is
+drawn).
 
-| Row | Limit | tt | ss_cold | ss_hot | ff_cold | ff_hot |
-|---|---|---|---|---|---|---|
-| gain | at least 14 dB | 18.66 | 17.71 | 18.88 | 18.63 | 16.33 |
-| s11 | at most -9 dB | -12.45 | -11.4 | -10.14 | -13.94 | -12.29 |
-| nf | at most 4 dB | 2.997 | 2.659 | 3.635 | 2.278 | 3.671 |
-| iip3 | at least -12 dBm | -8.582 | -10.19 | -10.98 | -8.027 | -7.92 |
-| isolation | at least 30 dB | 41.91 | 42.37 | 37.97 | 48.08 | 38.6 |
-| detector | at most 1.5 dB | 0.0233 | 0.1024 | 0.1024 | 0.0959 | 0.2048 |
-| power | at most 27 mW | 21.72 | 19.04 | 19.04 | 25.57 | 25.57 |
-| bandwidth | at least 2 GHz (stretch) | 1.136 | 1.05 | 1.007 | 1.307 | 1.185 |
-| iip3_stretch | at least -8 dBm (stretch) | -8.331 | -9.336 | -10.4 | -7.912 | -7.764 |
-| function_tt | at least 14 dB | 20 |  |  |  |  |
-| function | at least 14 dB | 20 | 19.58 | 20.54 | 19.68 | 17.52 |
-| stability | at least 45 deg | 72.53 | 70.62 | 73.12 | 72.55 | 73.99 |
-| startup | at most 5 us | 0.5466 | 1.679 | 0.8123 | 0.3313 | 0.5106 |
-| model | at most 0.5 dB | 0.06399 | 0.0419 | 0.03563 | 0.06087 | 0.07724 |
-| logic | at most 0 | 0 |  |  |  |  |
-| logic_reset | at most 0 | 0 |  |  |  |  |
-| flow_slack | at least 0 ns | 0.3649 |  |  |  |  |
-| flow_violations | at most 0 | 0 |  |  |  |  |
-| supply_kick | at most 0.01 | 0.001376 | 0.001325 | 0.001357 | 0.001431 | 0.001477 |
-| power_3sigma | at most 27 mW |  |  |  | 26.24 |  |
-| detector_tt | at most 1.5 dB | 0.0004525 |  |  |  |  |
-| isolation_tt | at least 30 dB | 42.13 |  |  |  |  |
-| model_band | at most 0.5 dB | 0.09898 | 0.1314 | 0.105 | 0.2682 | 0.1633 |
-| model_iip3 | at most 1 dB | 0.1167 | 0.2199 | 0.1304 | 0.2222 | 0.02673 |
-| model_gain_tt | at least 14 dB | 20.26 |  |  |  |  |
+| Row | Limit | tt | ss_cold | ss_hot | ff_cold | ff_hot | ff_1v8_high_rc | ss_1v8_low_rc |
+|---|---|---|---|---|---|---|---|---|
+| gain | at least 14 dB | 18.65 | 17.7 | 18.86 | 18.62 | 16.31 |  |  |
+| s11 | at most -9 dB | -12.45 | -11.4 | -10.14 | -13.93 | -12.29 |  |  |
+| nf | at most 4 dB | 2.997 | 2.659 | 3.635 | 2.278 | 3.671 |  |  |
+| iip3 | at least -12 dBm | -8.598 | -10.19 | -11.04 | -8.036 | -7.941 |  |  |
+| isolation | at least 30 dB | 41.91 | 42.37 | 37.97 | 48.08 | 38.6 |  |  |
+| detector | at most 1.5 dB | 0.01983 | 0.03111 | 0.03111 | 0.1865 | 0.07444 |  |  |
+| power | at most 27 mW | 21.72 | 19.04 | 19.04 | 25.57 | 25.57 |  |  |
+| bandwidth | at least 2 GHz (stretch) | 1.136 | 1.05 | 1.006 | 1.307 | 1.185 | 1.12 | 1.141 |
+| iip3_stretch | at least -8 dBm (stretch) | -8.344 | -9.353 | -10.46 | -7.92 | -7.783 | -9.836 | -7.862 |
+| function_tt | at least 14 dB | 19.99 |  |  |  |  |  |  |
+| function | at least 14 dB | 19.99 | 19.57 | 20.53 | 19.67 | 17.51 | 21.39 | 18.83 |
+| stability | at least 45 deg | 72.53 | 70.62 | 73.12 | 72.55 | 73.99 | 74.14 | 71.31 |
+| startup | at most 5 us | 0.5466 | 1.679 | 0.8123 | 0.3313 | 0.5106 | 0.5801 | 0.5151 |
+| model | at most 0.5 dB | 0.06373 | 0.04153 | 0.03515 | 0.06052 | 0.07735 | 0.007722 | 0.0884 |
+| logic | at most 0 | 0 |  |  |  |  |  |  |
+| logic_reset | at most 0 | 0 |  |  |  |  |  |  |
+| flow_slack | at least 0 ns | 0.3649 |  |  |  |  |  |  |
+| flow_violations | at most 0 | 0 |  |  |  |  |  |  |
+| supply_kick | at most 0.01 | 0.001376 | 0.001325 | 0.001357 | 0.001431 | 0.001477 |  |  |
+| power_3sigma | at most 27 mW |  |  |  | 26.24 |  |  |  |
+| detector_tt | at most 1.5 dB | 0.001087 |  |  |  |  |  |  |
+| isolation_tt | at least 30 dB | 42.13 |  |  |  |  |  |  |
+| model_band | at most 0.5 dB | 0.09874 | 0.1325 | 0.1064 | 0.2686 | 0.1653 |  |  |
+| model_iip3 | at most 1 dB | 0.1171 | 0.2184 | 0.1283 | 0.2289 | 0.02704 |  |  |
+| model_gain_tt | at least 14 dB | 20.25 |  |  |  |  |  |  |
+| detector_trim | at most 0.4 dB | 0.06024 | 0.2182 |  | 0.1475 |  | 0.3008 | 0.2451 |
+| detector_untrimmed | at most 1.5 dB | 0.02485 | 0.04399 |  | 0.2258 |  | 0.4842 | 0.3379 |
 
 Every binding row and every project row is met at every locked corner after extraction. The
 closest to their limits are the noise figure at ff_hot (3.671 dB against 4.0 dB), the input IP3
-at ss_hot (-10.98 dBm against -12 dBm), S11 at ss_hot (-10.14 dB against -9 dB) and the power at
+at ss_hot (-11.04 dBm against -12 dBm), S11 at ss_hot (-10.14 dB against -9 dB) and the power at
 ff (25.57 mW against 27 mW, and 26.24 mW as mean + 3 sigma over 32 samples).
 doc/notes/extraction.md gives what extraction cost each row and why: mostly capacitance at the
 input and at out1 (S11 up to 2.4 dB worse, the upper -3 dB corner about 12% lower), and for the
@@ -122,7 +128,7 @@ the decoder's kit cells stay schematic.
 
 The block rows of signoff/lna_core.toml, each on its cell alone with its bias from a kit pfet
 mirror unit at the typical current, without mismatch, from the run of `bash .ci/run` on
-revision 1386dd3:
+revision 82e55c4 (the same figures as on 1386dd3):
 
 | Row | Limit | tt | ss_hot | ff_cold | ff_hot |
 |---|---|---|---|---|---|
@@ -300,16 +306,16 @@ Wait at least 1 us after a setting change and after the tone before each reading
 
 ## CI run time
 
-A whole `bash .ci/run` of revision 1386dd3 in a clean clone with an empty HOME took 1790 s
-(29.8 minutes) of wall time on 8 cores, on a machine with no other runs, and ended SIGNOFF PASS
+A whole `bash .ci/run` of revision 82e55c4 in a clean clone with an empty HOME took 1762 s
+(29.4 minutes) of wall time on 8 cores, on a machine with no other runs, and ended SIGNOFF PASS
 for lna_core and SIGNOFF PASS for lna, with exit code 0. Its parts:
 
 | Part | Wall time |
 |---|---|
-| lna_core: DRC, LVS, extraction, block rows and the three layout faults | 35 s, the sum of its checks |
-| build, pytest (415 tests, 53.4 s), the gate-contact check and the rest | about 82 s, the remainder |
-| lna: spec check, 23 items | 1556 s |
-| lna: four planted faults, run side by side | 117 s |
+| lna_core: DRC, LVS, extraction, block rows and the three layout faults | 33 s, the sum of its checks |
+| build, pytest (518 tests, 69.9 s), the gate-contact check and the rest | about 107 s, the remainder |
+| lna: spec check, 25 items | 1502 s |
+| lna: four planted faults, run side by side | 120 s |
 
 The benches of the lna spec check, from the times at which each run folder's files were
 written (doc/bench_times.py on the run's spec folder). The runs share the 8 cores, so the
@@ -317,25 +323,28 @@ summed run time is CPU time rather than wall time.
 
 | Bench | Runs | Summed run time (min) | Longest run (s) |
 |---|---|---|---|
-| detector | 41 | 89.4 | 143 |
-| twotone | 45 | 65.4 | 102 |
-| function | 5 | 18.7 | 235 |
-| model | 5 | 10.0 | 137 |
-| stability | 5 | 2.8 | 39 |
-| power | 64 | 2.7 | 3 |
-| ac | 45 | 2.4 | 4 |
-| noise | 40 | 2.0 | 4 |
-| flow | 1 | 1.1 | 68 |
-| startup | 5 | 0.3 | 4 |
+| detector | 41 | 77.4 | 123 |
+| twotone | 47 | 64.2 | 102 |
+| function | 7 | 20.9 | 186 |
+| model | 7 | 13.1 | 117 |
+| detector_trim | 40 | 6.3 | 12 |
+| stability | 7 | 3.3 | 31 |
+| power | 64 | 2.2 | 3 |
+| ac | 47 | 2.0 | 3 |
+| noise | 40 | 1.9 | 3 |
+| flow | 1 | 1.1 | 65 |
+| startup | 7 | 0.3 | 4 |
 | logic | 1 | 0.0 | 0 |
 
 The power bench runs 64 times: 40 for the locked row and 24 more for the 32 samples of
-power_3sigma at ff_cold, of which the first eight are the locked row's own runs.
+power_3sigma at ff_cold, of which the first eight are the locked row's own runs. The two
+project corners add one run each of twotone (iip3_stretch), function, model, stability,
+startup and ac, and detector_trim runs the detector block 40 times for its two rows.
 
 The faults of lna reran one row each, timed from their run folders: crossed_detector_select one
-detector run (114 s), follower_coupling_cap_decimal one model bench run (99 s),
-output_shunt_gate_on_vss one ac run with its layout rebuilt (8 s) and crossed_select_lines the
-logic bench (2 s). The faults of lna_core took 5.7 s together: stage2_gate_contacts_one_end and
+detector run (118 s), follower_coupling_cap_decimal one model bench run (110 s),
+output_shunt_gate_on_vss one ac run with its layout rebuilt (7 s) and crossed_select_lines the
+logic bench (2 s). The faults of lna_core took 6.1 s together: stage2_gate_contacts_one_end and
 stage1_gate_contacts_one_end each rebuild a layout and run the gate-contact check, and
 stage1_pg_route_on_vdd_rail fails LVS. The logic bench's run folder holds only files written
 within its last second, so its time reads as zero.
@@ -344,8 +353,9 @@ The detector and twotone rows dominate, with 40 sampled runs each on the extract
 every finger is a device of its own and the transients run four to five times slower than on
 the schematic (doc/notes/extraction.md). The detector transient was cut from 350 to 250 ns and
 the two-tone transient from 70 to 60 ns with a 10 ns window, without easing any row
-(doc/notes/bench-time.md). The locked rows alone take about 26 minutes of the 29.8. The
-previous clean-clone run, of revision 93cbba2 before these changes and without power_3sigma and
-the stage-2 fault, took 1654 s. On a machine of 2 cores the run is expected to take about three
-times as long.
+(doc/notes/bench-time.md). The clean-clone run of revision 1386dd3, before the detector trim
+and its corners, took 1790 s (spec check 1556 s, faults 117 s), and that of 93cbba2, before
+power_3sigma and the stage-2 fault, 1654 s. The same work varies by a few percent between
+runs, so 30 minutes is met with little room. On a machine of 2 cores the run is expected to
+take about three times as long.
 
