@@ -356,6 +356,9 @@ the two-tone transient from 70 to 60 ns with a 10 ns window, without easing any 
 (doc/notes/bench-time.md). The clean-clone run of revision 1386dd3, before the detector trim
 and its corners, took 1790 s (spec check 1556 s, faults 117 s), and that of 93cbba2, before
 power_3sigma and the stage-2 fault, 1654 s. The same work varies by a few percent between
-runs, so 30 minutes is met with little room. On a machine of 2 cores the run is expected to
+runs, so 30 minutes is met with little room. A later clean-clone run of revision 0f76a4a, which
+changed only documents, the datasheet and results-table scripts and the typical bench list,
+took 1869 s (31.2 minutes, spec check 1620 s, faults 141 s) on the same quiet machine and ended
+SIGNOFF PASS for both configurations, so the 30 minutes are not met on every run. On a machine of 2 cores the run is expected to
 take about three times as long.
 
