@@ -111,6 +111,12 @@ def trim_value(value, name):
     return float(value)
 
 
+def reference_levels(table, name):
+    """Tone-off reference of each output from table["reference_v"]."""
+    return {output: trim_value(table["reference_v"][output], f"{name} of out_{output}")
+            for output in RUNS}
+
+
 def load_trim(path=CALIBRATION):
     """Slope of ln k over the tone-off level and the reference level of each output."""
     path = Path(path)
@@ -121,9 +127,7 @@ def load_trim(path=CALIBRATION):
     try:
         trim = json.loads(path.read_text())["trim"]
         slope = trim_value(trim["slope_per_v"], "slope_per_v")
-        reference = {output: trim_value(trim["reference_v"][output],
-                                        f"reference_v of out_{output}")
-                     for output in RUNS}
+        reference = reference_levels(trim, "reference_v")
     except (ValueError, KeyError, TypeError) as error:
         raise MeasurementError(f"detector calibration {path.name} has no usable "
                                f"trim ({error})") from None
@@ -220,9 +224,7 @@ def load_block(path=CALIBRATION):
     try:
         block = json.loads(path.read_text())["trim"]["block"]
         k = trim_value(block["k"], "block k")
-        reference = {output: trim_value(block["reference_v"][output],
-                                        f"block reference_v of out_{output}")
-                     for output in RUNS}
+        reference = reference_levels(block, "block reference_v")
     except (OSError, ValueError, KeyError, TypeError) as error:
         raise MeasurementError(f"detector calibration {path.name} has no usable "
                                f"block reference ({error})") from None
