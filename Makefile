@@ -1,7 +1,7 @@
 CELLS := lna_decap lna_bias lna_stage1 lna_stage2 lna_buffer lna_modesw lna_detector
 XSCHEM := xschem -n -s -q -x --rcfile xschem/xschemrc --tcl 'set undo_type memory; set top_is_subckt 1'
 
-.PHONY: all netlists layout model gate-contacts layout-plots ctrl test signoff check tt calibration clean typical datasheet
+.PHONY: all netlists layout model gate-contacts layout-plots ctrl test signoff check tt calibration clean typical datasheet tester-record
 
 all: netlists ctrl layout model build/benches/lna_top_probed.spice
 
@@ -76,7 +76,8 @@ tt: all
 
 # datasheet from a whole signoff run and the typical runs, outside CI
 TYPICAL := build/signoff/typical
-TYPICAL_BENCHES := ac noise twotone power detector function stability startup model logic flow detector_block detector_trim mode_current
+TYPICAL_BENCHES := ac noise twotone power detector function stability startup model logic flow detector_block detector_trim mode_current \
+	power_c noise_c twotone_bc twotone_ac detector_c modesw_block
 RUN ?= signoff run of signoff/lna.toml on revision $(shell git rev-parse --short HEAD)
 TYPICAL_RUN ?= make typical on revision $(shell git rev-parse --short HEAD)
 LAYOUT_RUN ?= make layout-plots at revision $(shell git log -1 --format=%h -- doc/plots/layout_lna_stage1.png)
@@ -87,7 +88,8 @@ typical: all
 datasheet:
 	python3 doc/plots/make_plots.py $(TYPICAL)/spec/ac/tt
 	python3 doc/plots/nf_plot.py $(TYPICAL)/spec/noise/tt
-	python3 doc/plots/detector_plot.py $(TYPICAL)/spec/detector_block/tt/run.log $(TYPICAL)/spec/detector/tt
+	python3 doc/plots/detector_plot.py $(TYPICAL)/spec/detector_block/tt/run.log $(TYPICAL)/spec/detector/tt \
+	  --detector-c $(TYPICAL)/spec/detector_c/tt_temp_27
 	python3 doc/model_curves.py $(TYPICAL)/spec/model/tt
 	python3 doc/datasheet.py build/signoff/lna/spec/values.csv --run "$(RUN)" \
 	  --typical $(TYPICAL) --typical-run "$(TYPICAL_RUN)" --model-plot-run "$(TYPICAL_RUN)" \
@@ -104,13 +106,21 @@ CALIBRATION_JOBS ?= 8
 
 calibration: all
 	-signoff sim signoff/lna.toml detector --corner tt --samples 0 | head -n 1
+	-signoff sim signoff/lna.toml detector_c --corner tt --samples 0 --out build/signoff/detector_c_typical \
+		> build/signoff/detector_c_typical.txt
 	-signoff sim signoff/lna.toml detector_trim --corner tt --samples 0 $(TRIM_AT) \
 		--out build/signoff/trim_typical > build/signoff/trim_typical.txt
 	-signoff sim signoff/lna.toml detector_trim --corner $(TRIM_CORNERS) --samples 24 $(TRIM_AT) \
 		-j $(CALIBRATION_JOBS) --out build/signoff/trim_fit > build/signoff/trim_fit.txt
 	python3 -m lna.calibrate build/signoff/lna.sim.detector/spec/detector/tt --corner tt \
 		--trim-runs build/signoff/trim_fit/spec/detector_trim --fit-samples 9-24 \
-		--block-typical build/signoff/trim_typical/spec/detector_trim/tt_temp_27.0_vdd_1.8
+		--block-typical build/signoff/trim_typical/spec/detector_trim/tt_temp_27.0_vdd_1.8 \
+		--detector-c build/signoff/detector_c_typical/spec/detector_c/tt_temp_27
+
+# the tester record of a typical part, committed as tests/cases/tester_tt.csv
+tester-record: all
+	signoff sim signoff/lna.toml tester_record --corner tt --samples 0 --out build/signoff/tester_record
+	python3 -m lna.tester_record build/signoff/tester_record/spec/tester_record/tt -o tests/cases/tester_tt.csv
 
 clean:
 	rm -rf build

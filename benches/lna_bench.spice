@@ -6,4 +6,4 @@
 .include benches/surroundings.spice
 
 rsrc vs rf_in 50 noisy={source_noisy}
-xdut rf_in out_a out_b det_out en_a en_b test_en det_sel vdd 0 lna_top
+xdut rf_in out_a out_b out_c det_out en_a en_b en_c test_en det_sel0 det_sel1 vdd 0 lna_top

@@ -1,4 +1,4 @@
-power: supply power in dual-output mode without a tone
+power: supply power in dual-output mode (outputs a and b) without a tone
 .param source_noisy=1
 .include benches/lna_bench.spice
 
@@ -6,8 +6,10 @@ vsup vsup 0 {vdd}
 vs vs 0 0
 vctl_en_a ctl_en_a_n 0 0
 vctl_en_b ctl_en_b_n 0 0
+vctl_en_c ctl_en_c_n 0 {vdd}
 vctl_test_en ctl_test_en_n 0 {vdd}
-vctl_det_sel ctl_det_sel_n 0 {vdd}
+vctl_det_sel0 ctl_det_sel0_n 0 {vdd}
+vctl_det_sel1 ctl_det_sel1_n 0 {vdd}
 
 .save v(vsup) i(vsup)
 

@@ -1,11 +1,11 @@
-stability: tian loop gain of the rf1 loop and both rf2 loops, every mode, 50 ohm source and open input, and a supply kick in every mode
-.param en_a=1 en_b=1 rsource=50
+stability: tian loop gain of the rf1 loop and both rf2 loops, every mode of the three outputs, 50 ohm source and open input, and a supply kick in every mode
+.param en_a=1 en_b=1 en_c=0 rsource=50
 .param v_rf1=0 i_rf1=0 v_rf2a=0 i_rf2a=0 v_rf2b=0 i_rf2b=0
 .include build/ctrl/lna_ctrl.spice
 
 * lna_top with a tian probe in each feedback loop, written by benches/probe_top.py
 .include build/benches/lna_top_probed.spice
-xdut rf_in out_a out_b det_out en_a en_b test_en det_sel vdd 0 lna_top_probed
+xdut rf_in out_a out_b out_c det_out en_a en_b en_c test_en det_sel0 det_sel1 vdd 0 lna_top_probed
 
 * surroundings as in every bench, the source resistor set by rsource
 .include benches/surroundings.spice
@@ -14,8 +14,10 @@ vs vs 0 0
 rsrc vs rf_in {rsource}
 vctl_en_a ctl_en_a_n 0 {vdd*(1-en_a)}
 vctl_en_b ctl_en_b_n 0 {vdd*(1-en_b)}
+vctl_en_c ctl_en_c_n 0 {vdd*(1-en_c)}
 vctl_test_en ctl_test_en_n 0 {vdd}
-vctl_det_sel ctl_det_sel_n 0 {vdd}
+vctl_det_sel0 ctl_det_sel0_n 0 {vdd}
+vctl_det_sel1 ctl_det_sel1_n 0 {vdd}
 
 * supply kick into the chip side of the package, vkick reads it back
 ikick 0 vdd_kick dc 0 pulse(0 2m 2n 50p 50p 0.5n)
@@ -31,16 +33,30 @@ foreach rsource 50 1e9
   alterparam rsource = $rsource
   foreach ena 1 0
     foreach enb 1 0
-      if $ena + $enb > 0
-        set mode = dual
-        if $enb = 0
+    foreach enc 0 1
+      if $ena + $enb + $enc > 0
+        set mode = abc
+        if $ena = 1 & $enb = 1 & $enc = 0
+          set mode = dual
+        end
+        if $ena = 1 & $enb = 0 & $enc = 0
           set mode = a
         end
-        if $ena = 0
+        if $ena = 0 & $enb = 1 & $enc = 0
           set mode = b
+        end
+        if $ena = 0 & $enb = 0 & $enc = 1
+          set mode = c
+        end
+        if $ena = 1 & $enb = 0 & $enc = 1
+          set mode = ac
+        end
+        if $ena = 0 & $enb = 1 & $enc = 1
+          set mode = bc
         end
         alterparam en_a = $ena
         alterparam en_b = $enb
+        alterparam en_c = $enc
         alterparam i_rf1 = 0
         alterparam v_rf1 = 1
         reset
@@ -121,6 +137,7 @@ foreach rsource 50 1e9
           write kick_{$mode}.raw out1 supply kick
         end
       end
+    end
     end
   end
 end

@@ -275,18 +275,18 @@ cap = "low"
 
 [[spec]]
 name = "guard_reading"
-figure = "ac.gain_900_single_db"
+figure = "ac.gain_900_all_db"
 min = 14
 unit = "dB"
-about = "gain at 900 MHz of each output read alone, the tester's reading"
+about = "gain at 900 MHz of each of the three outputs read alone, the tester's reading"
 samples = 16
 
 [[spec]]
 name = "guard_band_gain"
-figure = "ac.gain_min_db"
+figure = "ac.gain_all_min_db"
 min = 14
 unit = "dB"
-about = "gain row's figure without mismatch"
+about = "lowest gain of every mode, with and without output c, without mismatch"
 
 [[spec]]
 name = "guard_detector"

@@ -62,8 +62,9 @@ SOURCE_WORDS = {
     "routed": "lna_ctrl routed by the OpenROAD flow (flow/run_flow.sh)",
     "block": "lna_detector with lna_bias alone in ngspice, both from their schematics, as neither is drawn",
 }
-MODE_NAMES = {"off": "off (en_a = 0, en_b = 0)", "a": "output A (en_a = 1, en_b = 0)",
-              "b": "output B (en_a = 0, en_b = 1)", "dual": "dual (en_a = 1, en_b = 1)"}
+MODE_NAMES = {"off": "every output off", "a": "output A", "b": "output B", "c": "output C",
+              "dual": "dual output A and B", "ac": "dual output A and C",
+              "bc": "dual output B and C", "abc": "three outputs"}
 
 
 class DatasheetError(Exception):

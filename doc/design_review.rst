@@ -380,8 +380,10 @@ Review of the later work
 ------------------------
 
 The plan for a detector trim and a third output path was reviewed before either was built.
-Entry PR3 concerns the trim. Entries PR1, PR2, PR4 and PR5 concern the third path, which is
-not built yet.
+Entry PR3 concerns the trim. Entries PR1, PR2, PR4 and PR5 concern the third path. While the
+third path was built, two faults of the mode switch showed up in the two-tone bench (PR6 and
+PR7), and the plan as revised for them was reviewed twice more, by reviewers who got only the
+specification and the revised plan (PR8 to PR13).
 
 .. list-table::
    :header-rows: 1
@@ -415,3 +417,116 @@ not built yet.
        tests/test_calibrate.py (correction by a known tone-off offset, garbled or missing
        tone-off reading, missing trim); the trimmed and untrimmed guard bands of doc/tester.md
        from ``make guard-band``, outside CI.
+   * - PR1
+     - A third second stage on out1, always on or switched with path C, puts dual-output power
+       at 28.8 mW for every pair that includes C and takes S11 at ss_hot to -9.0 dB with three
+       outputs on, gain down 1.1 dB and NF at ff_hot up 0.2 dB.
+     - serious
+     - Path C is a third follower on out2b beside path B, with no second stage of its own.
+     - Covered: project rows power_pairs_c (outputs a and c, b and c, at most 27 mW at ff_cold,
+       1.8 V, 27 C over eight samples) and power_three (all three, mean + 3 sigma over 32
+       samples against a budget of 29.3 mW); the locked power row holds a and b.
+   * - PR2
+     - With the former mode switch an off follower on a shared node clamps its 1.6 pF coupling
+       MIM to vss through the gate shunt, and path B falls to 13.3 dB at ff_hot whenever C is
+       off. Without the gate shunt the off follower leaks through its gate-source capacitance.
+     - serious
+     - lna_modesw has no gate shunt. Its output shunt grows and moves to the follower source
+       (PR7). The same cell serves all three paths.
+     - Covered: ac in every mode at every locked corner over eight samples, the locked rows in
+       modes a, b and a+b with C present and off, and the project rows gain_c, s11_c and
+       isolation_c.
+   * - PR4
+     - Three outputs need a two-bit selection with one unused code, and four tester settings
+       cannot tell every crossed or stuck selection apart.
+     - moderate
+     - The unused code 11 biases no follower, so det_out reads low. The tester reads seven
+       settings (PR12).
+     - Covered: the logic bench over all 64 input vectors on the RTL and the gate netlist, its
+       reset test, the planted fault crossed_select_lines; tests/test_tester.py with crossed B
+       and C, each selection bit stuck, an OR at the unused code, a dead output and a garbled
+       record.
+   * - PR5
+     - Running every locked row in every mode takes the sampled mode-runs from about 360 to
+       720-760.
+     - moderate
+     - ac in every mode and power of every pair at every corner; the two-tone run of B and C at
+       ss_cold and ss_hot over mismatch and at the other corners once, A and C at tt, the
+       noise of mode C at ff_hot and ss_hot over mismatch and elsewhere once, the detector on C
+       once at each corner; faults on short rows.
+     - Covered: CI run time and bench times in the README.
+   * - PR6
+     - Without the gate shunt the off follower's switched supply floats on the leakage of its
+       series pfet, and with it the gate divider. In dual mode A and B at tt the intercept of
+       out_b read -9.03, -10.9 and -14.1 dBm at -45, -55 and -60 dBm tones, while out_a held
+       -9.0 to -8.6 dBm (doc/notes/off-follower.md).
+     - serious
+     - A drain shunt (1 um nfet driven by off) holds the switched supply and the gate at vss;
+       the gate sits at 2.4 mV at ff_hot, and path B loses 0.03 dB.
+     - Covered: project row modesw_off_gate (off gate at most 5 mV at every locked corner), the
+       planted fault drain_shunt_gate_on_vss, and the two-tone check of the cubic range in
+       every two-tone run.
+   * - PR7
+     - With the shunt grown to 48 um on the output pin, whose DC level is 0 V, its drain
+       junction bent the IM3 products at ff_hot: the intercepts of both outputs moved by
+       0.56 to 0.62 dB between -45 and -55 dBm tones.
+     - serious
+     - The output shunt moves to the follower source, ahead of the output coupling MIM, where
+       the on follower keeps the junction reverse biased. 24 um gives 38.7 dB of isolation at
+       ss_hot and 39.1 dB at ff_hot (the former cell 37.1 and 37.4 dB), and -11.43 dBm at
+       ss_hot against -11.31 dBm of the former cell; 48 um cost 0.14 dB more IIP3.
+     - Covered: the locked iip3 and isolation rows and the project rows isolation_c, iip3_bc
+       and iip3_bc_corners.
+   * - PR8
+     - Review of the drain shunt: the plan said that 2.3 uA of pfet leakage flows into the gate
+       divider at ff_hot, while the divider carries about 0.24 uA at the stated levels and the
+       rest flows through the off follower.
+     - minor
+     - The plan's text was corrected. No change to the circuit.
+     - Covered: modesw_block prints the off gate and switched-supply levels at every corner.
+   * - PR9
+     - Review of the drain shunt: no row would see the floating switched supply return, since
+       the two-tone figure at -45 dBm hardly moved.
+     - minor
+     - The DC row modesw_off_gate at every locked corner, and the planted fault that removes the
+       drain shunt.
+     - Covered: modesw_off_gate and drain_shunt_gate_on_vss in CI.
+   * - PR10
+     - Review of the source shunt: 48 um on the source cost 0.26 dB of IIP3 at ss_hot against
+       the former cell, which the reviewer showed could reach the -12 dBm limit if the drawn core
+       had little margin there.
+     - serious
+     - The shunt is 24 um (PR7). Isolation stays above that of the former cell.
+     - Covered: iip3 over eight samples at every locked corner, and iip3_bc.
+   * - PR11
+     - Review of the source shunt: with the shunt on the follower source, turning a path off
+       steps its pin below vss by about the follower's source level through the 7.2 pF output
+       MIM, and turning it on steps the pin up by the same amount, recovering through the
+       mixer's return (7.6 ns with 1 kohm).
+     - minor
+     - Mode changes are static, so the amplifier rows are unaffected. The datasheet states the
+       excursion, taken from the function bench.
+     - Covered: function.pin_min_v and function.pin_max_v at every corner, in the datasheet.
+   * - PR12
+     - Both reviews: the seven tester settings of the plan, with each output enabled and the
+       next one selected, pass a part whose decoder biases two followers for one code (a
+       stuck-at-1 inside a decode gate), which reads low by about 2.4 dB.
+     - moderate
+     - The tester keeps seven settings but reads each code with only its own output enabled,
+       each code with the two other outputs enabled (no step allowed), and the unused code with
+       all three enabled (det_out low). The reviewer's enumeration of every map from the four
+       codes to sets of followers found no wrong map that passes.
+     - Covered: tests/test_tester.py with a double selection among its cases.
+   * - PR13
+     - Review of the source shunt: the rows of path C ran the two-tone of B and C, the noise of
+       mode C and the detector on C at too few corners, leaving out ff_hot for the two-tone.
+     - moderate
+     - One run without mismatch at each locked corner that the sampled rows leave out.
+     - Covered: project rows iip3_bc_corners, nf_c_corners and detector_c_corners.
+   * - PR14
+     - Both reviews: the plan gave no select-code table and no limit for three-output power,
+       and its function bench never stepped en_c.
+     - minor
+     - The datasheet gives the ports, the eight modes and the select codes; power_three states
+       its budget; the function bench steps through dual, a, b, b+c, c, a+c and a+b+c.
+     - Covered: the logic bench, power_three, and the rows function and function_c.

@@ -25,6 +25,8 @@ SOURCE_EMF = 0.02
 TESTER_POINT = (1.8, 27.0)
 CORNERS = ("tt", "ss_1v8", "ff_1v8", "ff_1v8_high_rc", "ss_1v8_low_rc")
 MIN_SAMPLES = 16
+# the gain rows of the modes without and with output c
+GAIN_ROWS = ("gain", "gain_c")
 RUNS = {
     "ac": "build/guard_band/ac",
     "detector_nominal": "build/guard_band/detector_nominal",
@@ -79,6 +81,16 @@ def select(table, row, corner, point=TESTER_POINT, sampled=True):
     return {sample: value for (name, where, at, sample), value in table.items()
             if name == row and where == corner and at == point
             and (sample is not None) == sampled}
+
+
+def lowest_gain(table, corner, point=TESTER_POINT):
+    """{sample: value} of the lowest gain of every mode, with and without output c."""
+    plain, with_c = (select(table, row, corner, point) for row in GAIN_ROWS)
+    if set(plain) != set(with_c):
+        raise MeasurementError(f"ac at {corner}, {point[0]} V and {point[1]} C: rows "
+                               f"{GAIN_ROWS[0]} and {GAIN_ROWS[1]} hold samples "
+                               f"{sorted(plain)} and {sorted(with_c)}")
+    return {sample: min(plain[sample], with_c[sample]) for sample in plain}
 
 
 def bound(values, minimum, what):
@@ -200,13 +212,13 @@ def band_terms(ac, corners, minimum):
     figures = {}
     for corner in corners:
         reading = select(ac, "guard_reading", corner)
-        band = select(ac, "gain", corner)
+        band = lowest_gain(ac, corner)
         samples = paired(reading, band, f"ac at {corner}")
         offsets = [reading[sample] - band[sample] for sample in samples]
 
         grid = {}
         for point in sorted(points):
-            values = select(ac, "gain", corner, point)
+            values = lowest_gain(ac, corner, point)
             if set(values) != set(samples):
                 raise MeasurementError(f"ac at {corner}, {point[0]} V and "
                                        f"{point[1]} C: samples {sorted(values)}, "

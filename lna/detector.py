@@ -17,6 +17,9 @@ READING_TEMPERATURE = 27.0
 VT = BOLTZMANN * (zero_Celsius + READING_TEMPERATURE) / CHARGE
 CALIBRATION = Path(__file__).with_name("calibration.json")
 RUNS = {"a": "detector_a.raw", "b": "detector_b.raw"}
+# out_c is read against the k of out_a and out_b; only its tone-off reference for the
+# per-part trim comes from its own typical run
+RUNS_C = {"c": "detector_c.raw"}
 BLOCK_LOG = "run.log"
 BLOCK_LINE = re.compile(r"\s*(off_reading_[ab]_v|(?:step|amplitude)_[ab]_\d+mv)\s*=(.*)$")
 TRIM_TAG = "80mv"
@@ -134,18 +137,21 @@ def load_trim(path=CALIBRATION):
     return slope, reference
 
 
-def figures(folder, calibration=CALIBRATION):
-    k = load_calibration(calibration)
-    trim = load_trim(calibration)
-    result, errors = {}, {"": [], "_trimmed": []}
-    for output, name in RUNS.items():
+def predicted_figures(folder, runs, k, trim=None):
+    """Gain against the gain that the reading predicts, trimmed too where trim is given."""
+    result, errors = {}, {"": []}
+    if trim is not None:
+        errors["_trimmed"] = []
+    for output, name in runs.items():
         reading, output_amplitude, source, off_level = measure(Path(folder) / name, output)
         true = 20 * np.log10(2 * output_amplitude / source)
         result[f"det_step_{output}_mv"] = reading * 1e3
         result[f"off_level_{output}_v"] = off_level
         result[f"gain_true_{output}_db"] = true
 
-        constants = {"": k, "_trimmed": trimmed_k(k, trim, output, off_level)}
+        constants = {"": k}
+        if trim is not None:
+            constants["_trimmed"] = trimmed_k(k, trim, output, off_level)
         for kind, constant in constants.items():
             # a step under the voltmeter's resolution, or of the wrong sign, is
             # read as the resolution, so a dead or unselected output predicts
@@ -161,6 +167,15 @@ def figures(folder, calibration=CALIBRATION):
         summary[f"gain_error{kind}_db"] = max(abs(value) for value in values)
         summary[f"gain_error{kind}_high_db"] = max(values)
     return {**summary, **result}
+
+
+def figures(folder, calibration=CALIBRATION):
+    return predicted_figures(folder, RUNS, load_calibration(calibration),
+                             load_trim(calibration))
+
+
+def figures_c(folder, calibration=CALIBRATION):
+    return predicted_figures(folder, RUNS_C, load_calibration(calibration))
 
 
 def read_block_log(path):

@@ -6,7 +6,7 @@ from lna import MeasurementError
 from lna.raw import read_plot
 from lna.transient import crossing, mean_over, timebase
 
-MODES = ("dual", "a", "b")
+MODES = ("dual", "a", "b", "c", "ac", "bc", "abc")
 
 # 1 nH of package against 300 to 400 pF on the chip rings at 250 to 320 MHz, so
 # each window holds at least one whole ring period, the late one four periods on

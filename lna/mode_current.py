@@ -4,7 +4,10 @@ from lna import MeasurementError
 from lna.raw import read_plot
 from lna.transient import mean_over, timebase
 
-ENABLES = {"off": (False, False), "a": (True, False), "b": (False, True), "dual": (True, True)}
+ENABLES = {"off": (False, False, False), "a": (True, False, False),
+           "b": (False, True, False), "c": (False, False, True),
+           "dual": (True, True, False), "ac": (True, False, True),
+           "bc": (False, True, True), "abc": (True, True, True)}
 # a mode pin counts as driven when it stays within 20% of its rail
 RAIL_SHARE = 0.2
 
@@ -12,7 +15,7 @@ RAIL_SHARE = 0.2
 def check_pins(plot, mode, supply, start):
     time = plot.scale
     inside = time >= start
-    for pin, high in zip(("en_a", "en_b"), ENABLES[mode]):
+    for pin, high in zip(("en_a", "en_b", "en_c"), ENABLES[mode]):
         level = plot.real(pin)[inside]
         if high and level.min() < (1 - RAIL_SHARE) * supply:
             raise MeasurementError(f"{plot.source}: {pin} falls to {level.min():.3g} V, "

@@ -81,10 +81,12 @@ def operating_point(folder, name, vector):
 def fit(folder, temperature):
     dual = read_plot(folder / "front_ac.raw", "ac")
     single = read_plot(folder / "front_single_ac.raw", "ac")
+    single_b = read_plot(folder / "front_single_b_ac.raw", "ac")
+    shared = read_plot(folder / "front_shared_ac.raw", "ac")
     path = read_plot(folder / "path_ac.raw", "ac")
     path_off = read_plot(folder / "path_off_ac.raw", "ac")
     frequency = single.scale.real
-    for plot in (dual, path, path_off):
+    for plot in (dual, single_b, shared, path, path_off):
         if plot.scale.size != frequency.size or np.any(plot.scale.real != frequency):
             raise MeasurementError(f"{plot.source}: other frequencies than {single.source}")
 
@@ -93,6 +95,19 @@ def fit(folder, temperature):
     transfer = model_fit.input_transfer(frequency, rin, cin)
     gain = model_fit.fit_gain(frequency, single["v(out1)"], single["v(out_a)"], transfer)
     loading = model_fit.fit_dual(frequency, dual["v(out_a)"] / single["v(out_a)"])
+
+    # path b behind the same front end, its second stage carrying the off follower
+    # of c; path c is the same follower on the same node and takes b's values
+    ahead = transfer * gain["gain1"] * model_fit.front_shape(
+        frequency, gain["low_corner"], gain["low_q"], gain["pole1"])
+    behind_b = model_fit.fit_behind(frequency, single_b["v(out_b)"], ahead)
+
+    # b with c on as well: out1 moves as for any second follower, and the rest
+    # is the shelf of the shared second stage
+    second = model_fit.dual_shape(frequency, loading["depth_db"], loading["centre"],
+                                  loading["q"])
+    sharing = model_fit.fit_shared(frequency,
+                                   shared["v(out_b)"] / single_b["v(out_b)"] / second)
     path_gain = path["v(out)"] / path["v(out1)"]
     at_1g = np.argmin(np.abs(frequency - 1e9))
     isolation_db = 20 * np.log10(abs(path_gain[at_1g]) / abs(path_off["v(out)"][at_1g]
@@ -136,12 +151,15 @@ def fit(folder, temperature):
         "corner_q": gain["low_q"], "fp1": gain["pole1"],
         "dual_db": loading["depth_db"], "dual_f": loading["centre"],
         "dual_q": loading["q"],
-        "c3_a": c3["a"], "c3_b": c3["b"],
-        "gain_a": gain["gain2"], "gain_b": gain["gain2"],
-        "fp2_a": gain["pole2"], "fp2_b": gain["pole2"],
-        "fz_a": gain["zero"], "fz_b": gain["zero"],
+        "c3_a": c3["a"], "c3_b": c3["b"], "c3_c": c3["b"],
+        "gain_a": gain["gain2"], "gain_b": behind_b["gain"], "gain_c": behind_b["gain"],
+        "fp2_a": gain["pole2"], "fp2_b": behind_b["pole"], "fp2_c": behind_b["pole"],
+        "fz_a": gain["zero"], "fz_b": behind_b["zero"], "fz_c": behind_b["zero"],
+        "shared_db": sharing["level_db"], "shared_fz": sharing["zero"],
+        "shared_fp": sharing["pole"],
         "vout_a": operating_point(folder, "path_op.raw", "v(out)"),
         "vout_b": operating_point(folder, "path_op.raw", "v(out)"),
+        "vout_c": operating_point(folder, "path_op.raw", "v(out)"),
         "vout_off": operating_point(folder, "path_off_op.raw", "v(out)"),
         "isolation_db": isolation_db,
         "det_k": detector["k"], "det_off": detector["off_level"],
@@ -152,13 +170,19 @@ def fit(folder, temperature):
 
     # residuals of the whole model against the block runs over the fitted band
     inside = (frequency >= model_fit.FIT_BAND[0]) & (frequency <= model_fit.FIT_BAND[1])
-    dual_error = np.abs(
-        20 * np.log10(np.abs(model_fit.model_gain(parameters, frequency[inside], "a", True)
-                             / dual["v(out_a)"][inside])))
+
+    def residual(mode, output, plot):
+        model = model_fit.model_gain(parameters, frequency[inside], output, mode)
+        return float(np.max(np.abs(20 * np.log10(np.abs(
+            model / plot[f"v(out_{output})"][inside])))))
+
     notes = {"fit_residual_db": gain["residual_db"],
              "fit_band_residual_db": gain["band_residual_db"],
              "fit_out1_residual_db": gain["out1_residual_db"],
-             "fit_dual_residual_db": float(dual_error.max()),
+             "fit_dual_residual_db": residual("ab", "a", dual),
+             "fit_b_residual_db": behind_b["residual_db"],
+             "fit_b_band_residual_db": behind_b["band_residual_db"],
+             "fit_shared_residual_db": residual("bc", "b", shared),
              "cubic_phase_deg": max(phase.values())}
     return parameters, notes
 
@@ -177,18 +201,17 @@ def band_errors(folder):
     Returns the single-output gains and errors at mid band of each output and
     the worst error over the band points, modes and outputs, with where it is.
     """
-    modes = {"a": ("a",), "b": ("b",), "dual": ("a", "b")}
     mid, errors = {}, {}
-    for mode, outputs in modes.items():
+    for mode in model_fit.MODES:
         transistor = read_plot(folder / f"top_{mode}.raw", "ac")
         model = read_plot(folder / f"model_{mode}.raw", "ac")
-        for output in outputs:
+        for output in mode:
             for frequency in model_fit.BAND_POINTS:
                 gains = (gain_db(transistor, output, frequency), gain_db(model, output, frequency))
                 error = abs(gains[1] - gains[0])
-                if mode != "dual" and frequency == model_fit.MID_BAND:
+                if mode == output and frequency == model_fit.MID_BAND:
                     mid[output] = (*gains, error)
-                errors[f"{mode} out_{output} {frequency / 1e9:g} GHz"] = error
+                errors[f"mode {mode} out_{output} {frequency / 1e9:g} GHz"] = error
     return mid, model_fit.worst(errors)
 
 
@@ -240,7 +263,8 @@ def main():
         figures[f"model_gain_{output}_db"] = model
         figures[f"error_{output}_db"] = error
     figures["gain_error_db"], _ = model_fit.worst(
-        {output: error for output, (_, _, error) in mid.items()})
+        {output: mid[output][2] for output in model_fit.OUTPUTS})
+    figures["gain_error_c_db"] = mid["c"][2]
     figures["band_error_db"] = band_error
     transistor_iip3, model_iip3, iip3_error = intercept_errors(folder)
     for output in model_fit.OUTPUTS:

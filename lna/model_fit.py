@@ -14,7 +14,11 @@ TONES = (800e6, 900e6)
 PERIOD = 10e-9
 SOURCE_OHM = 50.0
 PAD_FARAD = 200e-15
+ALL_OUTPUTS = ("a", "b", "c")
+# outputs of the dual-mode two-tone
 OUTPUTS = ("a", "b")
+# every non-empty set of enabled outputs
+MODES = ("a", "b", "c", "ab", "ac", "bc", "abc")
 
 # the low corner stays below the fitted band and the poles above the specified one
 LOW_CORNER_BOUNDS = (1e6, 0.1e9)
@@ -26,6 +30,7 @@ BAND_WEIGHT = 3.0
 DUAL_DEPTH_BOUNDS = (-6.0, 6.0)
 DUAL_CENTRE_BOUNDS = (0.1e9, 3e9)
 DUAL_Q_BOUNDS = (0.1, 10.0)
+SHARED_DB_BOUNDS = (-6.0, 6.0)
 COMPRESSION_DB = 1.0
 
 
@@ -75,11 +80,20 @@ def output_shape(frequency, zero, pole):
     return (1 + s / zero) / (1 + s / pole)
 
 
-def dual_shape(frequency, depth_db, centre, q):
-    """Change of out1 when both followers are on, a band-pass dip of the given depth."""
+def dual_shape(frequency, depth_db, centre, q, count=1):
+    """Change of out1 with count followers on beyond the first, a band-pass dip each.
+
+    A dip of a few tenths of a dB adds up in dB, so count scales the share
+    that the band-pass takes away.
+    """
     s = 1j * np.asarray(frequency) / centre
     band_pass = (s / q) / (1 + s / q + s ** 2)
-    return 1 - (1 - 10 ** (depth_db / 20)) * band_pass
+    return 1 - count * (1 - 10 ** (depth_db / 20)) * band_pass
+
+
+def shared_shape(frequency, level_db, zero, pole):
+    """Change of paths b and c when both followers on out2b are on, a shelf."""
+    return 10 ** (level_db / 20) * output_shape(frequency, zero, pole)
 
 
 def checked_response(frequency, response, fit_band=FIT_BAND):
@@ -174,26 +188,80 @@ def fit_dual(frequency, ratio, fit_band=FIT_BAND):
             "q": float(10 ** values[2]), "residual_db": residual}
 
 
-def ahead_gain(parameters, frequency, dual):
-    """Source emf to the node of the cubic (out1), as the model computes it."""
+def fit_behind(frequency, output, ahead, fit_band=FIT_BAND):
+    """Gain, zero and pole behind out1 of another path, the part ahead held.
+
+    ahead is the model's gain from the source emf to out1, so that the path
+    meets its output from the source as the first path does. The band counts
+    three times, as in fit_gain.
+    """
+    points, target = checked_response(frequency, output, fit_band)
+    inside = (np.asarray(frequency) >= fit_band[0]) & (np.asarray(frequency) <= fit_band[1])
+    ahead_level = 20 * np.log10(np.abs(np.asarray(ahead)[inside]))
+    weight = np.where((points >= BAND[0]) & (points <= BAND[1]), BAND_WEIGHT, 1.0)
+
+    def residual(logs):
+        gain, zero, pole = 10 ** logs
+        behind = 20 * np.log10(np.abs(gain * output_shape(points, zero, pole)))
+        return weight * (ahead_level + behind - target)
+
+    bounds = [GAIN_BOUNDS, ZERO_BOUNDS, POLE_BOUNDS]
+    lower, upper = np.log10(np.transpose(bounds))
+    start = np.clip(np.log10([10 ** (np.max(target - ahead_level) / 20), 3e9, 3e9]),
+                    lower, upper)
+    result = least_squares(residual, start, bounds=(lower, upper),
+                           xtol=1e-12, ftol=1e-12, max_nfev=4000)
+    if not result.success:
+        raise MeasurementError(f"path fit did not converge: {result.message}")
+    gain, zero, pole = (float(value) for value in 10 ** result.x)
+    error = np.abs(result.fun / weight)
+    return {"gain": gain, "zero": zero, "pole": pole,
+            "residual_db": float(error.max()),
+            "band_residual_db": float(error[weight > 1].max())}
+
+
+def fit_shared(frequency, ratio, fit_band=FIT_BAND):
+    """Level, zero and pole of the shelf that a second follower on out2b puts on its paths."""
+    points, target = checked_response(frequency, ratio, fit_band)
+
+    def shape(points, level, zero, pole):
+        return shared_shape(points, level, 10 ** zero, 10 ** pole)
+
+    start = [target[0], np.log10(2e9), np.log10(2e9)]
+    lower = [SHARED_DB_BOUNDS[0], *np.log10([ZERO_BOUNDS[0], POLE_BOUNDS[0]])]
+    upper = [SHARED_DB_BOUNDS[1], *np.log10([ZERO_BOUNDS[1], POLE_BOUNDS[1]])]
+    values, residual = fit_levels(points, target, shape, start, lower, upper)
+    return {"level_db": float(values[0]), "zero": float(10 ** values[1]),
+            "pole": float(10 ** values[2]), "residual_db": residual}
+
+
+def ahead_gain(parameters, frequency, mode):
+    """Source emf to the node of the cubic (out1) with the outputs of mode enabled."""
     gain = (input_transfer(frequency, parameters["rin"], parameters["cin"])
             * parameters["gain1"]
             * front_shape(frequency, parameters["fcorner"], parameters["corner_q"],
                           parameters["fp1"]))
-    if dual:
-        gain = gain * dual_shape(frequency, parameters["dual_db"],
-                                 parameters["dual_f"], parameters["dual_q"])
+    if len(mode) > 1:
+        gain = gain * dual_shape(frequency, parameters["dual_db"], parameters["dual_f"],
+                                 parameters["dual_q"], len(mode) - 1)
     return gain
 
 
-def behind_gain(parameters, frequency, output):
-    return parameters[f"gain_{output}"] * output_shape(
+def behind_gain(parameters, frequency, output, mode=""):
+    gain = parameters[f"gain_{output}"] * output_shape(
         frequency, parameters[f"fz_{output}"], parameters[f"fp2_{output}"])
+    if output in "bc" and "b" in mode and "c" in mode:
+        gain = gain * shared_shape(frequency, parameters["shared_db"],
+                                   parameters["shared_fz"], parameters["shared_fp"])
+    return gain
 
 
-def model_gain(parameters, frequency, output, dual):
-    """Small-signal gain from the source emf to an enabled output."""
-    return ahead_gain(parameters, frequency, dual) * behind_gain(parameters, frequency, output)
+def model_gain(parameters, frequency, output, mode):
+    """Small-signal gain from the source emf to an output enabled in mode."""
+    if output not in mode or any(name not in ALL_OUTPUTS for name in mode):
+        raise MeasurementError(f"out_{output} is not enabled in mode {mode!r}")
+    return (ahead_gain(parameters, frequency, mode)
+            * behind_gain(parameters, frequency, output, mode))
 
 
 def worst(errors):
@@ -212,7 +280,7 @@ def dbm_of_emf_squared(emf_squared):
 
 
 def model_intercept_dbm(parameters, centre, output, dual=True, spacing=100e6):
-    """Input IP3 of the model as the twotone bench takes it.
+    """Input IP3 of the model as the twotone bench takes it, dual mode with out_a and out_b.
 
     The tones sit at centre -/+ spacing/2 and the lower of the intercepts of
     the two IM3 products is returned.
@@ -220,13 +288,14 @@ def model_intercept_dbm(parameters, centre, output, dual=True, spacing=100e6):
     c3 = parameters[f"c3_{output}"]
     if c3 >= 0:
         raise MeasurementError(f"c3_{output} = {c3:.4g} is not compressive")
+    mode = "ab" if dual else output
     tones = (centre - spacing / 2, centre + spacing / 2)
-    ahead = [abs(ahead_gain(parameters, f, dual)) for f in tones]
+    ahead = [abs(ahead_gain(parameters, f, mode)) for f in tones]
     result = []
     for own, other in ((0, 1), (1, 0)):
         product = 2 * tones[own] - tones[other]
-        ratio = (abs(behind_gain(parameters, tones[own], output))
-                 / abs(behind_gain(parameters, product, output))
+        ratio = (abs(behind_gain(parameters, tones[own], output, mode))
+                 / abs(behind_gain(parameters, product, output, mode))
                  / (0.75 * abs(c3) * ahead[own] * ahead[other]))
         result.append(dbm_of_emf_squared(ratio))
     return min(result)
@@ -239,11 +308,16 @@ def model_compression_dbm(parameters, frequency, output, dual=True):
         raise MeasurementError(f"c3_{output} = {c3:.4g} is not compressive")
     shortfall = 1 - 10 ** (-COMPRESSION_DB / 20)
     amplitude_squared = shortfall * 4 / 3 / abs(c3)
-    return dbm_of_emf_squared(amplitude_squared / abs(ahead_gain(parameters, frequency, dual)) ** 2)
+    mode = "ab" if dual else output
+    return dbm_of_emf_squared(amplitude_squared / abs(ahead_gain(parameters, frequency, mode)) ** 2)
 
 
-def odd_tones(time, straight, inverted, frequencies, periods=2):
-    """Complex amplitudes of the part odd in the tones, over the last whole periods."""
+def odd_tones(time, straight, inverted, frequencies, periods=1):
+    """Complex amplitudes of the part odd in the tones, over the last whole periods.
+
+    The tones and the IM3 products lie on the 100 MHz grid, so one 10 ns period
+    separates them exactly.
+    """
     time = finite("record time", time)
     stop = np.floor((time[-1] + 1e-15) / PERIOD) * PERIOD
     start = stop - periods * PERIOD

@@ -78,11 +78,11 @@ def contributions(plot):
     return groups
 
 
-def figures(folder):
+def figures(folder, modes=("a", "b")):
     folder = Path(folder)
     result, shares = {}, []
     worst = []
-    for mode in ("a", "b"):
+    for mode in modes:
         plot = read_plot(folder / f"noise_{mode}.raw", "noise")
         nf = 10 * np.log10(noise_factor(plot.real("inoise_spectrum")))
         result[f"nf_{mode}_db"] = float(band(plot.scale, nf)[1].max())

@@ -1,4 +1,5 @@
 import argparse
+import functools
 import math
 import os
 import sys
@@ -8,10 +9,15 @@ from lna import MeasurementError, detector, loop, mode_current, noise, rf, trans
 BENCHES = {
     "ac": rf.figures,
     "noise": noise.figures,
+    "noise_c": functools.partial(noise.figures, modes=("c",)),
     "twotone": twotone.figures,
+    "twotone_bc": functools.partial(twotone.figures, outputs=("b", "c")),
+    "twotone_ac": functools.partial(twotone.figures, outputs=("a", "c")),
     "power": transient.power_figures,
+    "power_c": transient.power_c_figures,
     "function": transient.function_figures,
     "detector": detector.figures,
+    "detector_c": detector.figures_c,
     "detector_block": detector.block_figures,
     "detector_trim": detector.block_figures,
     "stability": loop.figures,

@@ -8,7 +8,7 @@ from pathlib import Path
 
 from lna import MeasurementError
 from lna.detector import CALIBRATION, RESOLUTION, amplitude, load_calibration, \
-    load_trim, step, trimmed_k
+    load_trim, step, trim_value, trimmed_k
 
 SOURCE_OHMS = 50.0
 TONE_DBM = -30.0
@@ -16,15 +16,23 @@ PIN_RANGE = (0.0, 1.8)
 SPEC_GAIN_DB = 14.0
 GUARD_BAND = Path(__file__).with_name("guard_band.json")
 
-FIELDS = ("en_a", "en_b", "det_sel", "tone_dbm", "tone_off_v", "tone_on_v")
-# (en_a, en_b, det_sel) -> (output read, whether that output is enabled)
+OUTPUTS = ("a", "b", "c")
+PINS = ("en_a", "en_b", "en_c", "det_sel1", "det_sel0")
+FIELDS = (*PINS, "tone_dbm", "tone_off_v", "tone_on_v")
+# {det_sel1, det_sel0} -> followers that the code biases
+SELECTION = {(0, 0): "a", (0, 1): "b", (1, 0): "c", (1, 1): ""}
+# pin levels -> (outputs enabled, output whose code is read); each code is read once
+# with only its own output enabled and once with the two others enabled, so that a code
+# that biases a second follower shows a step where none may be
 SETTINGS = {
-    (1, 0, 0): ("a", True),
-    (0, 1, 1): ("b", True),
-    (0, 1, 0): ("a", False),
-    (1, 0, 1): ("b", False),
+    (1, 0, 0, 0, 0): ("a", "a"),
+    (0, 1, 0, 0, 1): ("b", "b"),
+    (0, 0, 1, 1, 0): ("c", "c"),
+    (0, 1, 1, 0, 0): ("bc", "a"),
+    (1, 0, 1, 0, 1): ("ac", "b"),
+    (1, 1, 0, 1, 0): ("ab", "c"),
+    (1, 1, 1, 1, 1): ("abc", ""),
 }
-OUTPUTS = ("a", "b")
 
 
 @dataclass(frozen=True)
@@ -45,6 +53,32 @@ class Verdict:
     finding: str
     passed: bool
     minimum_v: float
+
+
+def steps_of(selection):
+    """Which settings show a step on a part whose codes bias these followers."""
+    return tuple(any(output in enabled for output in selection[pins[len(OUTPUTS):]])
+                 for pins, (enabled, _) in SETTINGS.items())
+
+
+def crossed(first, second):
+    swap = {first: second, second: first}
+    return {code: "".join(swap.get(output, output) for output in outputs)
+            for code, outputs in SELECTION.items()}
+
+
+def stuck(name, value):
+    bit = PINS.index(name) - len(OUTPUTS)
+    return {code: SELECTION[code[:bit] + (value,) + code[bit + 1:]] for code in SELECTION}
+
+
+# step patterns of the selection faults, each failing every output
+SELECTION_FAULTS = {
+    steps_of(crossed(first, second)): f"selection of out_{first} and out_{second} crossed"
+    for first, second in (("a", "b"), ("b", "c"), ("a", "c"))}
+SELECTION_FAULTS.update({
+    steps_of(stuck(name, value)): f"{name} stuck at {value}"
+    for name in ("det_sel0", "det_sel1") for value in (0, 1)})
 
 
 def source_amplitude(tone_dbm):
@@ -118,6 +152,25 @@ def load_limit(path=GUARD_BAND):
     return limit
 
 
+def load_references(path=CALIBRATION):
+    """Trim of the calibration with a tone-off reference for every output."""
+    path = Path(path)
+    slope, reference = load_trim(path)
+    table = json.loads(path.read_text())["trim"]["reference_v"]
+    for output in OUTPUTS:
+        if output in reference:
+            continue
+        if output not in table:
+            raise MeasurementError(f"detector calibration {path.name} has no tone-off "
+                                   f"reference for out_{output}; make it with make calibration")
+        try:
+            reference[output] = trim_value(table[output], f"reference_v of out_{output}")
+        except (ValueError, TypeError) as error:
+            raise MeasurementError(f"detector calibration {path.name} has no usable "
+                                   f"tone-off reference for out_{output} ({error})") from None
+    return slope, reference
+
+
 def limit_step(k=None, tone_dbm=TONE_DBM, limit_db=None):
     """Smallest step that passes: the step at the pass limit plus one digit."""
     k = load_calibration() if k is None else k
@@ -135,9 +188,13 @@ def pin(value, name):
 
 
 def readings(rows, k=None, trim=None):
-    """The four settings of a record as {(output, enabled): Reading}."""
+    """The seven settings of a record as {(outputs enabled, output read): Reading}."""
     k = load_calibration() if k is None else k
-    trim = load_trim() if trim is None else trim
+    trim = load_references() if trim is None else trim
+    missing_references = [output for output in OUTPUTS if output not in trim[1]]
+    if missing_references:
+        raise MeasurementError(f"the trim has no tone-off reference for "
+                               f"{', '.join('out_' + name for name in missing_references)}")
     result = {}
     for index, row in enumerate(rows, start=1):
         where = f"record row {index}"
@@ -148,10 +205,9 @@ def readings(rows, k=None, trim=None):
         if missing or extra:
             raise MeasurementError(f"{where}: missing {missing or 'nothing'}, "
                                    f"unknown {extra or 'nothing'}")
-        setting = tuple(pin(row[name], f"{where} {name}")
-                        for name in ("en_a", "en_b", "det_sel"))
+        setting = tuple(pin(row[name], f"{where} {name}") for name in PINS)
         if setting not in SETTINGS:
-            raise MeasurementError(f"{where}: en_a, en_b, det_sel = {setting} "
+            raise MeasurementError(f"{where}: {', '.join(PINS)} = {setting} "
                                    "is not a setting of the procedure")
         if SETTINGS[setting] in result:
             raise MeasurementError(f"{where}: setting {setting} is read twice")
@@ -160,11 +216,12 @@ def readings(rows, k=None, trim=None):
         if abs(tone_dbm - TONE_DBM) > 1e-3:
             raise MeasurementError(f"{where}: tone of {tone_dbm} dBm, the "
                                    f"procedure reads at {TONE_DBM} dBm")
-        # an enabled output is read with the k of its own tone-off level
-        output, enabled = SETTINGS[setting]
+
+        # an output read while enabled takes the k of its own tone-off level
+        enabled, output = SETTINGS[setting]
         try:
             constant = k
-            if enabled:
+            if enabled == output:
                 constant = trimmed_k(k, trim, output,
                                      level(row["tone_off_v"], "tone_off_v"))
             result[SETTINGS[setting]] = read(tone_dbm, row["tone_off_v"],
@@ -175,31 +232,28 @@ def readings(rows, k=None, trim=None):
     absent = [setting for setting, key in SETTINGS.items() if key not in result]
     if absent:
         raise MeasurementError(f"record lacks the settings {absent} "
-                               "(en_a, en_b, det_sel)")
+                               f"({', '.join(PINS)})")
     return result
 
 
 def judge(rows, k=None, limit_db=None, trim=None):
-    """Verdict of each output from the four settings of one record."""
+    """Verdict of each output from the seven settings of one record."""
     k = load_calibration() if k is None else k
     limit_db = load_limit() if limit_db is None else limit_db
     table = readings(rows, k, trim)
-    seen = {key: reading.resolved for key, reading in table.items()}
-    pattern = tuple(seen[(output, enabled)]
-                    for output in OUTPUTS for enabled in (True, False))
+    pattern = tuple(table[key].resolved for key in SETTINGS.values())
+    unused = table[("abc", "")]
 
-    # (a enabled, a disabled, b enabled, b disabled) -> finding of both outputs
-    shared = {
-        (False, True, False, True): "crossed selection",
-        (True, False, False, True): "selection stuck on out_a",
-        (False, True, True, False): "selection stuck on out_b",
-    }
     verdicts = {}
     for output in OUTPUTS:
-        enabled, disabled = table[(output, True)], table[(output, False)]
+        enabled = table[(output, output)]
+        disabled = next(reading for (on, selected), reading in table.items()
+                        if selected == output and on != output)
         minimum = limit_step(enabled.k, limit_db=limit_db)
-        if pattern in shared:
-            finding = shared[pattern]
+        if pattern in SELECTION_FAULTS:
+            finding = SELECTION_FAULTS[pattern]
+        elif unused.resolved:
+            finding = "step at the unused code"
         elif not enabled.resolved and not disabled.resolved:
             finding = "dead output"
         elif disabled.resolved:
@@ -228,7 +282,8 @@ def load_record(path):
             raise MeasurementError(f"record {path.name} is not a list of settings")
         return rows
     if path.suffix == ".csv":
-        reader = csv.DictReader(text.splitlines())
+        # lines that begin with # carry the record's provenance
+        reader = csv.DictReader(line for line in text.splitlines() if not line.startswith("#"))
         if reader.fieldnames is None:
             raise MeasurementError(f"record {path.name} is empty")
         rows = list(reader)
@@ -257,7 +312,7 @@ def main(argv=None):
     parser = argparse.ArgumentParser(
         prog="python3 -m lna.tester",
         description="Judge the detector readings of one part.")
-    parser.add_argument("record", help="record of the four settings (.csv or .json)")
+    parser.add_argument("record", help="record of the seven settings (.csv or .json)")
     parser.add_argument("--guard-band", default=str(GUARD_BAND),
                         help="pass limit and its terms (default lna/guard_band.json)")
     parser.add_argument("--calibration", default=str(CALIBRATION),
@@ -265,7 +320,7 @@ def main(argv=None):
     options = parser.parse_args(argv)
     try:
         k = load_calibration(options.calibration)
-        trim = load_trim(options.calibration)
+        trim = load_references(options.calibration)
         limit = load_limit(options.guard_band)
         verdicts = judge(load_record(options.record), k, limit, trim)
     except (MeasurementError, OSError) as error:

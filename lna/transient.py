@@ -11,10 +11,13 @@ SETTLE = 60e-9
 FUNCTION_TONE = 700e6
 FUNCTION_PERIOD = 10e-9
 GLITCH = 2e-9
-SEQUENCE = ("dual", "a", "b", "dual")
-MODE_NAMES = {(True, True): "dual", (True, False): "a",
-              (False, True): "b", (False, False): "off"}
-ACTIVE = {"dual": ("a", "b"), "a": ("a",), "b": ("b",), "off": ()}
+PINS = ("a", "b", "c")
+# every output switched on and off once, c beside b on the shared second stage
+SEQUENCE = ("dual", "a", "b", "bc", "c", "ac", "abc")
+ACTIVE = {"dual": ("a", "b"), "a": ("a",), "b": ("b",), "c": ("c",), "ac": ("a", "c"),
+          "bc": ("b", "c"), "abc": ("a", "b", "c"), "off": ()}
+MODE_NAMES = {tuple(output in active for output in PINS): mode
+              for mode, active in ACTIVE.items()}
 # lowest reference current of a started lna_bias (18.6 ua at ss_cold); half of it means off
 IREF_MIN = 18e-6
 
@@ -81,36 +84,57 @@ def crossing(time, values, level):
     return float(time[index - 1] + fraction * (time[index] - time[index - 1]))
 
 
-def power_figures(folder):
-    plot = read_plot(Path(folder) / "power.raw", "tran")
+def supply_power(path):
+    """Mean supply power and current over the second half of a record."""
+    plot = read_plot(path, "tran")
     time = timebase(plot)
     start, stop = (time[0] + time[-1]) / 2, time[-1]
     power = mean_over(time, plot.real("v_vdd") * plot.real("i_vdd"), start, stop)
     current = mean_over(time, plot.real("i_vdd"), start, stop)
     if current <= 0:
-        raise MeasurementError(f"power.raw: supply current {current:.4g} A "
+        raise MeasurementError(f"{path.name}: supply current {current:.4g} A "
                                "is not positive into the circuit")
+    return power, current
+
+
+def power_figures(folder):
+    power, current = supply_power(Path(folder) / "power.raw")
     return {"dual_mw": power * 1e3, "idd_ma": current * 1e3}
 
 
-def segments(time, en_a, en_b, glitch=GLITCH):
-    """Constant mode intervals as (mode, start, stop)."""
-    vdd = max(en_a.max(), en_b.max())
+def power_c_figures(folder):
+    """Power of the pairs with output c and of all three outputs."""
+    result = {}
+    for mode in ("ac", "bc", "abc"):
+        power, current = supply_power(Path(folder) / f"power_{mode}.raw")
+        result[f"{mode}_mw"] = power * 1e3
+        result[f"idd_{mode}_ma"] = current * 1e3
+    result["pair_max_mw"] = max(result["ac_mw"], result["bc_mw"])
+    return {"pair_max_mw": result.pop("pair_max_mw"), **result}
+
+
+def segments(time, pins, glitch=GLITCH):
+    """Constant mode intervals as (mode, start, stop), from the enable pins by output."""
+    vdd = max(level.max() for level in pins.values())
     if vdd <= 0.5:
         raise MeasurementError(f"mode pins never rise (peak {vdd:.3g} V)")
-    high_a, high_b = en_a > vdd / 2, en_b > vdd / 2
-    changes = np.nonzero((np.diff(high_a) != 0) | (np.diff(high_b) != 0))[0]
+    high = {output: pins[output] > vdd / 2 for output in PINS}
+    moved = np.zeros(time.size - 1, dtype=bool)
+    for output in PINS:
+        moved |= np.diff(high[output]) != 0
+    changes = np.nonzero(moved)[0]
 
     edges = []
     for index in changes:
-        pin = en_a if high_a[index] != high_a[index + 1] else en_b
-        fraction = (vdd / 2 - pin[index]) / (pin[index + 1] - pin[index])
+        output = next(name for name in PINS if high[name][index] != high[name][index + 1])
+        level = pins[output]
+        fraction = (vdd / 2 - level[index]) / (level[index + 1] - level[index])
         edges.append(time[index] + fraction * (time[index + 1] - time[index]))
     bounds = [time[0], *edges, time[-1]]
-    states = [(high_a[0], high_b[0])]
-    states += [(high_a[index + 1], high_b[index + 1]) for index in changes]
+    states = [tuple(bool(high[output][0]) for output in PINS)]
+    states += [tuple(bool(high[output][index + 1]) for output in PINS) for index in changes]
 
-    # both pins move at a mode change a to b, and the few picoseconds
+    # two pins move at a mode change a to b, and the few picoseconds
     # between their crossings are a state of their own, so fold any state
     # shorter than the glitch time into the one that follows it
     result = []
@@ -128,15 +152,15 @@ def segments(time, en_a, en_b, glitch=GLITCH):
 def function_figures(folder, settle=SETTLE):
     plot = read_plot(Path(folder) / "function.raw", "tran")
     time = timebase(plot)
-    parts = segments(time, plot.real("en_a"), plot.real("en_b"))
+    parts = segments(time, {output: plot.real(f"en_{output}") for output in PINS})
     sequence = tuple(mode for mode, _, _ in parts)
     if sequence != SEQUENCE:
         raise MeasurementError(f"function.raw: mode sequence {sequence}, "
                                f"expected {SEQUENCE}")
 
     source = plot.real("vs")
-    outputs = {name: plot.real(f"out_{name}") for name in ("a", "b")}
-    result, gains, rejections = {}, [], []
+    outputs = {name: plot.real(f"out_{name}") for name in PINS}
+    result, gains, gains_c, rejections = {}, [], [], []
     for number, (mode, start, stop) in enumerate(parts, 1):
         periods = int(np.floor((stop - start - settle) / FUNCTION_PERIOD + 1e-9))
         if periods < 1:
@@ -153,12 +177,14 @@ def function_figures(folder, settle=SETTLE):
                  for name, values in outputs.items()}
         for name in ACTIVE[mode]:
             result[f"seg{number}_{mode}_{name}_db"] = level[name]
-            gains.append(level[name])
-        if mode in ("a", "b"):
-            off = "b" if mode == "a" else "a"
-            rejections.append(level[mode] - level[off])
-    return {"gain_min_db": min(gains),
-            "off_rejection_min_db": min(rejections), **result}
+            (gains_c if "c" in ACTIVE[mode] else gains).append(level[name])
+        if len(ACTIVE[mode]) == 1:
+            rejections += [level[mode] - level[off] for off in PINS if off != mode]
+    # a switched follower moves its pin through the output coupling mim
+    pins = np.concatenate(list(outputs.values()))
+    return {"gain_min_db": min(gains), "gain_c_min_db": min(gains_c),
+            "off_rejection_min_db": min(rejections),
+            "pin_min_v": float(pins.min()), "pin_max_v": float(pins.max()), **result}
 
 
 def bias_nodes(plot):

@@ -66,7 +66,7 @@ def intercept(amplitudes, resolution, pin):
     return float(min(lower, upper))
 
 
-def odd_spectra(folder, name):
+def odd_spectra(folder, name, outputs=OUTPUTS):
     """Spectra of the part of each node that is odd in the tones.
 
     The record with both tones inverted holds the even-order products and the
@@ -84,7 +84,7 @@ def odd_spectra(folder, name):
     start, stop = window(plots[0][0])
     count = window_points(stop - start)
     spectra = {}
-    for node in ("vs", *(f"out_{output}" for output in OUTPUTS)):
+    for node in ("vs", *(f"out_{output}" for output in outputs)):
         straight, inverted = (resample(time, plot.real(node), start, stop, count)
                               for time, plot in plots)
         if node == "vs":
@@ -96,12 +96,12 @@ def odd_spectra(folder, name):
     return spectra, 1.0 / (stop - start)
 
 
-def record_figures(folder, name):
+def record_figures(folder, name, outputs=OUTPUTS):
     """Tone level and the intercept of each output at one tone level."""
-    spectra, resolution = odd_spectra(folder, name)
+    spectra, resolution = odd_spectra(folder, name, outputs)
     pin = source_power(spectra["vs"], resolution)
     result = {}
-    for output in OUTPUTS:
+    for output in outputs:
         with np.errstate(divide="ignore", invalid="ignore"):
             result[output] = intercept(spectra[f"out_{output}"], resolution, pin)
     if not all(np.isfinite(value) for value in result.values()):
@@ -110,10 +110,10 @@ def record_figures(folder, name):
     return pin, result
 
 
-def figures(folder):
+def figures(folder, outputs=OUTPUTS):
     pins, intercepts = {}, {}
     for suffix, name in RECORDS.items():
-        pins[suffix], intercepts[suffix] = record_figures(folder, name)
+        pins[suffix], intercepts[suffix] = record_figures(folder, name, outputs)
 
     step = pins[""] - pins["_low"]
     if abs(step - LEVEL_STEP_DB) > LEVEL_STEP_TOLERANCE_DB:
@@ -122,13 +122,13 @@ def figures(folder):
                                f"{LEVEL_STEP_DB:.0f} dB apart")
 
     shifts = {output: abs(intercepts[""][output] - intercepts["_low"][output])
-              for output in OUTPUTS}
-    worst = max(OUTPUTS, key=lambda output: shifts[output])
+              for output in outputs}
+    worst = max(outputs, key=lambda output: shifts[output])
     if shifts[worst] > INTERCEPT_SHIFT_MAX_DB:
         levels = ", ".join(
             f"out_{output} {intercepts[''][output]:.2f} dBm at "
             f"{pins['']:.1f} dBm and {intercepts['_low'][output]:.2f} dBm at "
-            f"{pins['_low']:.1f} dBm" for output in OUTPUTS)
+            f"{pins['_low']:.1f} dBm" for output in outputs)
         raise MeasurementError(
             f"intercept of out_{worst} moves by {shifts[worst]:.2f} dB over "
             f"{step:.1f} dB of tone level, more than "
@@ -137,7 +137,7 @@ def figures(folder):
 
     result = {"iip3_min_dbm": min(intercepts[""].values())}
     for suffix in RECORDS:
-        for output in OUTPUTS:
+        for output in outputs:
             result[f"iip3_{output}{suffix}_dbm"] = intercepts[suffix][output]
     result["iip3_shift_max_db"] = shifts[worst]
     result["pin_dbm"] = pins[""]

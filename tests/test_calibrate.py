@@ -7,7 +7,7 @@ import pytest
 
 from conftest import ROOT
 from lna import MeasurementError, calibrate, detector
-from test_detector import OFF, K, write_folder
+from test_detector import OFF, K, write_folder, write_run
 
 SLOPE = -3.7
 INTERCEPT = np.log(1.6) + 3.7 * 0.53
@@ -145,6 +145,17 @@ def test_calibrate_command(tmp_path):
     assert reference == trim["reference_v"]
 
 
+def test_out_c_stays_out_of_the_calibration(tmp_path):
+    # k and the trim references come from out_a and out_b alone
+    typical = typical_run(tmp_path / "typical")
+    write_run(typical / "detector_c.raw", 16.5, k=1.3 * K, offset=0.4, output="c")
+    bench = trim_bench(tmp_path / "detector_trim")
+    record = calibrate.calibration(typical, bench, (9, 24), bench / "ss_cold")
+    assert record["k"] == pytest.approx(K, rel=1e-6)
+    assert [point["output"] for point in record["points"]] == ["a", "b"]
+    assert record["trim"]["reference_v"] == pytest.approx(OFF, abs=1e-12)
+
+
 @pytest.mark.parametrize("case", ["no trim runs", "no block run", "missing typical run",
                                   "missing sample", "bad range"])
 def test_calibrate_command_fails(tmp_path, case):
@@ -165,3 +176,29 @@ def test_calibrate_command_fails(tmp_path, case):
     run = run_calibrate(*arguments, "--output", output)
     assert run.returncode != 0 and not output.exists()
     assert run.stderr.startswith("lna.calibrate: ")
+
+
+def test_out_c_gives_only_its_tone_off_reference(tmp_path):
+    typical = typical_run(tmp_path / "typical")
+    folder_c = tmp_path / "typical_c"
+    folder_c.mkdir()
+    write_run(folder_c / "detector_c.raw", 16.5, k=1.3 * K, offset=0.4, output="c")
+    bench = trim_bench(tmp_path / "detector_trim")
+    record = calibrate.calibration(typical, bench, (9, 24), bench / "ss_cold",
+                                   typical_c=folder_c)
+    assert record["k"] == pytest.approx(K, rel=1e-6)
+    assert [point["output"] for point in record["points"]] == ["a", "b"]
+    references = record["trim"]["reference_v"]
+    assert set(references) == {"a", "b", "c"}
+    assert references["c"] == pytest.approx(detector.measure(folder_c / "detector_c.raw", "c")[3],
+                                            abs=1e-12)
+    assert {output: references[output] for output in ("a", "b")} == pytest.approx(OFF, abs=1e-12)
+
+
+def test_missing_run_of_out_c_fails(tmp_path):
+    typical = typical_run(tmp_path / "typical")
+    bench = trim_bench(tmp_path / "detector_trim")
+    run = run_calibrate(typical, "--trim-runs", bench, "--block-typical", bench / "ss_cold",
+                        "--detector-c", tmp_path / "nowhere", "--output", tmp_path / "made.json")
+    assert run.returncode == 1 and "detector_c.raw" in run.stderr
+    assert not (tmp_path / "made.json").exists()

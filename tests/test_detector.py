@@ -45,10 +45,11 @@ def write_run(path, gain_db, k=K, offset=0.35, output="a", tone_at=40e-9, moves=
     rise = moves * detector.step(10 ** (gain_db / 20) * 0.01, k)
     reading = offset + rise * (1 - np.exp(-np.clip(time - tone_at, 0, None) / 1.5e-9))
     reading = reading + 1e-3 * np.sin(2 * np.pi * 900e6 * time) * (time > tone_at)
-    outputs = {"a": selected, "b": selected}
-    outputs["b" if output == "a" else "a"] = 0.01 * selected
+    outputs = {name: 0.01 * selected for name in ("a", "b", "c")}
+    outputs[output] = selected
     write_raw(path, {"time": time, "vs": source, "out_a": outputs["a"],
-                     "out_b": outputs["b"], "det_out": reading, "tone": tone})
+                     "out_b": outputs["b"], "out_c": outputs["c"],
+                     "det_out": reading, "tone": tone})
 
 
 def write_folder(folder, gain_a=18.0, gain_b=17.0, k_a=K, k_b=K):
@@ -258,6 +259,57 @@ def test_tone_off_window_from_the_first_point(tmp_path):
     write_run(folder / "detector_a.raw", 18.0, tone_at=19.5e-9)
     with pytest.raises(MeasurementError, match="20 ns before the tone"):
         detector.figures(folder, write_calibration(tmp_path))
+
+
+def write_folder_c(folder, gain=16.5, k=K, moves=1.0):
+    write_run(folder / "detector_c.raw", gain, k, offset=0.33, output="c", moves=moves)
+    return folder
+
+
+def test_out_c_on_the_calibration_of_a_and_b(tmp_path):
+    result = detector.figures_c(write_folder_c(tmp_path), write_calibration(tmp_path))
+    assert list(result) == ["gain_error_db", "gain_error_high_db", "det_step_c_mv",
+                            "off_level_c_v", "gain_true_c_db", "gain_pred_c_db"]
+    assert result["gain_true_c_db"] == pytest.approx(16.5, abs=1e-4)
+    assert result["off_level_c_v"] == pytest.approx(0.33, abs=1e-12)
+    assert result["gain_error_db"] < 1e-3
+    expected_step = detector.step(10 ** (16.5 / 20) * 0.01, K) * 1e3
+    assert result["det_step_c_mv"] == pytest.approx(expected_step, rel=1e-5)
+
+
+def test_out_c_error_keeps_its_sign(tmp_path):
+    folder = write_folder_c(tmp_path, k=1.25 * K)
+    result = detector.figures_c(folder, write_calibration(tmp_path))
+    assert result["gain_error_db"] == pytest.approx(20 * np.log10(1.25), abs=0.02)
+    assert result["gain_error_high_db"] == pytest.approx(-result["gain_error_db"], abs=1e-12)
+
+
+def test_out_c_needs_no_trim(tmp_path):
+    # the calibration has neither a trim nor a reference for out_c
+    path = tmp_path / "calibration.json"
+    path.write_text(json.dumps({"k": K}))
+    result = detector.figures_c(write_folder_c(tmp_path), path)
+    assert result["gain_error_db"] < 1e-3
+    with pytest.raises(MeasurementError, match="trim"):
+        detector.figures(write_folder(tmp_path), path)
+
+
+def test_out_c_that_does_not_move_predicts_far_too_low(tmp_path):
+    folder = write_folder_c(tmp_path, moves=0.0)
+    result = detector.figures_c(folder, write_calibration(tmp_path))
+    assert result["gain_pred_c_db"] < result["gain_true_c_db"] - 10
+
+
+def test_out_c_reads_its_own_run_and_output(tmp_path):
+    folder = write_folder(tmp_path)
+    with pytest.raises((MeasurementError, OSError)):
+        detector.figures_c(folder, write_calibration(tmp_path))
+
+    # a run with the tone on out_b gives out_c only a 40 dB weaker copy
+    write_run(folder / "detector_c.raw", 16.5, output="b")
+    result = detector.figures_c(folder, write_calibration(tmp_path))
+    assert result["gain_true_c_db"] == pytest.approx(16.5 - 40, abs=1e-3)
+    assert result["gain_error_db"] == pytest.approx(40, abs=1e-3)
 
 
 def test_cli_fails_without_input(tmp_path):

@@ -372,3 +372,25 @@ def test_second_largest_error_needs_samples(error, passes):
     else:
         with pytest.raises(MeasurementError, match="ff_1v8.*among the two largest"):
             guard_band.detector_term(nominal, sampled, corners, 3)
+
+
+def lower_output_c(name, text):
+    """Every gain_c value 0.2 dB below the gain row of the same run."""
+    if name != "ac.csv":
+        return text
+    lines = [line for line in text.splitlines() if not line.startswith("gain_c,")]
+    lowered = []
+    for line in lines:
+        if line.startswith("gain,"):
+            fields = line.split(",")
+            fields[0], fields[2] = "gain_c", f"{float(fields[2]) - 0.2:.4g}"
+            lowered.append(",".join(fields))
+    return "\n".join(lines + lowered) + "\n"
+
+
+def test_modes_with_output_c_set_the_band_minimum(tmp_path):
+    result, per_corner, _, _, _ = run(copy_case(tmp_path, lower_output_c))
+    found = terms(result["terms"])
+    assert found["offset to the band and mode minimum"] == pytest.approx(1.0, abs=1e-9)
+    assert found["drop to the worst supply and temperature"] == pytest.approx(1.1, abs=1e-9)
+    assert per_corner["ss_1v8"]["offset"] == pytest.approx(0.7, abs=1e-9)

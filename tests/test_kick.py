@@ -40,6 +40,10 @@ def write_kick(folder, mode, decay, stop=STOP, current=CURRENT, **vectors):
 
 
 def write_modes(folder, decays):
+    # modes left out of decays ring like the dual mode
+    for mode in kick.MODES:
+        if mode not in decays:
+            decays = {**decays, mode: decays["dual"]}
     for mode, decay in decays.items():
         write_kick(folder, mode, decay)
     return folder
@@ -56,7 +60,7 @@ def test_damped_sine_gives_its_decay(tmp_path):
     assert result["kick_decay_max"] == result["kick_decay_b"]
 
 
-@pytest.mark.parametrize("worst", ["dual", "b"])
+@pytest.mark.parametrize("worst", ["dual", "b", "bc", "abc"])
 def test_worst_mode_either_order(tmp_path, worst):
     decays = {"dual": 4e-9, "a": 4e-9, "b": 4e-9}
     decays[worst] = 10e-9
@@ -79,9 +83,11 @@ def test_ringing_that_does_not_fall_fails(tmp_path, decay):
         kick.figures(tmp_path)
 
 
-def test_missing_mode_fails(tmp_path):
+@pytest.mark.parametrize("mode", ["a", "c", "abc"])
+def test_missing_mode_fails(tmp_path, mode):
     write_modes(tmp_path, {"dual": 4e-9, "b": 4e-9})
-    with pytest.raises(MeasurementError, match="kick_a.raw is missing"):
+    (tmp_path / f"kick_{mode}.raw").unlink()
+    with pytest.raises(MeasurementError, match=f"kick_{mode}.raw is missing"):
         kick.figures(tmp_path)
 
 

@@ -9,12 +9,12 @@ import pytest
 ROOT = Path(__file__).resolve().parents[1]
 NETLIST = ROOT / "build" / "ctrl" / "lna_ctrl.spice"
 PORT_LINE = (
-    ".subckt lna_ctrl en_a en_b test_en det_sel "
-    "off_a off_b det_on det_on_b sel_a sel_b vdd vss"
+    ".subckt lna_ctrl en_a en_b en_c test_en det_sel0 det_sel1 "
+    "off_a off_b off_c det_on det_on_b sel_a sel_b sel_c vdd vss"
 )
 
-INPUTS = ["en_a", "en_b", "test_en", "det_sel"]
-OUTPUTS = ["off_a", "off_b", "det_on", "det_on_b", "sel_a", "sel_b"]
+INPUTS = ["en_a", "en_b", "en_c", "test_en", "det_sel0", "det_sel1"]
+OUTPUTS = ["off_a", "off_b", "off_c", "det_on", "det_on_b", "sel_a", "sel_b", "sel_c"]
 
 VDD = 1.8
 HOLD = 5e-9
@@ -23,14 +23,17 @@ LOAD = "20f"
 MARGIN = 0.1 * VDD
 
 
-def truth_table(en_a, en_b, test_en, det_sel):
+def truth_table(en_a, en_b, en_c, test_en, det_sel0, det_sel1):
+    code = 2 * det_sel1 + det_sel0
     return {
         "off_a": 1 - en_a,
         "off_b": 1 - en_b,
+        "off_c": 1 - en_c,
         "det_on": test_en,
         "det_on_b": 1 - test_en,
-        "sel_a": test_en & (1 - det_sel),
-        "sel_b": test_en & det_sel,
+        "sel_a": test_en & (code == 0),
+        "sel_b": test_en & (code == 1),
+        "sel_c": test_en & (code == 2),
     }
 
 
@@ -117,7 +120,9 @@ def test_truth_table_on_kit_cells(tmp_path):
     models, cells = kit_files()
     netlist = build_netlist()
 
-    vectors = [tuple((code >> (3 - bit)) & 1 for bit in range(4)) for code in range(16)]
+    width = len(INPUTS)
+    vectors = [tuple((code >> (width - 1 - bit)) & 1 for bit in range(width))
+               for code in range(2 ** width)]
     deck = write_deck(tmp_path, models, cells, netlist, vectors)
 
     run = subprocess.run(

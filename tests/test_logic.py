@@ -8,7 +8,7 @@ sys.path.insert(0, str(ROOT / "benches" / "logic"))
 import logic_bench  # noqa: E402
 from logic_bench import LogicBenchError, parse_log  # noqa: E402
 
-CLEAN = """mismatch: sel_a = 1, expected 0, for en_a en_b test_en det_sel = 0011
+CLEAN = """mismatch: sel_a = 1, expected 0, for en_a en_b en_c test_en det_sel1 det_sel0 = 000101
 failures = 3
 reset_unknowns = 2
 end of logic test
@@ -52,11 +52,12 @@ def test_clean_netlist_has_no_failure(tmp_path):
 
 
 def test_broken_decoder_is_counted(tmp_path):
-    # off_a is wrong in 16 vectors after reset and in 32 of the two sweeps,
-    # sel_b floats in 16 vectors after reset and in 32 of the sweeps
+    # off_a is wrong in all 64 vectors after reset and in 128 of the two sweeps,
+    # sel_b floats in 64 vectors after reset and in 128 of the sweeps, and sel_c
+    # is wrongly high at code 11 in test mode, 8 vectors after reset and 16 in the sweeps
     sources = logic_bench.TESTBENCH + [CASES / "lna_ctrl_broken.sv"]
     counts = logic_bench.simulate("rtl", sources, [], tmp_path)
-    assert counts == {"failures": 16 + 32 + 32, "reset_unknowns": 16}
+    assert counts == {"failures": 64 + 128 + 128 + 8 + 16, "reset_unknowns": 64}
 
 
 def test_compile_error_fails(tmp_path):

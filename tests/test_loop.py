@@ -6,7 +6,7 @@ from scipy.optimize import brentq
 
 from conftest import printed_figures, run_ngspice, run_post, write_raw
 from lna import MeasurementError
-from lna import loop
+from lna import kick, loop
 from lna.raw import read_plot
 from test_kick import write_modes
 
@@ -227,13 +227,13 @@ def test_cli(runs, tmp_path):
     assert run.returncode == 0, run.stderr
     figures = printed_figures(run.stdout)
     assert set(figures) == {"pm_min_deg", "pm_rf1_dual_src_deg", "kick_decay_max",
-                            "kick_decay_dual", "kick_decay_a", "kick_decay_b"}
+                            *(f"kick_decay_{mode}" for mode in kick.MODES)}
     assert figures["kick_decay_max"] == pytest.approx(np.exp(-2), rel=2e-3)
 
     (tmp_path / "kick_b.raw").unlink()
     run = run_post("stability", tmp_path)
     assert run.returncode != 0 and printed_figures(run.stdout) == {}
-    write_modes(tmp_path, {"b": 4e-9})
+    write_modes(tmp_path, {"dual": 4e-9})
     (tmp_path / "rf1_dual_src_i.raw").unlink()
     run = run_post("stability", tmp_path)
     assert run.returncode != 0 and printed_figures(run.stdout) == {}

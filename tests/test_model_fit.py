@@ -12,9 +12,10 @@ KNOWN = {"gain1": 12.0, "low_corner": 40e6, "low_q": 0.8, "pole1": 1.3e9,
 def card(**changes):
     parameters = {"rin": 55.0, "cin": 1.2e-12, "gain1": 12.0, "fcorner": 40e6,
                   "corner_q": 0.8, "fp1": 1.3e9, "dual_db": -0.15, "dual_f": 1.2e9,
-                  "dual_q": 0.6, "c3_a": -0.8, "c3_b": -0.8, "gain_a": 0.9,
-                  "gain_b": 0.9, "fz_a": 5e9, "fz_b": 5e9, "fp2_a": 2.5e9,
-                  "fp2_b": 2.5e9}
+                  "dual_q": 0.6, "c3_a": -0.8, "c3_b": -0.8, "c3_c": -0.8,
+                  "gain_a": 0.9, "gain_b": 0.9, "gain_c": 0.9, "fz_a": 5e9, "fz_b": 5e9,
+                  "fz_c": 5e9, "fp2_a": 2.5e9, "fp2_b": 2.5e9, "fp2_c": 2.5e9,
+                  "shared_db": -0.1, "shared_fz": 1.2e9, "shared_fp": 1.3e9}
     parameters.update(changes)
     return parameters
 
@@ -52,10 +53,63 @@ def test_model_gain_follows_its_parts():
     parameters = card()
     _, _, output = known_network()
     # same network, rf_in from the same input match
-    assert np.allclose(model_fit.model_gain(parameters, FREQUENCY, "a", False), output)
-    ratio = (model_fit.model_gain(parameters, 1.2e9, "b", True)
-             / model_fit.model_gain(parameters, 1.2e9, "b", False))
+    for name in "abc":
+        assert np.allclose(model_fit.model_gain(parameters, FREQUENCY, name, name), output)
+    ratio = (model_fit.model_gain(parameters, 1.2e9, "b", "ab")
+             / model_fit.model_gain(parameters, 1.2e9, "b", "b"))
     assert 20 * np.log10(abs(ratio)) == pytest.approx(-0.15, abs=1e-9)
+
+
+def level_db(parameters, frequency, output, mode, reference):
+    return 20 * np.log10(abs(model_fit.model_gain(parameters, frequency, output, mode)
+                             / model_fit.model_gain(parameters, frequency, output, reference)))
+
+
+def test_every_follower_beyond_the_first_adds_the_dip():
+    parameters = card(shared_db=0.0, shared_fz=1e9, shared_fp=1e9)
+    for mode in ("ab", "ac", "bc"):
+        assert level_db(parameters, 1.2e9, mode[0], mode, mode[0]) == \
+            pytest.approx(-0.15, abs=1e-9)
+    # two dips of a tenth of a dB or so add up in dB within a few thousandths
+    assert level_db(parameters, 1.2e9, "a", "abc", "a") == pytest.approx(-0.30, abs=0.005)
+
+
+def test_shared_second_stage_moves_only_b_and_c():
+    parameters = card(dual_db=0.0)
+    # the shelf: its level at low frequency, level times pole over zero at high
+    assert level_db(parameters, 1e6, "b", "bc", "b") == pytest.approx(-0.1, abs=1e-4)
+    high = -0.1 + 20 * np.log10(1.3 / 1.2)
+    assert level_db(parameters, 1e12, "c", "bc", "c") == pytest.approx(high, abs=1e-3)
+    assert level_db(parameters, 0.7e9, "b", "abc", "b") == \
+        pytest.approx(level_db(parameters, 0.7e9, "b", "bc", "b"), abs=1e-12)
+    for mode in ("ab", "ac", "abc"):
+        assert level_db(parameters, 0.7e9, "a", mode, "a") == pytest.approx(0.0, abs=1e-12)
+    assert level_db(parameters, 0.7e9, "b", "ab", "b") == pytest.approx(0.0, abs=1e-12)
+
+
+@pytest.mark.parametrize("output, mode", [("c", "ab"), ("a", ""), ("a", "ad")])
+def test_gain_of_an_output_that_is_off_fails(output, mode):
+    with pytest.raises(MeasurementError):
+        model_fit.model_gain(card(), 0.7e9, output, mode)
+
+
+def test_path_behind_a_held_front_end_is_recovered():
+    transfer, out1, _ = known_network()
+    output = out1 * 0.85 * model_fit.output_shape(FREQUENCY, 7e9, 2.0e9)
+    fitted = model_fit.fit_behind(FREQUENCY, output, out1)
+    assert fitted["gain"] == pytest.approx(0.85, rel=0.01)
+    assert fitted["zero"] == pytest.approx(7e9, rel=0.05)
+    assert fitted["pole"] == pytest.approx(2.0e9, rel=0.02)
+    assert fitted["residual_db"] < 0.01 and fitted["band_residual_db"] < 0.01
+
+
+def test_shared_shelf_is_recovered():
+    ratio = model_fit.shared_shape(FREQUENCY, -0.12, 1.6e9, 1.8e9)
+    fitted = model_fit.fit_shared(FREQUENCY, ratio)
+    assert fitted["level_db"] == pytest.approx(-0.12, abs=0.005)
+    # a shallow shelf fixes the ratio of pole to zero far better than either
+    assert fitted["pole"] / fitted["zero"] == pytest.approx(1.8 / 1.6, rel=0.01)
+    assert fitted["residual_db"] < 0.01
 
 
 def test_dual_dip_is_recovered():
@@ -167,6 +221,10 @@ def test_garbled_response_fails(response):
         model_fit.fit_gain(FREQUENCY, response, np.ones(121), transfer)
     with pytest.raises(MeasurementError):
         model_fit.fit_dual(FREQUENCY, response)
+    with pytest.raises(MeasurementError):
+        model_fit.fit_behind(FREQUENCY, response, transfer)
+    with pytest.raises(MeasurementError):
+        model_fit.fit_shared(FREQUENCY, response)
 
 
 def test_response_short_of_the_band_fails():

@@ -9,9 +9,17 @@ from lna import post
 
 
 def test_every_bench_is_served():
-    assert set(post.BENCHES) == {"ac", "noise", "twotone", "power", "function",
-                                 "detector", "stability", "startup", "mode_current",
-                                 "detector_block", "detector_trim"}
+    assert set(post.BENCHES) == {"ac", "noise", "noise_c", "twotone", "twotone_bc",
+                                 "twotone_ac", "power", "power_c", "function",
+                                 "detector", "detector_c", "stability", "startup",
+                                 "mode_current", "detector_block", "detector_trim"}
+
+
+def test_every_post_of_the_configuration_is_served():
+    configuration = (ROOT / "signoff" / "lna.toml").read_text()
+    named = {line.split("lna.post", 1)[1].strip().strip('"')
+             for line in configuration.splitlines() if "-m lna.post " in line}
+    assert named and named <= set(post.BENCHES)
 
 
 def test_run_folder_is_required():

@@ -30,10 +30,20 @@ def corner(gain, pole, zero=None):
     return brentq(lambda f: magnitude(f) - target, peak_at, 1e10, xtol=1)
 
 
+OFF = (0.05, 2.0e9, None)
 DEFAULT = {
-    "dual": {"a": (10.0, 2.0e9, None), "b": (9.0, 2.5e9, 0.3e9), "match": (60, 0.5e-12)},
-    "a": {"a": (11.0, 1.8e9, None), "b": (0.05, 2.0e9, None), "match": (55, 0.4e-12)},
-    "b": {"a": (0.1, 2.0e9, None), "b": (10.5, 3.0e9, None), "match": (45, 0.3e-12)},
+    "dual": {"a": (10.0, 2.0e9, None), "b": (9.0, 2.5e9, 0.3e9), "c": OFF,
+             "match": (60, 0.5e-12)},
+    "a": {"a": (11.0, 1.8e9, None), "b": OFF, "c": OFF, "match": (55, 0.4e-12)},
+    "b": {"a": (0.1, 2.0e9, None), "b": (10.5, 3.0e9, None), "c": OFF,
+          "match": (45, 0.3e-12)},
+    "c": {"a": OFF, "b": OFF, "c": (10.4, 3.0e9, None), "match": (45, 0.3e-12)},
+    "ac": {"a": (10.0, 2.0e9, None), "b": OFF, "c": (9.5, 2.5e9, None),
+           "match": (60, 0.5e-12)},
+    "bc": {"a": OFF, "b": (9.2, 2.5e9, None), "c": (9.1, 2.5e9, None),
+           "match": (60, 0.5e-12)},
+    "abc": {"a": (9.6, 2.0e9, None), "b": (8.9, 2.5e9, None), "c": (8.8, 2.5e9, None),
+            "match": (70, 0.6e-12)},
 }
 
 
@@ -42,8 +52,10 @@ def write_mode(path, setting, frequency=FREQUENCY):
     out1 = rf_in * 7.0 * np.exp(-1j * frequency / 5e9)
     out_a = response(frequency, *setting["a"]) / 2
     out_b = response(frequency, *setting["b"]) / 2
+    out_c = response(frequency, *setting["c"]) / 2
     write_raw(path, {"frequency": frequency, "v(rf_in)": rf_in,
-                     "v(out_a)": out_a, "v(out_b)": out_b, "v(out1)": out1,
+                     "v(out_a)": out_a, "v(out_b)": out_b, "v(out_c)": out_c,
+                     "v(out1)": out1,
                      "v(out2a)": out1 * 1.8, "v(out2b)": out1 * 1.6},
               plotname="AC Analysis")
 
@@ -74,7 +86,8 @@ def test_one_pole_network(tmp_path):
     for mode, setting in DEFAULT.items():
         assert result[f"s11_{mode}_db"] == pytest.approx(
             expected_s11(*setting["match"]), abs=1e-3)
-    assert result["s11_max_db"] == max(result[f"s11_{mode}_db"] for mode in DEFAULT)
+    assert result["s11_max_db"] == max(result[f"s11_{mode}_db"] for mode in rf.MODES)
+    assert result["s11_c_max_db"] == max(result[f"s11_{mode}_db"] for mode in rf.MODES_C)
     assert result["isolation_a_db"] == pytest.approx(
         20 * np.log10(abs(response(1e9, 11, 1.8e9) / response(1e9, 0.05, 2e9))),
         abs=1e-4)
@@ -153,9 +166,33 @@ def test_worst_isolation_either_mode(tmp_path, order):
     assert result["isolation_min_db"] < result[f"isolation_{good}_db"] - 10
 
 
+def test_off_follower_on_the_shared_node_sets_the_locked_isolation(tmp_path):
+    settings = {mode: dict(setting) for mode, setting in DEFAULT.items()}
+    settings["b"]["c"] = (0.3, 2.0e9, None)
+    result = rf.figures(write_folder(tmp_path, settings))
+    assert result["isolation_min_db"] == result["isolation_b_db"]
+    assert result["isolation_b_db"] == pytest.approx(
+        20 * np.log10(abs(response(1e9, 10.5, 3.0e9) / response(1e9, 0.3, 2.0e9))), abs=1e-3)
+
+
+def test_modes_with_c_stay_out_of_the_locked_figures(tmp_path):
+    settings = {mode: dict(setting) for mode, setting in DEFAULT.items()}
+    settings["abc"]["c"] = (5.0, 2.5e9, None)
+    settings["bc"]["match"] = (120, 0.8e-12)
+    settings["ac"]["b"] = (2.0, 2.0e9, None)
+    clean = rf.figures(write_folder(tmp_path / "clean"))
+    result = rf.figures(write_folder(tmp_path / "worse", settings))
+    for name in ("gain_min_db", "s11_max_db", "isolation_min_db", "f3db_min_ghz"):
+        assert result[name] == clean[name]
+    assert result["gain_c_min_db"] == result["gain_abc_c_db"]
+    assert result["s11_c_max_db"] == result["s11_bc_db"]
+    assert result["isolation_c_min_db"] == result["isolation_ac_db"]
+    assert result["isolation_ac_db"] < clean["isolation_ac_db"] - 20
+
+
 def test_swapped_mode_files(tmp_path):
     straight = rf.figures(write_folder(tmp_path / "straight"))
-    swapped = {"dual": DEFAULT["dual"], "a": DEFAULT["b"], "b": DEFAULT["a"]}
+    swapped = {**DEFAULT, "a": DEFAULT["b"], "b": DEFAULT["a"]}
     crossed = rf.figures(write_folder(tmp_path / "crossed", swapped))
     assert straight["isolation_min_db"] > 20
     assert crossed["isolation_min_db"] < -20
@@ -186,7 +223,12 @@ def test_cli_prints_every_figure(tmp_path):
                 "s11_dual_db", "s11_a_db", "s11_b_db", "f3db_dual_a_ghz",
                 "f3db_dual_b_ghz", "f3db_a_ghz", "f3db_b_ghz", "stage1_gain",
                 "stage2a_gain", "stage2b_gain", "buffera_gain", "bufferb_gain",
-                "gain_900_single_db", "gain_900_a_db", "gain_900_b_db", "gain_offset_db"}
+                "gain_900_single_db", "gain_900_a_db", "gain_900_b_db", "gain_offset_db",
+                "gain_c_min_db", "s11_c_max_db", "isolation_c_min_db", "f3db_c_min_ghz",
+                "gain_c_db", "gain_ac_a_db", "gain_ac_c_db", "gain_bc_b_db", "gain_bc_c_db",
+                "gain_abc_a_db", "gain_abc_b_db", "gain_abc_c_db", "s11_abc_db",
+                "isolation_c_db", "isolation_ac_db", "isolation_bc_db", "gain_900_c_db",
+                "gain_900_c_offset_db", "gain_900_all_db", "gain_all_min_db"}
     assert expected <= set(figures)
 
 

@@ -8,37 +8,57 @@ import tomllib
 import pytest
 
 from conftest import CASES, ROOT
-from lna import MeasurementError, detector, tester
+from lna import MeasurementError, detector, tester, tester_record
 
 K = detector.load_calibration()
 REST = 0.5243
+# det_out with no follower biased, the hold node pulled to vss by its sink
+LOW = 0.0
 FULL = detector.step(0.085, K)
 SLOPE = -4.0
 # a trim whose reference is the tone-off level of the rows below, so k stays K
-TRIM = (SLOPE, {"a": REST, "b": REST})
+TRIM = (SLOPE, {"a": REST, "b": REST, "c": REST})
 
-# setting keys of a record: (en_a, en_b, det_sel)
-A_ON, B_OFF, B_ON, A_OFF = (1, 0, 0), (1, 0, 1), (0, 1, 1), (0, 1, 0)
+# setting keys of a record: (en_a, en_b, en_c, det_sel1, det_sel0)
+A_ON, B_ON, C_ON = (1, 0, 0, 0, 0), (0, 1, 0, 0, 1), (0, 0, 1, 1, 0)
+# each code read with its own output disabled and the two others enabled
+A_OFF, B_OFF, C_OFF = (0, 1, 1, 0, 0), (1, 0, 1, 0, 1), (1, 1, 0, 1, 0)
+UNUSED = (1, 1, 1, 1, 1)
+SETTINGS = (A_ON, B_ON, C_ON, B_OFF, C_OFF, A_OFF, UNUSED)
+HEALTHY = {(0, 0): "a", (0, 1): "b", (1, 0): "c", (1, 1): ""}
 
 
 def row(setting, rise, rest=REST, tone_dbm=-30.0):
-    en_a, en_b, det_sel = setting
-    return {"en_a": str(en_a), "en_b": str(en_b), "det_sel": str(det_sel),
-            "tone_dbm": str(tone_dbm), "tone_off_v": f"{rest:.4f}",
+    values = dict(zip(tester.PINS, map(str, setting)))
+    return {**values, "tone_dbm": str(tone_dbm), "tone_off_v": f"{rest:.4f}",
             "tone_on_v": f"{rest + rise:.4f}"}
 
 
-def record(steps):
-    return [row(setting, rise) for setting, rise in steps.items()]
+def part(selection=HEALTHY, dead="", left_on=""):
+    """Record of a part whose codes bias the followers of selection.
 
-
-def healthy(a=FULL, b=FULL):
-    return {A_ON: a, B_OFF: 0.0, B_ON: b, A_OFF: 0.0}
+    dead outputs carry no tone, and left_on outputs keep theirs while
+    disabled. Every live output gives the full step.
+    """
+    rows = []
+    for setting in SETTINGS:
+        enabled = {output for output, pin in zip("abc", setting) if pin}
+        biased = selection[setting[3:]]
+        live = [output for output in biased if output not in dead
+                and (output in enabled or output in left_on)]
+        rows.append(row(setting, FULL if live else 0.0, REST if biased else LOW))
+    return rows
 
 
 def findings(rows, k=K, trim=TRIM):
     return {output: verdict.finding
             for output, verdict in tester.judge(rows, k, trim=trim).items()}
+
+
+def crossed(first, second):
+    swap = {first: second, second: first}
+    return {code: "".join(swap.get(name, name) for name in outputs)
+            for code, outputs in HEALTHY.items()}
 
 
 def test_source_amplitude():
@@ -86,8 +106,10 @@ def test_limits():
 
 
 def at_step(rise):
-    rows = [{**row(key, 0.0), "tone_on_v": f"{REST + rise:.9f}"} for key in (A_ON, B_ON)]
-    return rows + [row(B_OFF, 0.0), row(A_OFF, 0.0)]
+    rows = part()
+    for entry in rows[:3]:
+        entry["tone_on_v"] = f"{REST + rise:.9f}"
+    return rows
 
 
 def test_reading_either_side_of_the_limit():
@@ -98,7 +120,7 @@ def test_reading_either_side_of_the_limit():
     below = at_limit + detector.RESOLUTION - 0.01e-3
     assert set(findings(at_step(above)).values()) == {"pass"}
     assert set(findings(at_step(below)).values()) == {"gain below limit"}
-    assert tester.judge(at_step(below), K, limit - 0.1, TRIM)["a"].passed
+    assert tester.judge(at_step(below), K, limit - 0.1, TRIM)["c"].passed
 
 
 def test_former_limit_no_longer_passes():
@@ -137,66 +159,134 @@ def test_unreadable_guard_band_fails(tmp_path, text, message):
 
 
 def test_healthy_part_passes():
-    verdicts = tester.judge(record(healthy()), K, trim=TRIM)
-    assert [verdict.finding for verdict in verdicts.values()] == ["pass", "pass"]
+    verdicts = tester.judge(part(), K, trim=TRIM)
+    assert [verdict.finding for verdict in verdicts.values()] == ["pass"] * 3
     assert all(verdict.passed for verdict in verdicts.values())
-    assert verdicts["a"].enabled.gain_db == pytest.approx(
+    assert verdicts["c"].enabled.gain_db == pytest.approx(
         20 * math.log10(2 * 0.085 / 0.02), abs=0.02)
+    assert not any(verdict.disabled.resolved for verdict in verdicts.values())
 
 
-@pytest.mark.parametrize("low", ["a", "b"])
+@pytest.mark.parametrize("low", ["a", "b", "c"])
 def test_gain_limit_per_output(low):
     minimum = tester.limit_step(K)
-    steps = {"a": minimum + 1e-6, "b": minimum + 1e-6}
+    steps = {output: minimum + 1e-6 for output in "abc"}
     steps[low] = minimum - 1e-6
-    rows = [{**row(key, 0.0), "tone_on_v": f"{REST + steps[output]:.9f}"}
-            for key, output in ((A_ON, "a"), (B_ON, "b"))]
-    rows += [row(B_OFF, 0.0), row(A_OFF, 0.0)]
-    result = findings(rows)
-    high = "b" if low == "a" else "a"
-    assert result == {low: "gain below limit", high: "pass"}
+    rows = part()
+    for entry, output in zip(rows, "abc"):
+        entry["tone_on_v"] = f"{REST + steps[output]:.9f}"
+    expected = {output: "pass" for output in "abc"} | {low: "gain below limit"}
+    assert findings(rows) == expected
 
 
-def test_crossed_selection():
-    steps = {A_ON: 0.0, B_OFF: FULL, B_ON: 0.0, A_OFF: FULL}
-    assert findings(record(steps)) == {"a": "crossed selection",
-                                       "b": "crossed selection"}
+def stuck(name, value):
+    bit = {"det_sel1": 0, "det_sel0": 1}[name]
+    return {code: HEALTHY[code[:bit] + (value,) + code[bit + 1:]] for code in HEALTHY}
 
 
-@pytest.mark.parametrize("stuck", ["a", "b"])
-def test_stuck_selection(stuck):
-    steps = ({A_ON: FULL, B_OFF: FULL, B_ON: 0.0, A_OFF: 0.0} if stuck == "a"
-             else {A_ON: 0.0, B_OFF: 0.0, B_ON: FULL, A_OFF: FULL})
-    verdicts = tester.judge(record(steps), K, trim=TRIM)
-    assert {verdict.finding for verdict in verdicts.values()} == \
-        {f"selection stuck on out_{stuck}"}
+@pytest.mark.parametrize("selection, finding", [
+    (crossed("b", "c"), "selection of out_b and out_c crossed"),
+    (crossed("a", "b"), "selection of out_a and out_b crossed"),
+    (crossed("a", "c"), "selection of out_a and out_c crossed"),
+    (stuck("det_sel0", 0), "det_sel0 stuck at 0"),
+    (stuck("det_sel0", 1), "det_sel0 stuck at 1"),
+    (stuck("det_sel1", 0), "det_sel1 stuck at 0"),
+    (stuck("det_sel1", 1), "det_sel1 stuck at 1"),
+])
+def test_selection_fault(selection, finding):
+    verdicts = tester.judge(part(selection), K, trim=TRIM)
+    assert {verdict.finding for verdict in verdicts.values()} == {finding}
     assert not any(verdict.passed for verdict in verdicts.values())
 
 
-@pytest.mark.parametrize("dead", ["a", "b"])
+def test_crossed_selection_of_b_and_c_reads_like_this():
+    # out_b's code reads out_c and the other way round, so b and c show no
+    # step when selected alone, and both codes show a step with the others enabled
+    rows = {tuple(int(entry[name]) for name in tester.PINS): entry
+            for entry in part(crossed("b", "c"))}
+    rises = {setting: float(rows[setting]["tone_on_v"]) - float(rows[setting]["tone_off_v"])
+             for setting in SETTINGS}
+    assert [setting for setting, rise in rises.items() if rise > 0] == [A_ON, B_OFF, C_OFF]
+
+
+@pytest.mark.parametrize("biased", ["b", "c", "bc", "ab", "abc"])
+def test_step_at_the_unused_code(biased):
+    # an OR in the decoder that biases followers at code 11
+    selection = HEALTHY | {(1, 1): biased}
+    assert set(findings(part(selection)).values()) == {"step at the unused code"}
+
+
+def test_unused_code_reads_low_with_every_output_enabled():
+    rows = part()
+    assert rows[-1]["tone_off_v"] == rows[-1]["tone_on_v"] == f"{LOW:.4f}"
+    assert set(findings(rows).values()) == {"pass"}
+
+
+@pytest.mark.parametrize("dead", ["a", "b", "c"])
 def test_dead_output(dead):
-    steps = healthy(**{dead: 0.0})
-    live = "b" if dead == "a" else "a"
-    assert findings(record(steps)) == {dead: "dead output", live: "pass"}
+    expected = {output: "pass" for output in "abc"} | {dead: "dead output"}
+    assert findings(part(dead=dead)) == expected
 
 
-def test_output_left_on_while_disabled():
-    steps = healthy()
-    steps[B_OFF] = FULL
-    assert findings(record(steps)) == {"a": "pass", "b": "step while disabled"}
+def test_two_dead_outputs_are_not_a_stuck_select_bit():
+    # with each code read beside the two other outputs, det_sel0 stuck at 1
+    # shows a step at out_a's code, which two dead outputs cannot give
+    assert findings(part(dead="ac")) == {"a": "dead output", "b": "pass", "c": "dead output"}
+    assert set(findings(part(stuck("det_sel0", 1))).values()) == {"det_sel0 stuck at 1"}
+
+
+@pytest.mark.parametrize("code, extra", [((0, 0), "b"), ((0, 0), "c"), ((0, 1), "a"),
+                                          ((0, 1), "c"), ((1, 0), "a"), ((1, 0), "b")])
+def test_code_that_biases_two_followers_fails(code, extra):
+    # a stuck-at-1 inside a decode gate: the code biases its own follower and one more
+    selection = HEALTHY | {code: HEALTHY[code] + extra}
+    result = findings(part(selection))
+    assert result[HEALTHY[code]] == "step while disabled"
+    assert result[extra] == "pass"
+
+
+@pytest.mark.parametrize("left_on", ["a", "b", "c"])
+def test_output_left_on_while_disabled(left_on):
+    expected = {output: "pass" for output in "abc"} | {left_on: "step while disabled"}
+    assert findings(part(left_on=left_on)) == expected
+
+
+def test_step_only_while_disabled():
+    # a reversed rotation of the codes reads every output only while disabled
+    rotated = {(0, 0): "c", (0, 1): "a", (1, 0): "b", (1, 1): ""}
+    assert set(findings(part(rotated)).values()) == {"step only while disabled"}
+
+
+def test_every_selection_fault_is_told_apart():
+    healthy = tester.steps_of(tester.SELECTION)
+    assert healthy == (True,) * 3 + (False,) * 4
+    patterns = list(tester.SELECTION_FAULTS)
+    assert len(set(patterns)) == len(patterns) == 7
+    assert healthy not in patterns
+
+    # a dead output or one left on while disabled is no selection fault
+    for output in "abc":
+        for rows in (part(dead=output), part(left_on=output)):
+            steps = tuple(float(entry["tone_on_v"]) > float(entry["tone_off_v"])
+                          for entry in rows)
+            assert steps not in tester.SELECTION_FAULTS
 
 
 def test_one_digit_is_no_step():
-    steps = healthy()
-    steps[B_OFF] = detector.RESOLUTION
-    steps[A_OFF] = -detector.RESOLUTION
-    assert findings(record(steps)) == {"a": "pass", "b": "pass"}
-    steps[A_OFF] = 2 * detector.RESOLUTION
-    assert findings(record(steps))["a"] == "step while disabled"
+    rows = part()
+    rows[3]["tone_on_v"] = f"{REST + detector.RESOLUTION:.4f}"
+    rows[5]["tone_on_v"] = f"{REST - detector.RESOLUTION:.4f}"
+    rows[6]["tone_on_v"] = f"{LOW + detector.RESOLUTION:.4f}"
+    assert set(findings(rows).values()) == {"pass"}
+    rows[5]["tone_on_v"] = f"{REST + 2 * detector.RESOLUTION:.4f}"
+    assert findings(rows)["a"] == "step while disabled"
+    rows[5]["tone_on_v"] = f"{REST:.4f}"
+    rows[6]["tone_on_v"] = f"{LOW + 2 * detector.RESOLUTION:.4f}"
+    assert set(findings(rows).values()) == {"step at the unused code"}
 
 
 def garble(change):
-    rows = record(healthy())
+    rows = part()
     change(rows)
     return rows
 
@@ -205,22 +295,29 @@ GARBLED = {
     "text": lambda rows: rows[0].update(tone_on_v="0.5x"),
     "not a number": lambda rows: rows[0].update(tone_on_v="nan"),
     "infinite": lambda rows: rows[1].update(tone_off_v="inf"),
-    "tone-off text": lambda rows: rows[0].update(tone_off_v="0.52o"),
+    "tone-off text": lambda rows: rows[2].update(tone_off_v="0.52o"),
     "tone-off not a number": lambda rows: rows[2].update(tone_off_v="nan"),
     "tone-off far out": lambda rows: rows[0].update(tone_off_v="1e300"),
     "tone-off missing": lambda rows: rows[2].pop("tone_off_v"),
-    "empty": lambda rows: rows[2].update(tone_off_v=""),
+    "empty": lambda rows: rows[4].update(tone_off_v=""),
+    "pin empty": lambda rows: rows[4].update(det_sel1=""),
     "falls with the tone": lambda rows: rows[0].update(
         tone_on_v=f"{REST - 2 * detector.RESOLUTION:.4f}"),
-    "below the pin": lambda rows: rows[3].update(tone_off_v="-0.0100"),
-    "above the pin": lambda rows: rows[0].update(tone_on_v="1.8100"),
+    "below the pin": lambda rows: rows[6].update(tone_off_v="-0.0100"),
+    "above the pin": lambda rows: rows[2].update(tone_on_v="1.8100"),
     "missing field": lambda rows: rows[1].pop("tone_on_v"),
+    "old field": lambda rows: rows[1].update(det_sel="0"),
     "unknown field": lambda rows: rows[1].update(gain="18"),
     "missing setting": lambda rows: rows.pop(),
+    "missing unused code": lambda rows: rows.pop(6),
     "setting twice": lambda rows: rows.append(dict(rows[0])),
+    "setting twice in place of another": lambda rows: rows.__setitem__(4, dict(rows[1])),
     "dual mode": lambda rows: rows[0].update(en_b="1"),
-    "pin level": lambda rows: rows[0].update(det_sel="2"),
+    "unused code with one output": lambda rows: rows[6].update(en_a="0"),
+    "pin level": lambda rows: rows[0].update(det_sel0="2"),
+    "pin as a word": lambda rows: rows[3].update(en_a="high"),
     "tone level": lambda rows: rows[2].update(tone_dbm="-20"),
+    "not a row": lambda rows: rows.__setitem__(0, ["1", "0", "0"]),
 }
 
 
@@ -228,6 +325,40 @@ GARBLED = {
 def test_garbled_record_fails(name):
     with pytest.raises(MeasurementError):
         tester.judge(garble(GARBLED[name]), K, trim=TRIM)
+
+
+@pytest.mark.parametrize("name, message", [
+    ("missing setting", r"lacks the settings \[\(1, 1, 1, 1, 1\)\]"),
+    ("setting twice", r"row 8: setting \(1, 0, 0, 0, 0\) is read twice"),
+    ("text", r"row 1: tone_on_v is '0.5x', not a number"),
+])
+def test_garbled_record_names_its_fault(name, message):
+    with pytest.raises(MeasurementError, match=message):
+        tester.judge(garble(GARBLED[name]), K, trim=TRIM)
+
+
+def test_trim_without_a_reference_of_c_fails():
+    with pytest.raises(MeasurementError, match="no tone-off reference for out_c"):
+        tester.judge(part(), K, trim=(SLOPE, {"a": REST, "b": REST}))
+
+
+def write_calibration(folder, trim=None):
+    """Calibration of the committed k and slope, with the trim's references."""
+    committed = json.loads(detector.CALIBRATION.read_text())
+    references = trim[1] if trim else typical_references()
+    slope = trim[0] if trim else committed["trim"]["slope_per_v"]
+    path = folder / "calibration.json"
+    path.write_text(json.dumps({"k": committed["k"], "trim": {
+        "slope_per_v": slope, "reference_v": references}}))
+    return path
+
+
+def typical_references():
+    """The tone-off level of each output's enabled setting in the typical record."""
+    rows = tester.load_record(CASES / "tester_tt.csv")
+    enabled = {A_ON: "a", B_ON: "b", C_ON: "c"}
+    return {enabled[key]: float(entry["tone_off_v"]) for entry in rows
+            if (key := tuple(int(entry[name]) for name in tester.PINS)) in enabled}
 
 
 def test_csv_and_json_agree(tmp_path):
@@ -241,10 +372,11 @@ def test_csv_and_json_agree(tmp_path):
 @pytest.mark.parametrize("name, text", [
     ("missing.csv", None),
     ("empty.csv", ""),
-    ("long.csv", ",".join(tester.FIELDS) + "\n1,0,0,-30,0.5,0.52,7\n"),
+    ("long.csv", ",".join(tester.FIELDS) + "\n1,0,0,0,0,-30,0.5,0.52,7\n"),
+    ("old.csv", "en_a,en_b,det_sel,tone_dbm,tone_off_v,tone_on_v\n1,0,0,-30,0.5,0.52\n"),
     ("record.json", "{"),
     ("record.json", '{"en_a": 1}'),
-    ("record.txt", "1,0,0,-30,0.5,0.52\n"),
+    ("record.txt", "1,0,0,0,0,-30,0.5,0.52\n"),
 ])
 def test_unreadable_record_fails(tmp_path, name, text):
     path = tmp_path / name
@@ -254,13 +386,21 @@ def test_unreadable_record_fails(tmp_path, name, text):
         tester.judge(tester.load_record(path), K, trim=TRIM)
 
 
-def test_typical_run_record():
-    # tt at 27 c with the extracted core, where the bench's true gains are
-    # 19.372 dB (out_a) and 19.372 dB (out_b)
-    verdicts = tester.judge(tester.load_record(CASES / "tester_tt.csv"))
-    assert verdicts["a"].enabled.gain_db == pytest.approx(19.372, abs=0.05)
-    assert verdicts["b"].enabled.gain_db == pytest.approx(19.372, abs=0.05)
+# the true gains that the tester_record bench wrote into the record
+TYPICAL_GAINS = tester_record.true_gains(CASES / "tester_tt.csv")
+
+
+def test_typical_run_record(tmp_path):
+    # tt at 27 c with the extracted core, from make tester-record
+    rows = tester.load_record(CASES / "tester_tt.csv")
+    trim = tester.load_references(write_calibration(tmp_path))
+    verdicts = tester.judge(rows, K, trim=trim)
+    for output, gain in TYPICAL_GAINS.items():
+        assert verdicts[output].enabled.gain_db == pytest.approx(gain, abs=0.05)
+        assert verdicts[output].enabled.k == pytest.approx(K, rel=1e-12)
     assert all(verdict.passed for verdict in verdicts.values())
+    unused = next(entry for entry in rows if entry["det_sel1"] == entry["det_sel0"] == "1")
+    assert float(unused["tone_off_v"]) < min(trim[1].values()) / 2
 
 
 def run_tester(path, *extra):
@@ -269,22 +409,24 @@ def run_tester(path, *extra):
 
 
 def test_command(tmp_path):
-    run = run_tester(CASES / "tester_tt.csv")
+    calibration = write_calibration(tmp_path)
+    run = run_tester(CASES / "tester_tt.csv", "--calibration", calibration)
     assert run.returncode == 0, run.stderr
     lines = run.stdout.splitlines()
-    assert lines[0].startswith("out_a: pass") and lines[1].startswith("out_b: pass")
+    assert [line[:11] for line in lines[:3]] == ["out_a: pass", "out_b: pass", "out_c: pass"]
     assert lines[-1] == "PASS"
 
-    rows = record({A_ON: 0.0, B_OFF: FULL, B_ON: 0.0, A_OFF: FULL})
-    crossed = tmp_path / "crossed.json"
-    crossed.write_text(json.dumps(rows))
-    run = run_tester(crossed)
+    rows = part(crossed("b", "c"))
+    crossed_path = tmp_path / "crossed.json"
+    crossed_path.write_text(json.dumps(rows))
+    run = run_tester(crossed_path, "--calibration", calibration)
     assert run.returncode == 1
-    assert "crossed selection" in run.stdout and run.stdout.splitlines()[-1] == "FAIL"
+    assert "selection of out_b and out_c crossed" in run.stdout
+    assert run.stdout.splitlines()[-1] == "FAIL"
 
     rows[0]["tone_on_v"] = "1.9"
-    crossed.write_text(json.dumps(rows))
-    run = run_tester(crossed)
+    crossed_path.write_text(json.dumps(rows))
+    run = run_tester(crossed_path, "--calibration", calibration)
     assert run.returncode == 2 and run.stdout == ""
     assert "outside" in run.stderr
 
@@ -296,55 +438,47 @@ def test_command_without_guard_band(tmp_path):
     assert "guard band none.json is missing" in run.stderr
 
 
-def write_calibration(folder, trim=(SLOPE, {"a": 0.5167, "b": 0.5172})):
-    path = folder / "calibration.json"
-    table = {"k": K}
-    if trim is not None:
-        table["trim"] = {"slope_per_v": trim[0], "reference_v": trim[1]}
-    path.write_text(json.dumps(table))
-    return path
-
-
-def shifted(a=0.0, b=0.0, rise=FULL):
+def shifted(a=0.0, b=0.0, c=0.0, rise=FULL):
     """A healthy record whose enabled tone-off levels lie off the reference."""
-    rows = [row(B_OFF, 0.0), row(A_OFF, 0.0)]
-    for setting, shift in ((A_ON, a), (B_ON, b)):
-        rows.append({**row(setting, 0.0), "tone_off_v": f"{REST + shift:.4f}",
-                     "tone_on_v": f"{REST + shift + rise:.4f}"})
+    rows = part()
+    for entry, shift in zip(rows, (a, b, c)):
+        entry["tone_off_v"] = f"{REST + shift:.4f}"
+        entry["tone_on_v"] = f"{REST + shift + rise:.4f}"
     return rows
 
 
+@pytest.mark.parametrize("output", ["b", "c"])
 @pytest.mark.parametrize("shift", [-0.012, 0.0065])
-def test_tone_off_level_moves_the_gain_by_the_law(shift):
+def test_tone_off_level_moves_the_gain_by_the_law(shift, output):
     at_reference = tester.judge(shifted(), K, trim=TRIM)
-    moved = tester.judge(shifted(b=shift), K, trim=TRIM)
+    moved = tester.judge(shifted(**{output: shift}), K, trim=TRIM)
     off = float(f"{REST + shift:.4f}")
     law_db = 20 * SLOPE * (off - REST) / math.log(10)
 
-    assert moved["b"].enabled.off_v == off
-    assert moved["b"].enabled.k == pytest.approx(K * math.exp(SLOPE * (off - REST)),
-                                                 rel=1e-12)
-    assert moved["b"].enabled.gain_db - at_reference["b"].enabled.gain_db == \
+    assert moved[output].enabled.off_v == off
+    assert moved[output].enabled.k == pytest.approx(K * math.exp(SLOPE * (off - REST)),
+                                                    rel=1e-12)
+    assert moved[output].enabled.gain_db - at_reference[output].enabled.gain_db == \
         pytest.approx(law_db, abs=1e-9)
     assert moved["a"] == at_reference["a"]
-    assert moved["b"].minimum_v == tester.limit_step(moved["b"].enabled.k)
+    assert moved[output].minimum_v == tester.limit_step(moved[output].enabled.k)
 
 
 def test_disabled_settings_keep_the_typical_k():
-    verdicts = tester.judge(shifted(a=0.01, b=-0.01), K, trim=TRIM)
-    assert verdicts["a"].disabled.k == verdicts["b"].disabled.k == K
-    assert verdicts["a"].enabled.k != K and verdicts["b"].enabled.k != K
+    verdicts = tester.judge(shifted(a=0.01, b=-0.01, c=0.005), K, trim=TRIM)
+    assert all(verdict.disabled.k == K for verdict in verdicts.values())
+    assert all(verdict.enabled.k != K for verdict in verdicts.values())
 
 
 def test_tone_off_level_decides_a_marginal_part():
     # k falls by 4 % on a part whose tone-off level is 10 mv above the
     # reference, so a step that just passes a typical part fails it
     rise = tester.limit_step(K) + 0.05e-3
-    assert rise < tester.limit_step(detector.trimmed_k(K, TRIM, "a", REST + 0.01))
+    assert rise < tester.limit_step(detector.trimmed_k(K, TRIM, "c", REST + 0.01))
 
     def rows(shift):
-        result = at_step(0.0)
-        for entry in result[:2]:
+        result = part()
+        for entry in result[:3]:
             entry["tone_off_v"] = f"{REST + shift:.4f}"
             entry["tone_on_v"] = f"{REST + shift + rise:.9f}"
         return result
@@ -358,6 +492,12 @@ def test_tone_off_level_decides_a_marginal_part():
     (json.dumps({"k": K}), "trim"),
     (json.dumps({"k": K, "trim": {"slope_per_v": SLOPE, "reference_v": {"a": 0.5}}}),
      "trim"),
+    (json.dumps({"k": K, "trim": {"slope_per_v": SLOPE,
+                                  "reference_v": {"a": 0.5, "b": 0.5}}}),
+     "no tone-off reference for out_c"),
+    (json.dumps({"k": K, "trim": {"slope_per_v": SLOPE,
+                                  "reference_v": {"a": 0.5, "b": 0.5, "c": "0.5"}}}),
+     "no usable tone-off reference for out_c"),
 ])
 def test_command_without_trim(tmp_path, text, message):
     path = tmp_path / "calibration.json"
@@ -369,15 +509,19 @@ def test_command_without_trim(tmp_path, text, message):
 
 
 def test_command_prints_the_corrected_k(tmp_path):
+    references = typical_references()
     run = run_tester(CASES / "tester_tt.csv", "--calibration", write_calibration(tmp_path))
     assert run.returncode == 0, run.stderr
     lines = run.stdout.splitlines()
-    assert re.fullmatch(r"out_a: pass, gain \S+ dB from a 29\.0 mV step \(at least \S+ mV\), "
-                        rf"k {K:.3f} from a tone-off level of 0\.5167 V", lines[0])
-    assert lines[1].endswith(f"k {K:.3f} from a tone-off level of 0.5172 V")
+    assert re.fullmatch(r"out_a: pass, gain \S+ dB from a \S+ mV step \(at least \S+ mV\), "
+                        rf"k {K:.3f} from a tone-off level of {references['a']:.4f} V",
+                        lines[0])
+    assert lines[2].endswith(f"k {K:.3f} from a tone-off level of {references['c']:.4f} V")
 
-    trimmed = write_calibration(tmp_path, (SLOPE, {"a": 0.5067, "b": 0.5172}))
-    run = run_tester(CASES / "tester_tt.csv", "--calibration", trimmed)
-    expected = K * math.exp(SLOPE * (0.5167 - 0.5067))
-    assert run.stdout.splitlines()[0].endswith(
-        f"k {expected:.3f} from a tone-off level of 0.5167 V")
+    slope = json.loads(detector.CALIBRATION.read_text())["trim"]["slope_per_v"]
+    lowered = references | {"c": references["c"] - 0.01}
+    run = run_tester(CASES / "tester_tt.csv", "--calibration",
+                     write_calibration(tmp_path, (slope, lowered)))
+    expected = K * math.exp(slope * 0.01)
+    assert run.stdout.splitlines()[2].endswith(
+        f"k {expected:.3f} from a tone-off level of {references['c']:.4f} V")

@@ -40,72 +40,87 @@ def pin(time, edges, start_high):
     return level
 
 
-def write_function(folder, levels, order=("dual", "a", "b", "dual"),
-                   segment=SEGMENT, skew=10e-12):
-    """Each segment holds its output levels in dB of 2 v(out) / vs."""
+def write_function(folder, levels, order=transient.SEQUENCE, segment=SEGMENT, skew=10e-12):
+    """Each segment holds its output levels in dB of 2 v(out) / vs; a missing level is off."""
     count = len(order)
     time = np.arange(0, count * segment + 1e-15, 5e-12)
     source = 0.02 * np.sin(2 * np.pi * TONE * time)
-    states = {"dual": (1, 1), "a": (1, 0), "b": (0, 1), "off": (0, 0)}
-    edges = {"a": [], "b": []}
-    for number in range(1, count):
-        for index, name in enumerate(("a", "b")):
-            if states[order[number]][index] != states[order[number - 1]][index]:
-                edges[name].append(number * segment + (skew if name == "b" else 0))
-    en_a = pin(time, edges["a"], states[order[0]][0])
-    en_b = pin(time, edges["b"], states[order[0]][1])
-    outputs = {"a": np.zeros_like(time), "b": np.zeros_like(time)}
+    pins = {}
+    for name in transient.PINS:
+        states = [name in transient.ACTIVE[mode] for mode in order]
+        edges = [number * segment + (skew if name == "b" else 0) for number in range(1, count)
+                 if states[number] != states[number - 1]]
+        pins[name] = pin(time, edges, states[0])
+    outputs = {name: np.zeros_like(time) for name in transient.PINS}
     for number, level in enumerate(levels):
         inside = (time >= number * segment) & (time < (number + 1) * segment)
         since = time[inside] - number * segment
         # the first 55 ns carry a large disturbance that must be settled out
         disturbance = 0.3 * np.where(since < 55e-9, 1.0, 0.0) * np.cos(2 * np.pi * TONE * since)
-        for name in ("a", "b"):
-            gain = 10 ** (level[name] / 20)
+        for name in transient.PINS:
+            gain = 10 ** (level.get(name, -40.0) / 20)
             outputs[name][inside] = gain * source[inside] / 2 + disturbance
     outputs["a"][-1] = outputs["a"][-2]
-    write_raw(folder / "function.raw", {"time": time, "vs": source,
-                                        "out_a": outputs["a"], "out_b": outputs["b"],
-                                        "en_a": en_a, "en_b": en_b})
+    write_raw(folder / "function.raw",
+              {"time": time, "vs": source,
+               **{f"out_{name}": values for name, values in outputs.items()},
+               **{f"en_{name}": values for name, values in pins.items()}})
     return folder
 
 
 LEVELS = [{"a": 18.0, "b": 17.0}, {"a": 18.5, "b": -25.0},
-          {"a": -22.0, "b": 16.5}, {"a": 17.2, "b": 18.1}]
+          {"a": -22.0, "b": 16.5}, {"b": 17.4, "c": 17.3},
+          {"c": 17.9}, {"a": 17.2, "c": 18.1}, {"a": 17.0, "b": 16.8, "c": 16.7}]
 
 
 def test_function_segments(tmp_path):
     result = transient.function_figures(write_function(tmp_path, LEVELS))
     expected = {"seg1_dual_a_db": 18.0, "seg1_dual_b_db": 17.0, "seg2_a_a_db": 18.5,
-                "seg3_b_b_db": 16.5, "seg4_dual_a_db": 17.2, "seg4_dual_b_db": 18.1}
-    assert set(result) == set(expected) | {"gain_min_db", "off_rejection_min_db"}
+                "seg3_b_b_db": 16.5, "seg4_bc_b_db": 17.4, "seg4_bc_c_db": 17.3,
+                "seg5_c_c_db": 17.9, "seg6_ac_a_db": 17.2, "seg6_ac_c_db": 18.1,
+                "seg7_abc_a_db": 17.0, "seg7_abc_b_db": 16.8, "seg7_abc_c_db": 16.7}
+    assert set(result) == set(expected) | {"gain_min_db", "gain_c_min_db",
+                                           "off_rejection_min_db", "pin_min_v", "pin_max_v"}
+    assert result["pin_max_v"] > 0.3 and result["pin_min_v"] < -0.3
     for name, value in expected.items():
         assert result[name] == pytest.approx(value, abs=1e-3)
     assert result["gain_min_db"] == pytest.approx(16.5, abs=1e-3)
+    assert result["gain_c_min_db"] == pytest.approx(16.7, abs=1e-3)
     assert result["off_rejection_min_db"] == pytest.approx(38.5, abs=1e-3)
 
 
-@pytest.mark.parametrize("segment", range(4))
+@pytest.mark.parametrize("segment", range(3))
 def test_worst_gain_in_any_segment(tmp_path, segment):
     levels = [dict(level) for level in LEVELS]
-    output = {0: "b", 1: "a", 2: "b", 3: "a"}[segment]
+    output = {0: "b", 1: "a", 2: "b"}[segment]
     levels[segment][output] = 14.2
     result = transient.function_figures(write_function(tmp_path, levels))
     assert result["gain_min_db"] == pytest.approx(14.2, abs=1e-3)
+    assert result["gain_c_min_db"] == pytest.approx(16.7, abs=1e-3)
 
 
-@pytest.mark.parametrize("segment", [1, 2])
-def test_worst_rejection_either_single_mode(tmp_path, segment):
+@pytest.mark.parametrize("segment", range(3, 7))
+def test_modes_with_c_have_their_own_minimum(tmp_path, segment):
     levels = [dict(level) for level in LEVELS]
-    off = "b" if segment == 1 else "a"
+    levels[segment][sorted(levels[segment])[0]] = 13.9
+    result = transient.function_figures(write_function(tmp_path, levels))
+    assert result["gain_c_min_db"] == pytest.approx(13.9, abs=1e-3)
+    assert result["gain_min_db"] == pytest.approx(16.5, abs=1e-3)
+
+
+@pytest.mark.parametrize("segment, off", [(1, "b"), (1, "c"), (2, "a"), (2, "c"),
+                                          (4, "a"), (4, "b")])
+def test_worst_rejection_any_single_mode(tmp_path, segment, off):
+    levels = [dict(level) for level in LEVELS]
     levels[segment][off] = -5.0
     result = transient.function_figures(write_function(tmp_path, levels))
-    active = levels[segment]["a" if segment == 1 else "b"]
+    active = next(value for name, value in levels[segment].items() if value > 0)
     assert result["off_rejection_min_db"] == pytest.approx(active + 5.0, abs=1e-3)
 
 
 def test_swapped_mode_order_fails(tmp_path):
-    folder = write_function(tmp_path, LEVELS, order=("dual", "b", "a", "dual"))
+    order = ("dual", "b", "a", "bc", "c", "ac", "abc")
+    folder = write_function(tmp_path, LEVELS, order=order)
     with pytest.raises(MeasurementError, match="sequence"):
         transient.function_figures(folder)
 
@@ -120,8 +135,9 @@ def test_pin_skew_is_not_a_mode(tmp_path):
     folder = write_function(tmp_path, LEVELS, skew=300e-12)
     assert transient.function_figures(folder)["gain_min_db"] == pytest.approx(16.5, abs=1e-3)
     time = np.arange(0, 400e-9, 5e-12)
-    parts = transient.segments(time, pin(time, [200e-9, 300e-9], True),
-                               pin(time, [100e-9, 200.3e-9], True))
+    parts = transient.segments(time, {"a": pin(time, [200e-9, 300e-9], True),
+                                      "b": pin(time, [100e-9, 200.3e-9], True),
+                                      "c": pin(time, [], False)})
     assert [mode for mode, _, _ in parts] == ["dual", "a", "b", "dual"]
     assert parts[2][1] == pytest.approx(200.3e-9, abs=1e-12)
 

@@ -8,6 +8,7 @@ T {output buffer: nmos follower, ac-coupled in and out, resistor sink} 0 -300 0 
 C {devices/ipin.sym} 0 -200 0 0 {name=p1 lab=out2}
 C {devices/iopin.sym} 0 -160 0 0 {name=p2 lab=gate}
 C {devices/iopin.sym} 0 -120 0 0 {name=p3 lab=vdrain}
+C {devices/iopin.sym} 0 -100 0 0 {name=p3s lab=src}
 C {devices/opin.sym} 0 -80 0 0 {name=p4 lab=out}
 C {devices/iopin.sym} 0 -40 0 0 {name=p5 lab=vss}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 200 100 0 0 {name=CC model=cap_mim_m3_1 W=28 L=28 MF=1 spiceprefix=X}

@@ -11,8 +11,10 @@ T {test pin switch} 1140 -620 0 0 0.3 0.3 {}
 T {wire load estimate} -60 -200 0 0 0.3 0.3 {}
 C {devices/ipin.sym} -300 -560 0 0 {name=p1 lab=in_a}
 C {devices/ipin.sym} -300 -520 0 0 {name=p2 lab=in_b}
+C {devices/ipin.sym} -300 -500 0 0 {name=p2c lab=in_c}
 C {devices/ipin.sym} -300 -480 0 0 {name=p3 lab=sel_a}
 C {devices/ipin.sym} -300 -440 0 0 {name=p4 lab=sel_b}
+C {devices/ipin.sym} -300 -420 0 0 {name=p4c lab=sel_c}
 C {devices/ipin.sym} -300 -400 0 0 {name=p5 lab=det_on}
 C {devices/ipin.sym} -300 -360 0 0 {name=p6 lab=det_on_b}
 C {devices/ipin.sym} -300 -320 0 0 {name=p7 lab=vbn}
@@ -265,3 +267,84 @@ C {devices/lab_pin.sym} 560 -600 0 0 {name=l61g sig_type=std_logic lab=mid_b}
 C {devices/lab_pin.sym} 600 -630 0 1 {name=l61d sig_type=std_logic lab=mid_b}
 C {devices/lab_pin.sym} 600 -570 0 1 {name=l61s sig_type=std_logic lab=vss}
 C {devices/lab_pin.sym} 600 -600 0 1 {name=l61b sig_type=std_logic lab=vss}
+T {output c follower} 340 380 0 0 0.3 0.3 {}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 400 480 0 0 {name=C4 model=cap_mim_m3_1 W=15.7 L=15.7 MF=1 spiceprefix=X}
+T {about 20x gate cap: the mim corner moves the ratio by 0.06 db; bottom plate on the output} 430 440 0 0 0.2 0.2 {}
+C {devices/lab_pin.sym} 400 450 0 0 {name=l10c sig_type=std_logic lab=gate_c}
+C {devices/lab_pin.sym} 400 510 0 0 {name=l11c sig_type=std_logic lab=in_c}
+C {sky130_fd_pr/res_high_po.sym} 400 660 0 0 {name=R5 W=0.35 L=48 model=res_high_po spiceprefix=X mult=1}
+T {50k, isolates gate from bias} 430 700 0 0 0.2 0.2 {}
+C {devices/lab_pin.sym} 400 630 0 0 {name=l12c sig_type=std_logic lab=gate_c}
+C {devices/lab_pin.sym} 400 690 0 0 {name=l13c sig_type=std_logic lab=bias_c}
+C {devices/lab_pin.sym} 380 660 0 0 {name=l14c sig_type=std_logic lab=vss}
+C {sky130_fd_pr/nfet_01v8.sym} 580 560 0 0 {name=M11
+W=20
+L=0.15
+nf=4
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=nfet_01v8
+spiceprefix=X
+}
+T {near weak inversion, small gate cap} 610 600 0 0 0.2 0.2 {}
+C {devices/lab_pin.sym} 560 560 0 0 {name=l15c sig_type=std_logic lab=gate_c}
+C {devices/lab_pin.sym} 600 530 0 1 {name=l16c sig_type=std_logic lab=vdd}
+C {devices/lab_pin.sym} 600 590 0 1 {name=l17c sig_type=std_logic lab=hold}
+C {devices/lab_pin.sym} 600 560 0 1 {name=l18c sig_type=std_logic lab=vss}
+T {gate bias from sel_c} 340 140 0 0 0.3 0.3 {}
+C {sky130_fd_pr/res_high_po.sym} 400 220 0 0 {name=R6 W=0.35 L=200 model=res_high_po spiceprefix=X mult=1}
+T {200k, fast gate bias at entry} 430 180 0 0 0.2 0.2 {}
+C {devices/lab_pin.sym} 400 190 0 0 {name=l56c sig_type=std_logic lab=sel_c}
+C {devices/lab_pin.sym} 400 250 0 0 {name=l57c sig_type=std_logic lab=bias_c}
+C {devices/lab_pin.sym} 380 220 0 0 {name=l58c sig_type=std_logic lab=vss}
+C {sky130_fd_pr/nfet_01v8.sym} 580 300 0 0 {name=M12
+W=30
+L=1
+nf=1
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=nfet_01v8
+spiceprefix=X
+}
+T {two diodes in weak inversion: the tone-off level follows the threshold, not the resistor corner} 610 240 0 0 0.2 0.2 {}
+C {devices/lab_pin.sym} 560 300 0 0 {name=l59c sig_type=std_logic lab=bias_c}
+C {devices/lab_pin.sym} 600 270 0 1 {name=l60c sig_type=std_logic lab=bias_c}
+C {devices/lab_pin.sym} 600 330 0 1 {name=l61c sig_type=std_logic lab=mid_c}
+C {devices/lab_pin.sym} 600 300 0 1 {name=l62c sig_type=std_logic lab=vss}
+C {sky130_fd_pr/nfet_01v8.sym} 580 400 0 0 {name=M13
+W=30
+L=1
+nf=1
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=nfet_01v8
+spiceprefix=X
+}
+C {devices/lab_pin.sym} 560 400 0 0 {name=l61gc sig_type=std_logic lab=mid_c}
+C {devices/lab_pin.sym} 600 370 0 1 {name=l61dc sig_type=std_logic lab=mid_c}
+C {devices/lab_pin.sym} 600 430 0 1 {name=l61sc sig_type=std_logic lab=vss}
+C {devices/lab_pin.sym} 600 400 0 1 {name=l61bc sig_type=std_logic lab=vss}
+C {devices/capa.sym} 120 780 0 0 {name=Cwire_in_c m=1 value=11f}
+C {devices/lab_pin.sym} 120 750 0 0 {name=l39c sig_type=std_logic lab=in_c}
+C {devices/capa.sym} 360 780 0 0 {name=Cwire_gate_c m=1 value=2f}
+C {devices/lab_pin.sym} 360 750 0 0 {name=l43c sig_type=std_logic lab=gate_c}
+C {devices/capa.sym} 840 780 0 0 {name=Cwire_bias_c m=1 value=2f}
+C {devices/lab_pin.sym} 840 750 0 0 {name=l65c sig_type=std_logic lab=bias_c}
+C {devices/lab_pin.sym} 120 810 0 0 {name=lvss120 sig_type=std_logic lab=vss}
+C {devices/lab_pin.sym} 360 810 0 0 {name=lvss360 sig_type=std_logic lab=vss}
+C {devices/lab_pin.sym} 840 810 0 0 {name=lvss840 sig_type=std_logic lab=vss}

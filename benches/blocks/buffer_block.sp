@@ -3,8 +3,8 @@ buffer_block: gain into the mixer input and supply current of one follower with 
 * limit buffer_current_ma 0.5 to 1.8
 
 * on: follower behind its supply switch, out2 driven as by stage 2
-xbuffer out2 gate vdrain out 0 lna_buffer
-xswitch off vdrain gate out vdd 0 lna_modesw
+xbuffer out2 gate vdrain src out 0 lna_buffer
+xswitch off vdrain src vdd 0 lna_modesw
 vsup vdd 0 {vdd}
 voff off 0 0
 vs vs 0 dc 0 ac 1

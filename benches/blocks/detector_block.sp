@@ -29,6 +29,7 @@ xdrive_a cmd_a 0 0 vdd_logic vdd_logic sel_a_drive sky130_fd_sc_hd__inv_1
 xdrive_b cmd_b 0 0 vdd_logic vdd_logic sel_b_drive sky130_fd_sc_hd__inv_1
 vprobe_sel_a sel_a_drive sel_a 0
 vprobe_sel_b sel_b_drive sel_b 0
+xdrive_c vdd_logic 0 0 vdd_logic vdd_logic sel_c sky130_fd_sc_hd__inv_1
 
 * buffer outputs, tone stepped 80, 40, 120 mv, then only the unselected output keeps it
 * every tone starts on a whole period, so the sum stays one continuous sine
@@ -50,11 +51,17 @@ cmixer_b out_b 0 400f
 rmixer_b out_b 0 1k
 vprobe_b out_b in_b 0
 
+* output c stays off and untoned, loaded like the others
+vlevel_c level_c 0 {out_dc}
+rbuffer_c level_c in_c 120
+cmixer_c in_c 0 400f
+rmixer_c in_c 0 1k
+
 * tester voltmeter
 rmeter det_out 0 10meg
 cmeter det_out 0 10p
 
-xdet in_a in_b sel_a sel_b det_on det_on_b vbn det_out vdd 0 lna_detector
+xdet in_a in_b in_c sel_a sel_b sel_c det_on det_on_b vbn det_out vdd 0 lna_detector
 
 .save v(det_out) v(in_a) v(in_b) v(xdet.hold) v(xdet.gate_a) v(xdet.gate_b) i(vsupply) i(vprobe_a) i(vprobe_b) i(vprobe_sel_a) i(vprobe_sel_b)
 

@@ -16,6 +16,7 @@ vdet_on det_on 0 {vdd}
 vdet_on_b det_on_b 0 0
 vsel_a sel_a 0 {vdd*(1-pick)}
 vsel_b sel_b 0 {vdd*pick}
+vsel_c sel_c 0 0
 
 * buffer outputs into the mixer load
 vtone_a tone_a 0 dc {out_dc} ac {1-pick} sin({out_dc} {emf*(1-pick)} {freq} {tone_on})
@@ -30,11 +31,17 @@ cmixer_b out_b 0 400f
 rmixer_b out_b 0 1k
 vprobe_b out_b in_b 0
 
+* output c stays off and untoned, loaded like the others
+vlevel_c level_c 0 {out_dc}
+rbuffer_c level_c in_c 120
+cmixer_c in_c 0 400f
+rmixer_c in_c 0 1k
+
 * tester voltmeter
 rmeter det_out 0 10meg
 cmeter det_out 0 10p
 
-xdet in_a in_b sel_a sel_b det_on det_on_b vbn det_out vdd 0 lna_detector
+xdet in_a in_b in_c sel_a sel_b sel_c det_on det_on_b vbn det_out vdd 0 lna_detector
 
 .save v(det_out) v(in_a) v(in_b) v(xdet.gate_a) v(xdet.gate_b)
 

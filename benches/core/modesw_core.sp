@@ -1,11 +1,10 @@
 modesw_core: drop across the drawn supply switch at the follower current
 
-xswitch off vdrain gate out vdd 0 lna_modesw
+xswitch off vdrain src vdd 0 lna_modesw
 vsup vdd 0 {vdd}
 voff off 0 0
 isink vdrain 0 1.3m
-rgate gate 0 1k
-rout out 0 1k
+rsrc src 0 1k
 
 .control
 op

@@ -11,16 +11,18 @@ xdecap vdd 0 lna_decap
 voff off 0 {off_level*vdd}
 xbias vbn vbp vbp2 vdd 0 lna_bias
 xstage2 out1 out2 out2 vbp2 vdd 0 lna_stage2
-xbuffer out2 gate vdrain out 0 lna_buffer
-xmodesw off vdrain gate out vdd 0 lna_modesw
+xbuffer out2 gate vdrain src out 0 lna_buffer
+xmodesw off vdrain src vdd 0 lna_modesw
 rmixer out 0 1k
 cmixer out 0 400f
 vsel sel 0 0
 vdet_on det_on 0 0
 vdet_on_b det_on_b 0 {vdd}
-xdetector out idle sel sel det_on det_on_b vbn det_out vdd 0 lna_detector
-ridle idle 0 1k
-cidle idle 0 400f
+xdetector out idle_b idle_c sel sel sel det_on det_on_b vbn det_out vdd 0 lna_detector
+ridle_b idle_b 0 1k
+cidle_b idle_b 0 400f
+ridle_c idle_c 0 1k
+cidle_c idle_c 0 400f
 rmeter det_out 0 10meg
 cmeter det_out 0 10p
 

@@ -40,11 +40,14 @@ def block_points(log):
     return points
 
 
-def draw(block_log, detector_run, target, calibration=detector.CALIBRATION):
+def draw(block_log, detector_run, target, calibration=detector.CALIBRATION, detector_c_run=None):
     k = detector.load_calibration(calibration)
     points = block_points(block_log)
     circuit = {output: detector.measure(Path(detector_run) / name, output)
                for output, name in detector.RUNS.items()}
+    if detector_c_run is not None:
+        circuit.update({output: detector.measure(Path(detector_c_run) / name, output)
+                        for output, name in detector.RUNS_C.items()})
 
     figure, axis = plt.subplots(figsize=(6, 4))
     amplitude = np.linspace(1e-3, 0.14, 200)
@@ -53,6 +56,9 @@ def draw(block_log, detector_run, target, calibration=detector.CALIBRATION):
     for output, marker in (("a", "o"), ("b", "x")):
         axis.plot(points[output][:, 0], points[output][:, 1], marker, markersize=6, fillstyle="none",
                   label=f"detector block bench, out_{output}")
+    for output, marker in (("a", "o"), ("b", "x"), ("c", "+")):
+        if output not in circuit:
+            continue
         reading, output_amplitude, _, _ = circuit[output]
         axis.plot([output_amplitude * 1e3], [reading * 1e3], marker, color="C3", markersize=7,
                   label=f"lna_top detector bench, -30 dBm, out_{output}")
@@ -71,10 +77,12 @@ def main(argv=None):
     parser = argparse.ArgumentParser(description=__doc__)
     parser.add_argument("block_log", help="run.log of the detector_block bench at tt")
     parser.add_argument("detector_run", help="run folder of the detector bench at tt (detector_a.raw, detector_b.raw)")
+    parser.add_argument("--detector-c", help="run folder of the detector_c bench at tt (detector_c.raw)")
     parser.add_argument("-o", "--output", default=str(Path(__file__).with_name("detector_transfer.png")))
     options = parser.parse_args(argv)
     try:
-        draw(options.block_log, options.detector_run, options.output)
+        draw(options.block_log, options.detector_run, options.output,
+             detector_c_run=options.detector_c)
     except (MeasurementError, OSError) as error:
         print(f"detector_plot: {error}", file=sys.stderr)
         return 1

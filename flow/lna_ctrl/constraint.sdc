@@ -12,7 +12,7 @@ set_output_delay -clock mode_clock -min 0.0 [all_outputs]
 
 # port electrical
 set_driving_cell -lib_cell sky130_fd_sc_hd__buf_2 -pin X [all_inputs]
-# off_a and off_b drive the 120 um gates of the output switches
+# each off line drives the gates of one mode switch, about 0.2 pF
 set_load 0.25 [all_outputs]
 
 set_timing_derate -late 1.05

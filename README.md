@@ -1,25 +1,29 @@
 # temtap-lna
 
-temtap-lna is a wideband, inductorless, dual-output low-noise amplifier for a multi-band LTE
-receiver with carrier aggregation, drawn at transistor level on the open SKY130 PDK. It
-gives at least 14 dB of voltage gain (2 Vout/Vs) from 0.4 to 1.0 GHz into each of two mixer
-inputs of 400 fF in parallel with 1 kohm, from a 50 ohm source behind 200 fF of pad. Static
-mode pins select output A, output B or both. A detector test mode reads the selected output
-onto a test pin, so a low-cost tester can check the gain with one CW tone and a DC voltmeter.
+temtap-lna is a wideband, inductorless low-noise amplifier with three outputs for a multi-band
+LTE receiver with carrier aggregation, drawn at transistor level on the open SKY130 PDK. It
+gives at least 14 dB of voltage gain (2 Vout/Vs) from 0.4 to 1.0 GHz into each mixer input of
+400 fF in parallel with 1 kohm, from a 50 ohm source behind 200 fF of pad. Static mode pins
+enable any set of outputs A, B and C, and every pair of outputs stays within 27 mW. A detector
+test mode reads the selected output onto a test pin, so a low-cost tester can check the gain
+with one CW tone and a DC voltmeter.
 
 The datasheet is doc/datasheet.md, and the production test procedure is doc/tester.md.
 
 The input stage is a self-biased CMOS inverter with shunt feedback RF1, whose pfet current
 is set by a reference, so its gm holds over supply and temperature. It drives two identical
 inverter stages with feedback RF2 and a resistive load, which stay on in every mode, so the
-input match and the noise figure are the same in single and dual mode. Each second stage
-drives an AC-coupled nmos source follower, which drives its pin through an on-chip MIM, so
-its bias does not depend on where the mixer returns its input. The mode switches act on the
-followers only (a series pfet in the follower supply and nmos shunts on its gate and output).
-An on-chip array of damped nmos gate capacitance decouples the supply, which the inverter
-stages use as their RF ground, from the package. The topology follows "A Wideband
-Inductorless LNA for Inter-band and Intra-band Carrier Aggregation in LTE-Advanced and 5G"
-(Gyaang, Lee, Kim), Sections III and IV.
+input match and the noise figure hardly move between modes. Each output is an AC-coupled nmos
+source follower, which drives its pin through an on-chip MIM, so its bias does not depend on
+where the mixer returns its input. Output A follows the second stage out2a, and outputs B and
+C are two followers on out2b, so the third output adds one follower current and no second
+stage. The mode switches act on the followers only: a series pfet in the follower supply, an
+nmos shunt that holds that supply at vss, and an nmos shunt on the follower source. The
+follower gate has no shunt, so an off follower does not load the follower beside it with its
+coupling MIM (doc/notes/off-follower.md). An on-chip array of damped nmos gate capacitance
+decouples the supply, which the inverter stages use as their RF ground, from the package. The
+topology follows "A Wideband Inductorless LNA for Inter-band and Intra-band Carrier
+Aggregation in LTE-Advanced and 5G" (Gyaang, Lee, Kim), Sections III and IV.
 
 ## Block diagram
 
@@ -29,10 +33,16 @@ Inductorless LNA for Inter-band and Intra-band Carrier Aggregation in LTE-Advanc
 rf_in --[C_in]--+-- lna_stage1 --out1--+-- lna_stage2 a --out2a-- lna_buffer a -||-+-- out_a
   |             |                      |                          lna_modesw a     |
  pad            +------ RF1 ------+    +-- lna_stage2 b --out2b-- lna_buffer b -||-+-- out_b
-                                                                  lna_modesw b     |
+                                                         |        lna_modesw b     |
+                                                         +------- lna_buffer c -||-+-- out_c
+                                                                  lna_modesw c     |
                                                      lna_detector <----------------+-- det_out
-en_a en_b test_en det_sel -- lna_ctrl (sky130_fd_sc_hd cells) -- off_a off_b det_on sel_a sel_b
+en_a en_b en_c test_en det_sel1 det_sel0 -- lna_ctrl (sky130_fd_sc_hd cells)
+                                         -- off_a off_b off_c det_on sel_a sel_b sel_c
 ```
+
+The detector reads out_a at select code 00 (det_sel1, det_sel0), out_b at 01 and out_c at 10.
+Code 11 biases no follower, so det_out reads low.
 
 ## Results
 
@@ -113,7 +123,7 @@ The plot is drawn by doc/plots/make_plots.py from the typical ac run of `make ty
 lna_stage1, lna_stage2 and lna_modesw are drawn in Magic by the short scripts in layout/,
 which place the kit's devices with magic::gencell and wire them. `make layout` writes
 build/layout/CELL.gds, which is never committed. The top places lna_stage2 and lna_modesw
-twice, so paths A and B are the same drawing. signoff/lna_core.toml (kind analog) runs DRC
+twice and lna_modesw three times, so the paths share their drawings. signoff/lna_core.toml (kind analog) runs DRC
 in the kit's KLayout deck and Magic's full rules, LVS against the schematics and the
 extraction of all three cells, with one block row each at tt, ss_hot, ff_cold and ff_hot.
 signoff/lna.toml names the same layouts in its [[cell]] entries, so every bench of every row
@@ -124,7 +134,7 @@ the decoder's kit cells stay schematic.
 |---|---|---|
 | lna_stage1 | 156.5 x 161.9 um | DC-block bank of 16 MIM units (30 x 30 um) with the bottom plates on rf_in; nfet of 80 and pfet of 74 fingers of 5 um in two rows, with dummies at the ends; RF1 between the rows; pfet coupling of two 29 x 29 um units; pfet gate resistor above the rows |
 | lna_stage2 | 102.0 x 104.0 um | inverter, coupling MIMs, RF2, load RL with its bank of four 30 x 30 um units |
-| lna_modesw | 12.4 x 12.6 um | series pfet of 12 fingers, gate shunt at the gate pin, output shunt at the out pin |
+| lna_modesw | 13.4 x 12.6 um | series pfet of 12 fingers, drain shunt of one 1 um finger on vdrain, source shunt of 4 fingers of 6 um at the src pin |
 
 The block rows of signoff/lna_core.toml, each on its cell alone with its bias from a kit pfet
 mirror unit at the typical current, without mismatch, from the run of `bash .ci/run` on
@@ -137,7 +147,7 @@ revision 82e55c4 (the same figures as on 1386dd3):
 | modesw_drop, series pfet at 1.3 mA | at most 60 mV | 35.8 mV | 45.6 mV | 28.8 mV | 37.1 mV |
 
 Magic's extraction puts 2057 fF of wiring capacitance in lna_stage1, 649 fF in lna_stage2 and
-62 fF in lna_modesw, of which about 82 fF for every 30 x 30 um MIM unit is the overlap of its
+64 fF in lna_modesw, of which about 82 fF for every 30 x 30 um MIM unit is the overlap of its
 plates that Magic adds beside the device (doc/notes/extraction.md).
 
 In stage 1 the drains of each row sit on a centre strap and the sources on straps on both
@@ -158,8 +168,9 @@ with it at both ends, and estimates the gate resistance of the drawn fingers (st
 for the nfet, 1.36 ohm for the pfet; stage 2: 8.03 ohm and 11.16 ohm). `make gate-study`
 (doc/notes/gate-resistance.md) puts a resistor in series with the gate of every extracted
 finger and gives 0.040 to 0.042 dB of noise figure for stage 1 and 0.013 to 0.017 dB for each second
-stage. lna_modesw is not checked, because its gates take only DC control levels and each of
-its fingers is fed from one end.
+stage. lna_modesw is not checked, because its gates take only DC control levels. Its
+multi-finger shunt and series pfet are strapped at both ends of their gate rows, but each
+finger is fed from one end.
 
 ![lna_stage1](doc/plots/layout_lna_stage1.png)
 ![lna_stage2](doc/plots/layout_lna_stage2.png)
@@ -177,10 +188,16 @@ The pictures are drawn from the built GDS by doc/layout_png.py (`make layout-plo
 | `make gate-study` | noise with the estimated gate resistance of the drawn stages | doc/notes/gate-resistance.md |
 | `make calibration` | the typical detector calibration and its trim, fitted on the detector block over samples 9 to 24 at five corners, lna/calibration.json | doc/notes/detector-trim.md |
 | `make guard-band` | ac over the supply and temperature grid at the tester's five process and passive corners with 16 mismatch samples, and the detector with 16 samples at three of them and without mismatch at the other two; doc/guard_band.py then writes lna/guard_band.json | doc/tester.md, doc/notes/guard-band.md |
+| `make tester-record` | the tester's seven settings on lna_top at tt, written as the record tests/cases/tester_tt.csv by lna/tester_record.py | tests/cases/tester_tt.csv, doc/tester.md |
 | `make schematic-rows` | every row with the drawn cells taken from their schematics | the schematic columns above |
 | `make layout-plots` | the pictures of the drawn cells in doc/plots/ | |
 | `make typical` | every bench at tt without mismatch, into build/signoff/typical | the typical figures of the datasheet |
 | `make datasheet` | the plots and doc/datasheet.md from the whole run in build/signoff/lna and the typical runs (RUN and TYPICAL_RUN name them) | doc/datasheet.md |
+
+Of these records, the calibration, the guard band, the tester record, the layout plot of
+lna_modesw, the typical runs and the datasheet were made again with output C. The crossings, the 32-sample runs, the return study
+and the gate study are of revisions before output C, each named in its record, and were not
+rerun.
 
 ## Use
 
@@ -198,16 +215,17 @@ what it uses, builds everything, runs the pytest suite of the measurement code a
 decoder and the gate-contact check, then `signoff run signoff/lna_core.toml` and `signoff run
 signoff/lna.toml`, and prints the pending list.
 
-Seven faults are planted as [[fault]] entries, each a patch under tests/faults/ that signoff
+Eight faults are planted as [[fault]] entries, each a patch under tests/faults/ that signoff
 applies to a copy. Each fails a short row, because a fault reruns its row at every corner and
 sample of that row.
 
 | Configuration | Fault | Row it fails |
 |---|---|---|
 | lna.toml | sel_a and sel_b crossed at the detector | detector_tt (one detector run at tt) |
-| lna.toml | the gate of the output shunt of lna_modesw on vss instead of off, in the schematic and the drawing alike | isolation_tt (one ac run at tt) |
+| lna.toml | the gate of the source shunt of lna_modesw on vss instead of off, in the schematic and the drawing alike | isolation_tt (one ac run at tt) |
+| lna.toml | the gate of the drain shunt of lna_modesw on vss instead of off, in the schematic and the drawing alike, so an off follower's supply floats | modesw_off_gate (one modesw_block run at each locked corner) |
 | lna.toml | the follower coupling MIM entered as 2.8 x 2.8 um in place of 28 x 28 um | model_gain_tt (one model bench run at tt) |
-| lna.toml | sel_a and sel_b crossed in the decoder RTL | logic |
+| lna.toml | the two selection bits decoded in the wrong order in the decoder RTL | logic |
 | lna_core.toml | the pg route of stage 1 drawn into the vdd rail | LVS |
 | lna_core.toml | the stage-1 gate bars without their added contacts, which pass DRC and LVS | `make gate-contacts` |
 | lna_core.toml | the stage-2 gate bars without their added contacts, so every finger is fed from one end | `make gate-contacts` |
@@ -228,7 +246,7 @@ detector as blocks (benches/model/), fits the parameters over 0.1 to 3 GHz with 
 bounded below the band and the poles above it (lna/model_fit.py), takes the cubic from a
 two-tone run of the front end at out1, runs the compiled model in the testbench surroundings,
 and compares it with lna_top as transistors: the single-output gain at 0.7 GHz (row model),
-the gain at 0.4, 0.7 and 1.0 GHz in single and dual mode (row model_band), and the dual-mode
+the gain at 0.4, 0.7 and 1.0 GHz in every mode of the three outputs (row model_band), and the dual-mode
 IIP3 at 800/900 MHz against a transistor two-tone run that the bench makes itself with the
 tones and level of the twotone bench (row model_iip3). The fitted card of each corner is left
 in its run folder as lna_fitted.model, and doc/model_curves.py draws P1dB and IIP3 over the
@@ -236,13 +254,14 @@ band from it. doc/notes/model-fit.md gives the fit's failures and fixes.
 
 The decoder has a self-checking Icarus testbench (benches/logic/) that runs rtl/lna_ctrl.sv
 and its Yosys netlist of kit cells against a reference table written apart from the RTL, over
-all 16 input vectors and from unknown inputs (`make logic`). flow/run_flow.sh runs the stock
+all 64 input vectors and from unknown inputs (`make logic`). flow/run_flow.sh runs the stock
 OpenROAD flow scripts on lna_ctrl with the sky130hd platform against a 10 ns virtual clock
 with a 5% derate, times the routed result at the slow and fast Liberty corners, and counts
 route DRC, GDS DRC, antenna and unrouted-net violations (`make flow`, results in build/flow).
 
 doc/tester.md is the production test procedure: one CW tone, a DC voltmeter on det_out,
-tone on minus tone off, and the gain through the committed calibration, whose law constant is
+tone on minus tone off in seven settings of the mode and selection pins, which also catch a
+crossed, stuck or doubled selection, and the gain through the committed calibration, whose law constant is
 corrected for each part from its own tone-off reading (`python3 -m lna.tester RECORD.csv`,
 doc/notes/detector-trim.md). Its pass limit is 14 dB plus a guard band of three
 terms from recorded runs (`make guard-band`, written into lna/guard_band.json and the tables of
@@ -267,26 +286,27 @@ ends with SIGNOFF OPEN.
 | Port | Direction | Use |
 |---|---|---|
 | rf_in | input | RF input pad, 50 ohm source behind 200 fF |
-| out_a, out_b | output | mixer inputs, 400 fF in parallel with 1 kohm each; AC-coupled on chip (7.2 pF), so the 1 kohm may return to vss, to any DC level, or through a capacitor; 18 kohm to vss holds the pin's DC level |
+| out_a, out_b, out_c | output | mixer inputs, 400 fF in parallel with 1 kohm each; AC-coupled on chip (7.2 pF), so the 1 kohm may return to vss, to any DC level, or through a capacitor; 18 kohm to vss holds the pin's DC level |
 | det_out | output | detector test pin, read by a DC voltmeter (10 Mohm, 10 pF), high impedance outside test mode |
-| en_a, en_b | input | output enables, CMOS levels |
+| en_a, en_b, en_c | input | output enables, CMOS levels |
 | test_en | input | detector on |
-| det_sel | input | 0 reads out_a, 1 reads out_b |
+| det_sel1, det_sel0 | input | detector selection: 00 reads out_a, 01 out_b, 10 out_c, 11 none |
 | vdd, vss | supply | 1.62 to 1.98 V, -40 to 85 C; the benches feed vdd through 1 nH and 0.5 ohm of package, against which lna_decap (about 310 pF behind 1.2 ohm) is sized |
 
-| en_a | en_b | Mode |
-|---|---|---|
-| 0 | 0 | both outputs off, amplifier stages and bias on |
-| 1 | 0 | output A |
-| 0 | 1 | output B |
-| 1 | 1 | dual output |
+Every set of outputs may be enabled. The specification's rows hold modes A, B and A+B with
+output C present and off, and the project rows of path C hold modes C, A+C, B+C and A+B+C
+with the same limits. Every pair stays within the 27 mW of the power row, while all three
+outputs draw about one follower current more (row power_three, a budget of 29.3 mW).
 
-The mode pins must be driven at all times. A floating pin is an integration error. The
-detector is read in a single-output mode (en_a with det_sel = 0, or en_b with
-det_sel = 1) as the reading with the tone on minus the reading with the tone off, and the
-amplitude follows from the calibration in lna/calibration.json, made by `make calibration`:
-the typical constant, corrected for the part from the tone-off reading of the same setting.
-Wait at least 1 us after a setting change and after the tone before each reading.
+The mode pins must be driven at all times. A floating pin is an integration error. A mode
+change steps each switched pin through its coupling capacitor by about the follower's source
+level, down when the output turns off and up when it turns on, and the mixer's return brings
+it back (function.pin_min_v and pin_max_v). The detector is read in a single-output mode
+(each output enabled with its own select code) as the reading with the tone on minus the
+reading with the tone off, and the amplitude follows from the calibration in
+lna/calibration.json, made by `make calibration`: the typical constant, corrected for the part
+from the tone-off reading of the same setting. Wait at least 1 us after a setting change and
+after the tone before each reading.
 
 ## Layout of the repository
 

@@ -57,3 +57,14 @@ Each pair of runs used the same extracted netlists. The run folders came from `s
 | twotone Newton iterations | 115616 | 98924 | 121153 | 103407 |
 
 Outputs a and b gave the same intercepts to within 0.0001 dB, and gain_true_b_db equals gain_true_a_db to within 0.0002 dB. The Newton iterations fell by 27% in the detector bench and by 15% in the two-tone bench. The rest of the two-tone run is the 50 ns ahead of the window and the 5 ps step, and the table of changes not taken shows that shortening either moves the -55 dBm intercept by close to 0.03 dB or more.
+
+## Function bench with output C
+
+The function bench steps through seven modes (dual, a, b, bc, c, ac, abc) in place of four,
+which takes the transient from 400 to 700 ns. Its maximum step went from 5 to 10 ps, so the
+run costs about the same time points as before. On the schematic at tt, with the same netlist,
+the two steps gave a lowest gain of 20.0925 and 20.0915 dB, a lowest gain of the modes with C of
+20.0902 and 20.0893 dB and an off-output rejection of 50.236 and 50.235 dB, in 144 and 76 s of
+one thread. The 700 MHz tone has 143 points a period at 10 ps. The run folder came from
+`signoff sim signoff/lna.toml function --corner tt --schematic --samples 0`, and its run.sp was
+run a second time with the 10 ps step by `ngspice -b run.sp`.

@@ -16,8 +16,8 @@ The diode places the hold node between 0.42 and 0.55 V at the corners run. There
 
 | Port | Direction | Use |
 |---|---|---|
-| in_a, in_b | input | LNA outputs out_a and out_b, AC-coupled |
-| sel_a, sel_b | input | CMOS, high biases that output's follower, both low in normal modes |
+| in_a, in_b, in_c | input | LNA outputs out_a, out_b and out_c, AC-coupled |
+| sel_a, sel_b, sel_c | input | CMOS, high biases that output's follower, all low in normal modes and at select code 11 |
 | det_on, det_on_b | input | CMOS complementary, det_on high in test mode (sink on, gate closed) |
 | vbn | input | NMOS mirror gate of the bias cell, one gate of load, no DC current |
 | det_out | output | test pin, high impedance outside test mode |
@@ -108,3 +108,35 @@ so that the tester can correct the law from the tone-off reading (doc/notes/dete
 The Results table above, the gate bias figures (3 uA, 1.2 V) and the settling budget of
 300 ns describe the first sizing. The block bench now takes its supply from {vdd} and vbn
 from lna_bias and runs under signoff at any corner, so the sed commands above no longer apply.
+
+## Third follower
+
+Output c has a follower of its own (C4, R5 and M11, fed by R6 and the diodes M12 over M13 from
+sel_c), a copy of the trimmed follower of out_b with the same wire loads. Its source joins the
+shared hold node. The decoder asserts at most one sel line: select code {det_sel1, det_sel0} = 00
+reads out_a, 01 reads out_b and 10 reads out_c. Code 11 biases no follower, so the sink pulls
+the hold node and det_out to vss (-5 uV at tt after 1 us, in a run of detector_trim with every
+sel line low and the tone on in_a). Path C is read against the k calibrated on out_a and out_b
+and has no trim reference of its own.
+
+The block benches drive sel_c low from a kit inverter (a source at vss in detector_trim) and
+load in_c like the other inputs, without a tone. The third follower moves their figures at tt
+by about 0.001 dB:
+
+| Figure at tt, 1.8 V, 27 C | Two followers | Three followers |
+|---|---|---|
+| detector_block, block_error_db | 0.2694 dB | 0.2705 dB |
+| detector_block, block_error_trimmed_db | 0.2851 dB | 0.2862 dB |
+| detector_block, step at 80 mV | 21.413 mV | 21.419 mV |
+| detector_block, off reading settled to 1% | 456.2 ns | 456.3 ns |
+| detector_block, vdd current in normal mode | 8.6 pA | 10.5 pA |
+| detector_trim, step at 80 mV | 21.495 mV | 21.499 mV |
+| detector_trim, k_true | 1.5250 | 1.5248 |
+| detector_trim, block_error_db | 0 dB | 0.0010 dB |
+
+The off readings (0.5189 V in detector_block, 0.5203 V in detector_trim) did not move. On the
+whole amplifier at tt, benches/detector_c.sp reads out_c with only en_c high and code 10. Its
+tone-off level equals that of out_b within 0.1 mV, and the reading predicts the gain of out_c
+within 0.02 dB against the calibration made before path C was added. The figures come from
+`signoff sim signoff/lna.toml BENCH --corner tt --samples 0` for detector_block, detector_trim
+and detector_c.

@@ -102,7 +102,7 @@ error of the run without mismatch, not from the detector bench over mismatch.
 
 ## With the detector trim
 
-The run recorded in doc/tester.md is `make guard-band SWEEP_JOBS=7` on the working tree ahead of
+The run of the trimmed detector was `make guard-band SWEEP_JOBS=7` on the working tree ahead of
 revision 6bc301a, with the enlarged coupling and the stacked gate-bias diodes of
 doc/notes/detector-trim.md, whose circuits are those committed in bf3a9a4. It took about 28
 minutes of wall time, with single detector runs beside it. doc/guard_band.py now computes two
@@ -121,3 +121,20 @@ limit from 17.80 to 17.67 dB. The trim takes off a further 0.15 dB. The whole am
 the trimmed error higher than the block does at ss with high passives (0.34 dB mean against
 0.19 dB), which makes ss_1v8 the binding corner of the trimmed term. The lowest gain of the grid
 is 15.50 dB at ff_1v8, 1.62 V and -40 C (mean - 3 sigma 15.28 dB).
+
+## With output C
+
+The run recorded in doc/tester.md now is `make guard-band SWEEP_JOBS=6` on the working tree
+ahead of revision ae00ce2 with output C built, the mode switch with its drain shunt and source
+shunt, and the calibration made again. The ac bench runs all seven modes, and the offset and
+drop take the lower of the rows gain and gain_c in each run, so the band and mode minimum
+covers the modes with C. The tester reads out_c as it reads the other two. The run took 66
+minutes of wall time beside other runs.
+
+| Limit | Detector term | Offset | Drop | Limit | Rejected |
+|---|---|---|---|---|---|
+| untrimmed | 0.580 dB, ff_1v8_high_rc | 0.511 dB, ss_1v8 | 2.365 dB, ff_1v8_high_rc | 17.45 dB | 6 of 16 at ss_1v8_low_rc |
+| trimmed | 0.400 dB, row detector_trim | 0.511 dB, ss_1v8 | 2.365 dB, ff_1v8_high_rc | 17.28 dB | none |
+
+The offset fell from 0.67 to 0.51 dB and the drop from 2.44 to 2.36 dB. The largest trimmed
+error of the runs is 0.372 dB, at ff_1v8_high_rc and ss_1v8.

@@ -29,6 +29,35 @@ reached any bench, and the first signoff run with extracted cells reported that 
 spec:isolation went from pass to fail. The patch now makes the same slip in the schematic and
 in the drawing, so LVS still matches and only the isolation row sees it (29.3 dB at tt).
 
+## lna_modesw with drain and source shunts (redraw)
+
+For the third output on the shared second stage, lna_modesw lost its gate shunt and gained a
+drain shunt MD (one finger of 1 um) on vdrain, and its second shunt MO (4 fingers of 6 um)
+moved from the output pin to the follower source src. The supply switch and its straps are
+drawn as before. MO keeps the left edge of its guard ring in the same place, and MD is placed
+above it, right of the vdrain spine, with its ring on the same right column, so the vss line
+contacts both rings. MD's drain joins the spine on metal 2, and its single finger is
+contacted at both ends by the generator, with a gate bar from the off line to each end. The
+cell is 13.36 by 12.56 um (167.8 um2) and passed DRC and LVS as first drawn.
+
+| Corner | modesw_drop | Off gate | Off vdrain | Pfet leakage | Isolation |
+|---|---|---|---|---|---|
+| tt | 35.8 mV | 0.01 mV | 0.01 mV | 13 nA | 46.3 dB |
+| ss_hot | 45.6 mV | 0.02 mV | 0.02 mV | 20 nA | 43.6 dB |
+| ff_hot | 37.1 mV | 2.07 mV | 2.16 mV | 2.34 uA | 44.0 dB |
+| ss_cold | 46.0 mV | below 0.01 mV | below 0.01 mV | 0.02 nA | 46.7 dB |
+| ff_cold | 28.8 mV | below 0.01 mV | below 0.01 mV | 4.6 nA | 51.0 dB |
+
+The figures come from the modesw_block bench on the extracted cell. Extraction carries no nrd
+or nrs, so the drop reads about 12% below the schematic (40.9 mV at tt).
+
+Two planted faults tie a shunt gate to vss in the schematic and in the drawing alike, so LVS
+still matches. In output_shunt_gate_on_vss both gate bars of MO run into the vss line, which
+takes the block isolation at tt from 46.3 to 28.1 dB and isolation_tt of the ac bench from
+42.8 to 24.9 dB. In drain_shunt_gate_on_vss the gate bars of MD run into the vss line, so the
+switched supply of an off follower floats on the leakage of the series pfet, and the off gate
+rises to 178 mV at ff_hot (1.7 mV at tt), which fails modesw_off_gate.
+
 ## Noise post bound to a device name (bench)
 
 The noise post checked that RF1 makes noise by looking for "xrf1" in the noise vector names.
