@@ -48,8 +48,8 @@ Code 11 biases no follower, so det_out reads low.
 
 The table gives the worst figure of each row over the eight fixed-seed mismatch samples at
 each locked corner, and for the rows without samples the figure of their one run. It comes
-from the signoff run of `bash .ci/run` in a clean clone of revision 82e55c4, with lna_stage1,
-both lna_stage2 and both lna_modesw simulated from their extracted layouts and every other
+from the signoff run of `bash .ci/run` in a clean clone of revision c55a250, with lna_stage1,
+both lna_stage2 and the three lna_modesw simulated from their extracted layouts and every other
 cell from its schematic, and is written by doc/results_table.py from the run's
 spec/values.csv. The power row runs every process corner at 1.8 V and 27 C, so ss_cold and
 ss_hot, and ff_cold and ff_hot, hold the same power figure. The detector row runs at 27 C, so
@@ -63,35 +63,58 @@ own run there too, and detector_trim and detector_untrimmed hold the detector bl
 without the per-part correction (lna_detector and lna_bias from their schematics, as neither is
 drawn).
 
+The locked rows hold modes A, B and A+B with output C present and off. The rows ending in _c
+and _c_corners hold the modes with output C (C, A+C, B+C and A+B+C) with the specification's
+limits: gain_c, s11_c and isolation_c over eight samples at every locked corner, iip3_bc (B and
+C on together) and nf_c over eight samples at their worst corners and once at the others,
+iip3_ac, detector_c, function_c and model_c. power_pairs_c holds the pairs with C to the 27 mW
+of the power row, and power_three holds all three outputs to a budget of 29.3 mW as mean +
+3 sigma over 32 samples. modesw_off_gate holds the gate of an off follower at vss.
+
 | Row | Limit | tt | ss_cold | ss_hot | ff_cold | ff_hot | ff_1v8_high_rc | ss_1v8_low_rc |
 |---|---|---|---|---|---|---|---|---|
-| gain | at least 14 dB | 18.65 | 17.7 | 18.86 | 18.62 | 16.31 |  |  |
-| s11 | at most -9 dB | -12.45 | -11.4 | -10.14 | -13.93 | -12.29 |  |  |
-| nf | at most 4 dB | 2.997 | 2.659 | 3.635 | 2.278 | 3.671 |  |  |
-| iip3 | at least -12 dBm | -8.598 | -10.19 | -11.04 | -8.036 | -7.941 |  |  |
-| isolation | at least 30 dB | 41.91 | 42.37 | 37.97 | 48.08 | 38.6 |  |  |
-| detector | at most 1.5 dB | 0.01983 | 0.03111 | 0.03111 | 0.1865 | 0.07444 |  |  |
-| power | at most 27 mW | 21.72 | 19.04 | 19.04 | 25.57 | 25.57 |  |  |
-| bandwidth | at least 2 GHz (stretch) | 1.136 | 1.05 | 1.006 | 1.307 | 1.185 | 1.12 | 1.141 |
-| iip3_stretch | at least -8 dBm (stretch) | -8.344 | -9.353 | -10.46 | -7.92 | -7.783 | -9.836 | -7.862 |
-| function_tt | at least 14 dB | 19.99 |  |  |  |  |  |  |
-| function | at least 14 dB | 19.99 | 19.57 | 20.53 | 19.67 | 17.51 | 21.39 | 18.83 |
-| stability | at least 45 deg | 72.53 | 70.62 | 73.12 | 72.55 | 73.99 | 74.14 | 71.31 |
-| startup | at most 5 us | 0.5466 | 1.679 | 0.8123 | 0.3313 | 0.5106 | 0.5801 | 0.5151 |
-| model | at most 0.5 dB | 0.06373 | 0.04153 | 0.03515 | 0.06052 | 0.07735 | 0.007722 | 0.0884 |
+| gain | at least 14 dB | 18.57 | 17.65 | 18.73 | 18.57 | 16.26 |  |  |
+| s11 | at most -9 dB | -12.28 | -11.19 | -9.987 | -13.75 | -12.02 |  |  |
+| nf | at most 4 dB | 3.023 | 2.688 | 3.664 | 2.299 | 3.694 |  |  |
+| iip3 | at least -12 dBm | -8.539 | -10.11 | -10.69 | -8.187 | -8.02 |  |  |
+| isolation | at least 30 dB | 42.72 | 42.95 | 39.43 | 47.79 | 39.97 |  |  |
+| detector | at most 1.5 dB | 0.03011 | 0.03089 | 0.03089 | 0.2029 | 0.07413 |  |  |
+| power | at most 27 mW | 21.51 | 18.84 | 18.84 | 25.35 | 25.35 |  |  |
+| bandwidth | at least 2 GHz (stretch) | 1.123 | 1.037 | 0.9934 | 1.294 | 1.172 | 1.106 | 1.13 |
+| iip3_stretch | at least -8 dBm (stretch) | -8.392 | -9.431 | -10.65 | -7.957 | -7.922 | -9.941 | -7.884 |
+| function_tt | at least 14 dB | 19.85 |  |  |  |  |  |  |
+| function | at least 14 dB | 19.85 | 19.42 | 20.37 | 19.56 | 17.39 | 21.25 | 18.7 |
+| stability | at least 45 deg | 72.7 | 70.94 | 73.38 | 72.56 | 74.09 | 74.28 | 71.49 |
+| startup | at most 5 us | 0.5471 | 1.682 | 0.8127 | 0.332 | 0.5111 | 0.5806 | 0.5156 |
+| model | at most 0.5 dB | 0.07858 | 0.05824 | 0.04766 | 0.07428 | 0.0854 | 0.0266 | 0.09503 |
 | logic | at most 0 | 0 |  |  |  |  |  |  |
 | logic_reset | at most 0 | 0 |  |  |  |  |  |  |
-| flow_slack | at least 0 ns | 0.3649 |  |  |  |  |  |  |
+| flow_slack | at least 0 ns | 0.3655 |  |  |  |  |  |  |
 | flow_violations | at most 0 | 0 |  |  |  |  |  |  |
-| supply_kick | at most 0.01 | 0.001376 | 0.001325 | 0.001357 | 0.001431 | 0.001477 |  |  |
-| power_3sigma | at most 27 mW |  |  |  | 26.24 |  |  |  |
-| detector_tt | at most 1.5 dB | 0.001087 |  |  |  |  |  |  |
-| isolation_tt | at least 30 dB | 42.13 |  |  |  |  |  |  |
-| model_band | at most 0.5 dB | 0.09874 | 0.1325 | 0.1064 | 0.2686 | 0.1653 |  |  |
-| model_iip3 | at most 1 dB | 0.1171 | 0.2184 | 0.1283 | 0.2289 | 0.02704 |  |  |
-| model_gain_tt | at least 14 dB | 20.25 |  |  |  |  |  |  |
-| detector_trim | at most 0.4 dB | 0.06024 | 0.2182 |  | 0.1475 |  | 0.3008 | 0.2451 |
-| detector_untrimmed | at most 1.5 dB | 0.02485 | 0.04399 |  | 0.2258 |  | 0.4842 | 0.3379 |
+| supply_kick | at most 0.01 | 0.001371 | 0.001318 | 0.00135 | 0.001426 | 0.001469 |  |  |
+| power_3sigma | at most 27 mW |  |  |  | 26.09 |  |  |  |
+| detector_tt | at most 1.5 dB | 0.00605 |  |  |  |  |  |  |
+| isolation_tt | at least 30 dB | 42.8 |  |  |  |  |  |  |
+| gain_c | at least 14 dB | 18.57 | 17.65 | 18.73 | 18.56 | 16.26 |  |  |
+| s11_c | at most -9 dB | -12.28 | -11.2 | -9.991 | -13.76 | -12.03 |  |  |
+| isolation_c | at least 30 dB | 42.72 | 42.95 | 39.43 | 47.79 | 39.97 |  |  |
+| power_pairs_c | at most 27 mW |  |  |  | 25.36 |  |  |  |
+| power_three | at most 29.3 mW |  |  |  | 28.46 |  |  |  |
+| iip3_bc | at least -12 dBm |  | -10.13 | -10.68 |  |  |  |  |
+| iip3_bc_corners | at least -12 dBm | -8.345 |  |  | -7.955 | -7.792 |  |  |
+| iip3_ac | at least -12 dBm | -8.392 |  |  |  |  |  |  |
+| nf_c | at most 4 dB |  |  | 3.664 |  | 3.694 |  |  |
+| nf_c_corners | at most 4 dB | 2.972 | 2.607 |  | 2.253 |  |  |  |
+| detector_c | at most 1.5 dB | 0.007567 |  |  |  |  |  |  |
+| detector_c_corners | at most 1.5 dB |  | 0.009315 |  | 0.1765 | 0.04996 |  |  |
+| function_c | at least 14 dB | 19.85 | 19.41 | 20.36 | 19.56 | 17.39 | 21.24 | 18.7 |
+| modesw_off_gate | at most 5 mV | 0.01008 | 1.856e-05 | 0.02381 | 0.002351 | 2.068 |  |  |
+| model_band | at most 0.5 dB | 0.1312 | 0.1237 | 0.1125 | 0.2741 | 0.1713 |  |  |
+| model_c | at most 0.5 dB | 0.07684 | 0.05335 | 0.04134 | 0.07428 | 0.0854 |  |  |
+| model_iip3 | at most 1 dB | 0.1013 | 0.1425 | 0.1131 | 0.2237 | 0.0898 |  |  |
+| model_gain_tt | at least 14 dB | 20.14 |  |  |  |  |  |  |
+| detector_trim | at most 0.4 dB | 0.0602 | 0.2179 |  | 0.147 |  | 0.3003 | 0.2444 |
+| detector_untrimmed | at most 1.5 dB | 0.02481 | 0.0443 |  | 0.2262 |  | 0.4838 | 0.3372 |
 
 Every binding row and every project row is met at every locked corner after extraction. The
 closest to their limits are the noise figure at ff_hot (3.671 dB against 4.0 dB), the input IP3
@@ -326,16 +349,16 @@ after the tone before each reading.
 
 ## CI run time
 
-A whole `bash .ci/run` of revision 82e55c4 in a clean clone with an empty HOME took 1762 s
-(29.4 minutes) of wall time on 8 cores, on a machine with no other runs, and ended SIGNOFF PASS
-for lna_core and SIGNOFF PASS for lna, with exit code 0. Its parts:
-
-| Part | Wall time |
-|---|---|
-| lna_core: DRC, LVS, extraction, block rows and the three layout faults | 33 s, the sum of its checks |
-| build, pytest (518 tests, 69.9 s), the gate-contact check and the rest | about 107 s, the remainder |
-| lna: spec check, 25 items | 1502 s |
-| lna: four planted faults, run side by side | 120 s |
+A whole `bash .ci/run` of revision c55a250 in a clean clone with an empty HOME took 6361 s
+(106 minutes) of wall time on 8 cores and ended SIGNOFF PASS for lna_core and SIGNOFF PASS for
+lna, with exit code 0: the pytest suite (594 tests, 89 s), lna_core as before, the lna spec
+check (40 items) in 5946 s and its five planted faults in 259 s. The limit of 45 minutes is not
+met on this machine, and neither is the former 30 minutes, mostly because of the machine: the
+same benches ran three to four times slower per run than in the earlier records (detector, 41
+runs, 77.4 min summed before and 299.2 min now; twotone, 47 runs, 64.2 and 207.4 min), while a
+short transient of the twotone deck of revision ae00ce2 and of c55a250, run side by side on
+this machine, took 19.4 and 16.5 s for the same 3008 time points. A typical run at -j 2 and
+lowest priority ran beside the last 75 minutes of it.
 
 The benches of the lna spec check, from the times at which each run folder's files were
 written (doc/bench_times.py on the run's spec folder). The runs share the 8 cores, so the
@@ -343,42 +366,39 @@ summed run time is CPU time rather than wall time.
 
 | Bench | Runs | Summed run time (min) | Longest run (s) |
 |---|---|---|---|
-| detector | 41 | 77.4 | 123 |
-| twotone | 47 | 64.2 | 102 |
-| function | 7 | 20.9 | 186 |
-| model | 7 | 13.1 | 117 |
-| detector_trim | 40 | 6.3 | 12 |
-| stability | 7 | 3.3 | 31 |
-| power | 64 | 2.2 | 3 |
-| ac | 47 | 2.0 | 3 |
-| noise | 40 | 1.9 | 3 |
-| flow | 1 | 1.1 | 65 |
-| startup | 7 | 0.3 | 4 |
-| logic | 1 | 0.0 | 0 |
+| detector | 41 | 299.2 | 521 |
+| twotone | 47 | 207.4 | 377 |
+| twotone_bc | 19 | 92.9 | 353 |
+| function | 7 | 78.7 | 720 |
+| model | 7 | 34.0 | 336 |
+| stability | 7 | 24.7 | 263 |
+| detector_c | 4 | 13.7 | 238 |
+| detector_trim | 40 | 12.5 | 27 |
+| ac | 47 | 5.7 | 12 |
+| power | 64 | 5.2 | 7 |
+| power_c | 32 | 4.7 | 11 |
+| twotone_ac | 1 | 4.7 | 283 |
+| noise | 40 | 2.4 | 6 |
+| flow | 1 | 1.7 | 101 |
+| startup | 7 | 1.5 | 15 |
+| noise_c | 19 | 1.0 | 5 |
+| modesw_block | 5 | 0.1 | 1 |
+| logic | 1 | 0.0 | 1 |
 
-The power bench runs 64 times: 40 for the locked row and 24 more for the 32 samples of
-power_3sigma at ff_cold, of which the first eight are the locked row's own runs. The two
-project corners add one run each of twotone (iip3_stretch), function, model, stability,
-startup and ac, and detector_trim runs the detector block 40 times for its two rows.
+Output C adds twotone_bc (19 runs), twotone_ac, detector_c (4 runs), power_c (32 runs), noise_c
+(19 runs) and modesw_block, 117 of the 790 minutes summed here, and makes function (seven
+modes), stability (seven modes) and model longer. Scaled by the ratio of the locked detector
+and twotone benches between the two machines (about 3.5), the whole run corresponds to about
+34 minutes on the machine of the earlier records, against 29 to 31 minutes before output C, so
+the 30 minutes are not met there either. What was cut to hold it: the function bench's step
+went from 5 to 10 ps (doc/notes/bench-time.md) and the model's two-tone records from 70 to
+60 ns (doc/notes/model-fit.md); no row was eased. The two project corners of the detector trim
+also run the locked rows without a corner list (function, model, stability, startup,
+iip3_stretch), about 8% of the summed time, which a separate configuration for the trim rows
+would save.
 
 The faults of lna reran one row each, timed from their run folders: crossed_detector_select one
-detector run (118 s), follower_coupling_cap_decimal one model bench run (110 s),
-output_shunt_gate_on_vss one ac run with its layout rebuilt (7 s) and crossed_select_lines the
-logic bench (2 s). The faults of lna_core took 6.1 s together: stage2_gate_contacts_one_end and
-stage1_gate_contacts_one_end each rebuild a layout and run the gate-contact check, and
-stage1_pg_route_on_vdd_rail fails LVS. The logic bench's run folder holds only files written
-within its last second, so its time reads as zero.
-
-The detector and twotone rows dominate, with 40 sampled runs each on the extracted core, where
-every finger is a device of its own and the transients run four to five times slower than on
-the schematic (doc/notes/extraction.md). The detector transient was cut from 350 to 250 ns and
-the two-tone transient from 70 to 60 ns with a 10 ns window, without easing any row
-(doc/notes/bench-time.md). The clean-clone run of revision 1386dd3, before the detector trim
-and its corners, took 1790 s (spec check 1556 s, faults 117 s), and that of 93cbba2, before
-power_3sigma and the stage-2 fault, 1654 s. The same work varies by a few percent between
-runs, so 30 minutes is met with little room. A later clean-clone run of revision 0f76a4a, which
-changed only documents, the datasheet and results-table scripts and the typical bench list,
-took 1869 s (31.2 minutes, spec check 1620 s, faults 141 s) on the same quiet machine and ended
-SIGNOFF PASS for both configurations, so the 30 minutes are not met on every run. On a machine of 2 cores the run is expected to
-take about three times as long.
-
+detector run (254 s), follower_coupling_cap_decimal one model bench run (200 s),
+output_shunt_gate_on_vss one ac run with its layout rebuilt (14 s), drain_shunt_gate_on_vss
+five modesw_block runs with its layout rebuilt (6 s) and crossed_select_lines the logic bench
+(3 s).
