@@ -64,9 +64,8 @@ def trimmed_k(k, trim, output, off_level):
     return part
 
 
-def measure(path, output):
-    """Detector step, output amplitude, source amplitude and tone-off level."""
-    plot = read_plot(path, "tran")
+def levels(plot):
+    """det_out before the tone and at the end of a record, and the window of that end."""
     time = timebase(plot)
     gate = plot.real("tone")
     switched = gate > 0.5
@@ -80,14 +79,28 @@ def measure(path, output):
                                "and 20 ns of tone")
 
     detector = plot.real("det_out")
-    off_level = mean_over(time, detector, tone_on - WINDOW, tone_on)
-    reading = mean_over(time, detector, time[-1] - WINDOW, time[-1]) - off_level
     start, stop = time[-1] - WINDOW, time[-1]
-    source = abs(tone(time, plot.real("vs"), TONE, start, stop))
-    output_amplitude = abs(tone(time, plot.real(f"out_{output}"), TONE, start, stop))
+    off_level = mean_over(time, detector, tone_on - WINDOW, tone_on)
+    on_level = mean_over(time, detector, start, stop)
+    return off_level, on_level, (start, stop)
+
+
+def amplitudes(plot, output, window):
+    """900 MHz amplitude of the source and of one output over a window."""
+    time = timebase(plot)
+    source = abs(tone(time, plot.real("vs"), TONE, *window))
+    output_amplitude = abs(tone(time, plot.real(f"out_{output}"), TONE, *window))
     if source <= 0 or output_amplitude <= 0:
         raise MeasurementError(f"{plot.source}: no 900 MHz tone")
-    return reading, output_amplitude, source, off_level
+    return source, output_amplitude
+
+
+def measure(path, output):
+    """Detector step, output amplitude, source amplitude and tone-off level."""
+    plot = read_plot(path, "tran")
+    off_level, on_level, window = levels(plot)
+    source, output_amplitude = amplitudes(plot, output, window)
+    return on_level - off_level, output_amplitude, source, off_level
 
 
 def load_calibration(path=CALIBRATION):

@@ -161,7 +161,7 @@ the decoder's kit cells stay schematic.
 
 The block rows of signoff/lna_core.toml, each on its cell alone with its bias from a kit pfet
 mirror unit at the typical current, without mismatch, from the run of `bash .ci/run` on
-revision 82e55c4 (the same figures as on 1386dd3):
+revision c55a250 with the redrawn lna_modesw (the same figures as on 82e55c4 and 1386dd3):
 
 | Row | Limit | tt | ss_hot | ff_cold | ff_hot |
 |---|---|---|---|---|---|
