@@ -1,9 +1,9 @@
 CELLS := lna_decap lna_bias lna_stage1 lna_stage2 lna_buffer lna_modesw lna_detector
 XSCHEM := xschem -n -s -q -x --rcfile xschem/xschemrc --tcl 'set undo_type memory; set top_is_subckt 1'
 
-.PHONY: all netlists layout model gate-contacts layout-plots ctrl test signoff check tt calibration clean typical datasheet tester-record
+.PHONY: all netlists layout merged model gate-contacts layout-plots ctrl test signoff check tt calibration clean typical datasheet tester-record
 
-all: netlists ctrl layout model build/benches/lna_top_probed.spice
+all: netlists ctrl layout merged model build/benches/lna_top_probed.spice
 
 netlists: $(CELLS:%=build/xschem/%.spice)
 
@@ -12,6 +12,18 @@ DRAWN := lna_stage1 lna_stage2 lna_modesw
 MAGIC := magic -dnull -noconsole -rcfile $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 
 layout: $(DRAWN:%=build/layout/%.gds)
+
+# the netlists that signoff/lna.toml simulates: Magic's extraction of each drawn cell,
+# as signoff extract writes it, with its parallel fingers merged (lna/merge_fingers.py);
+# signoff checks that each matches its schematic and holds Magic's capacitance
+merged: $(DRAWN:%=build/merged/%.spice)
+
+build/extracted/%.spice: build/layout/%.gds build/xschem/%.spice signoff/lna_core.toml
+	signoff extract signoff/lna_core.toml $* >build/layout/$*.extract.log 2>&1 || { cat build/layout/$*.extract.log; exit 1; }
+	@test -s $@ || { cat build/layout/$*.extract.log; echo "no extracted netlist for $*"; exit 1; }
+
+build/merged/%.spice: build/extracted/%.spice lna/merge_fingers.py
+	python3 -m lna.merge_fingers $< -o $@
 
 build/layout/%.gds: layout/%.tcl
 	@mkdir -p build/layout

@@ -58,6 +58,8 @@ def study_netlist(netlist, fingers=None):
     added = {}
     for index, match in devices:
         name, drain, gate, source, bulk, model, parameters = match.groups()
+        if re.search(r"(?:^| )(?:m|mult)=", parameters):
+            raise ValueError(f"a merged device, where the study needs one line a finger: {lines[index]}")
         width = size(parameters, "w", lines[index])
         length = size(parameters, "l", lines[index])
         if fingers is None:

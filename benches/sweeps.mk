@@ -198,7 +198,9 @@ GATE_RUNS := build/gate_study
 
 gate-netlists: all
 	@mkdir -p build/gate_study
-	signoff extract signoff/lna.toml lna_stage1 lna_stage2 --to build/gate_study/extracted
+	# one line a finger: Magic's extraction by way of lna_core.toml, since lna.toml names the
+	# merged netlists of make merged
+	signoff extract signoff/lna_core.toml lna_stage1 lna_stage2 --to build/gate_study/extracted
 	python3 benches/gate_study.py build/gate_study/extracted build/gate_study
 
 gate-study: gate-netlists

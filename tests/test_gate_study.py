@@ -69,3 +69,11 @@ def test_garbled_netlist_fails():
 
 def test_missing_extraction_fails(tmp_path):
     assert gate_study.main([str(tmp_path / "none"), str(tmp_path / "out")]) == 1
+
+
+def test_merged_fingers_fail():
+    # a netlist of make merged holds one line for many fingers, where one resistor would
+    # stand for the gate resistance of all of them
+    merged = NETLIST.replace("w=4 l=0.25\nX3", "w=4 l=0.25 m=2 mult=2\nX3")
+    with pytest.raises(ValueError, match="merged device"):
+        gate_study.study_netlist(merged)

@@ -151,7 +151,12 @@ in the kit's KLayout deck and Magic's full rules, LVS against the schematics and
 extraction of all three cells, with one block row each at tt, ss_hot, ff_cold and ff_hot.
 signoff/lna.toml names the same layouts in its [[cell]] entries, so every bench of every row
 simulates their extracted netlists, while lna_bias, lna_buffer, lna_decap, lna_detector and
-the decoder's kit cells stay schematic.
+the decoder's kit cells stay schematic. The netlists that lna.toml simulates are Magic's
+extraction as `signoff extract` writes it, with the parallel fingers of each device written
+as one instance with m and mult equal to the finger count (`make merged`,
+lna/merge_fingers.py), which keeps every figure at a given bias and the mismatch sigma of the
+whole device and runs the transients about three times faster; signoff checks at every run
+that each is an extraction of its cell (doc/notes/merged-fingers.md).
 
 | Cell | Size | Contents |
 |---|---|---|

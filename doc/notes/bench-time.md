@@ -68,3 +68,11 @@ the two steps gave a lowest gain of 20.0925 and 20.0915 dB, a lowest gain of the
 one thread. The 700 MHz tone has 143 points a period at 10 ps. The run folder came from
 `signoff sim signoff/lna.toml function --corner tt --schematic --samples 0`, and its run.sp was
 run a second time with the 10 ps step by `ngspice -b run.sp`.
+
+## Merged fingers
+
+After revision 1ab6a57 the drawn cells are simulated with the parallel fingers of Magic's
+extraction merged into one instance each (doc/notes/merged-fingers.md). With the same time
+points and Newton iterations, the first transient of the detector run at tt took 38.7 s in
+place of 124.5 s, and a two-tone sample at ss_cold 80 s in place of the 265 s average of the
+CI run of c55a250. The time steps, windows and lengths above are unchanged.
