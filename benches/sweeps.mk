@@ -250,6 +250,10 @@ GUARD_CORNERS := tt ss_1v8 ff_1v8 ff_1v8_high_rc ss_1v8_low_rc
 GUARD_DETECTOR_SAMPLED := ff_1v8_high_rc ss_1v8_low_rc ss_1v8
 GUARD_DETECTOR_NOMINAL := tt ff_1v8
 GUARD_SAMPLES := 16
+# mean + 3 sigma of the trimmed detector error over 16 samples was 0.372 dB at ff_1v8_high_rc
+# with the per-finger netlists and 0.406 dB with the merged ones, whose seeds draw other
+# numbers (doc/notes/guard-band.md), so the detector runs take 32
+GUARD_DETECTOR_SAMPLES := 32
 
 # the extra corners (ss_1v8, ff_1v8; signoff/lna.toml holds the crossings) and rows live
 # under build/, away from the rows that CI runs. The rows
@@ -297,7 +301,7 @@ max = 1.5
 unit = "dB"
 about = "predicted less true gain, higher of the two outputs"
 at = {temp = 27}
-samples = 16
+samples = 32
 
 [[spec]]
 name = "guard_detector_nominal"
@@ -313,7 +317,7 @@ min = 14
 unit = "dB"
 about = "gain of out_a predicted from the detector step"
 at = {temp = 27}
-samples = 16
+samples = 32
 
 [[spec]]
 name = "guard_predicted_b"
@@ -322,7 +326,7 @@ min = 14
 unit = "dB"
 about = "gain of out_b predicted from the detector step"
 at = {temp = 27}
-samples = 16
+samples = 32
 
 [[spec]]
 name = "guard_detector_trimmed"
@@ -331,7 +335,7 @@ max = 1.5
 unit = "dB"
 about = "predicted less true gain with the law trimmed per part, higher of the two outputs"
 at = {temp = 27}
-samples = 16
+samples = 32
 
 [[spec]]
 name = "guard_detector_trimmed_nominal"
@@ -347,7 +351,7 @@ min = 14
 unit = "dB"
 about = "gain of out_a predicted from the detector step with the law trimmed per part"
 at = {temp = 27}
-samples = 16
+samples = 32
 
 [[spec]]
 name = "guard_predicted_trimmed_b"
@@ -356,7 +360,7 @@ min = 14
 unit = "dB"
 about = "gain of out_b predicted from the detector step with the law trimmed per part"
 at = {temp = 27}
-samples = 16
+samples = 32
 endef
 export GUARD_CONFIG
 
@@ -377,5 +381,5 @@ guard-band: all build/guard_band/guard_band.toml
 	-signoff sim build/guard_band/guard_band.toml detector --corner $(call sweep_list,$(GUARD_DETECTOR_NOMINAL)) \
 		--samples 0 -j $(SWEEP_JOBS) --out build/guard_band/detector_nominal > build/guard_band/detector_nominal.txt
 	-signoff sim build/guard_band/guard_band.toml detector --corner $(call sweep_list,$(GUARD_DETECTOR_SAMPLED)) \
-		--samples $(GUARD_SAMPLES) -j $(SWEEP_JOBS) --out build/guard_band/detector_sampled > build/guard_band/detector_sampled.txt
+		--samples $(GUARD_DETECTOR_SAMPLES) -j $(SWEEP_JOBS) --out build/guard_band/detector_sampled > build/guard_band/detector_sampled.txt
 	python3 doc/guard_band.py

@@ -36,7 +36,7 @@ COMMANDS = {
     "ac": "ac --corner tt,ss_1v8,ff_1v8,ff_1v8_high_rc,ss_1v8_low_rc "
           "--at vdd=1.62,1.8,1.98 --at temp=-40,27,85 --samples 16",
     "detector_nominal": "detector --corner tt,ff_1v8 --samples 0",
-    "detector_sampled": "detector --corner ff_1v8_high_rc,ss_1v8_low_rc,ss_1v8 --samples 16",
+    "detector_sampled": "detector --corner ff_1v8_high_rc,ss_1v8_low_rc,ss_1v8 --samples 32",
 }
 TRIM_CONFIG = "signoff/lna.toml"
 TRIM_ROW = "detector_trim"

@@ -48,10 +48,10 @@ Code 11 biases no follower, so det_out reads low.
 
 The table gives the worst figure of each row over the eight fixed-seed mismatch samples at
 each locked corner, and for the rows without samples the figure of their one run. It comes
-from the signoff run of `bash .ci/run` in a clean clone of revision c55a250, with lna_stage1,
-both lna_stage2 and the three lna_modesw simulated from their extracted layouts and every other
-cell from its schematic, and is written by doc/results_table.py from the run's
-spec/values.csv. The power row runs every process corner at 1.8 V and 27 C, so ss_cold and
+from the signoff run of `bash .ci/run` in a clean clone of revision 6fe2f8f, with lna_stage1,
+both lna_stage2 and the three lna_modesw simulated from their extracted layouts (parallel
+fingers merged, doc/notes/merged-fingers.md) and every other cell from its schematic, and is
+written by doc/results_table.py from the run's spec/values.csv. The power row runs every process corner at 1.8 V and 27 C, so ss_cold and
 ss_hot, and ff_cold and ff_hot, hold the same power figure. The detector row runs at 27 C, so
 ss_cold and ss_hot give the same detector figure too. power_3sigma is the dual-output power at
 ff with low passives, 1.8 V and 27 C over 32 mismatch samples as mean + 3 sigma. Rows
@@ -73,13 +73,13 @@ of the power row, and power_three holds all three outputs to a budget of 29.3 mW
 
 | Row | Limit | tt | ss_cold | ss_hot | ff_cold | ff_hot | ff_1v8_high_rc | ss_1v8_low_rc |
 |---|---|---|---|---|---|---|---|---|
-| gain | at least 14 dB | 18.57 | 17.65 | 18.73 | 18.57 | 16.26 |  |  |
-| s11 | at most -9 dB | -12.28 | -11.19 | -9.987 | -13.75 | -12.02 |  |  |
-| nf | at most 4 dB | 3.023 | 2.688 | 3.664 | 2.299 | 3.694 |  |  |
-| iip3 | at least -12 dBm | -8.539 | -10.11 | -10.69 | -8.187 | -8.02 |  |  |
-| isolation | at least 30 dB | 42.72 | 42.95 | 39.43 | 47.79 | 39.97 |  |  |
-| detector | at most 1.5 dB | 0.03011 | 0.03089 | 0.03089 | 0.2029 | 0.07413 |  |  |
-| power | at most 27 mW | 21.51 | 18.84 | 18.84 | 25.35 | 25.35 |  |  |
+| gain | at least 14 dB | 18.53 | 17.7 | 18.69 | 18.56 | 16.21 |  |  |
+| s11 | at most -9 dB | -12.34 | -11.22 | -10.04 | -13.81 | -12.09 |  |  |
+| nf | at most 4 dB | 3.023 | 2.69 | 3.663 | 2.299 | 3.692 |  |  |
+| iip3 | at least -12 dBm | -8.62 | -10.27 | -10.8 | -8.253 | -8.079 |  |  |
+| isolation | at least 30 dB | 42.58 | 42.76 | 39.27 | 47.68 | 39.83 |  |  |
+| detector | at most 1.5 dB | 0.03541 | 0.03444 | 0.03444 | 0.217 | 0.07267 |  |  |
+| power | at most 27 mW | 21.47 | 18.8 | 18.8 | 25.32 | 25.32 |  |  |
 | bandwidth | at least 2 GHz (stretch) | 1.123 | 1.037 | 0.9934 | 1.294 | 1.172 | 1.106 | 1.13 |
 | iip3_stretch | at least -8 dBm (stretch) | -8.392 | -9.431 | -10.65 | -7.957 | -7.922 | -9.941 | -7.884 |
 | function_tt | at least 14 dB | 19.85 |  |  |  |  |  |  |
@@ -91,19 +91,19 @@ of the power row, and power_three holds all three outputs to a budget of 29.3 mW
 | logic_reset | at most 0 | 0 |  |  |  |  |  |  |
 | flow_slack | at least 0 ns | 0.3655 |  |  |  |  |  |  |
 | flow_violations | at most 0 | 0 |  |  |  |  |  |  |
-| supply_kick | at most 0.01 | 0.001371 | 0.001318 | 0.00135 | 0.001426 | 0.001469 |  |  |
+| supply_kick | at most 0.01 | 0.001371 | 0.001318 | 0.00135 | 0.001426 | 0.001471 |  |  |
 | power_3sigma | at most 27 mW |  |  |  | 26.09 |  |  |  |
 | detector_tt | at most 1.5 dB | 0.00605 |  |  |  |  |  |  |
 | isolation_tt | at least 30 dB | 42.8 |  |  |  |  |  |  |
-| gain_c | at least 14 dB | 18.57 | 17.65 | 18.73 | 18.56 | 16.26 |  |  |
-| s11_c | at most -9 dB | -12.28 | -11.2 | -9.991 | -13.76 | -12.03 |  |  |
-| isolation_c | at least 30 dB | 42.72 | 42.95 | 39.43 | 47.79 | 39.97 |  |  |
-| power_pairs_c | at most 27 mW |  |  |  | 25.36 |  |  |  |
-| power_three | at most 29.3 mW |  |  |  | 28.46 |  |  |  |
-| iip3_bc | at least -12 dBm |  | -10.13 | -10.68 |  |  |  |  |
+| gain_c | at least 14 dB | 18.54 | 17.7 | 18.7 | 18.56 | 16.21 |  |  |
+| s11_c | at most -9 dB | -12.34 | -11.22 | -10.04 | -13.81 | -12.1 |  |  |
+| isolation_c | at least 30 dB | 42.58 | 42.76 | 39.26 | 47.68 | 39.84 |  |  |
+| power_pairs_c | at most 27 mW |  |  |  | 25.33 |  |  |  |
+| power_three | at most 29.3 mW |  |  |  | 28.49 |  |  |  |
+| iip3_bc | at least -12 dBm |  | -9.85 | -10.71 |  |  |  |  |
 | iip3_bc_corners | at least -12 dBm | -8.345 |  |  | -7.955 | -7.792 |  |  |
 | iip3_ac | at least -12 dBm | -8.392 |  |  |  |  |  |  |
-| nf_c | at most 4 dB |  |  | 3.664 |  | 3.694 |  |  |
+| nf_c | at most 4 dB |  |  | 3.665 |  | 3.693 |  |  |
 | nf_c_corners | at most 4 dB | 2.972 | 2.607 |  | 2.253 |  |  |  |
 | detector_c | at most 1.5 dB | 0.007567 |  |  |  |  |  |  |
 | detector_c_corners | at most 1.5 dB |  | 0.009315 |  | 0.1765 | 0.04996 |  |  |
@@ -111,15 +111,15 @@ of the power row, and power_three holds all three outputs to a budget of 29.3 mW
 | modesw_off_gate | at most 5 mV | 0.01008 | 1.856e-05 | 0.02381 | 0.002351 | 2.068 |  |  |
 | model_band | at most 0.5 dB | 0.1312 | 0.1237 | 0.1125 | 0.2741 | 0.1713 |  |  |
 | model_c | at most 0.5 dB | 0.07684 | 0.05335 | 0.04134 | 0.07428 | 0.0854 |  |  |
-| model_iip3 | at most 1 dB | 0.1013 | 0.1425 | 0.1131 | 0.2237 | 0.0898 |  |  |
+| model_iip3 | at most 1 dB | 0.1013 | 0.1425 | 0.1132 | 0.2237 | 0.0898 |  |  |
 | model_gain_tt | at least 14 dB | 20.14 |  |  |  |  |  |  |
 | detector_trim | at most 0.4 dB | 0.0602 | 0.2179 |  | 0.147 |  | 0.3003 | 0.2444 |
 | detector_untrimmed | at most 1.5 dB | 0.02481 | 0.0443 |  | 0.2262 |  | 0.4838 | 0.3372 |
 
 Every binding row and every project row is met at every locked corner after extraction. The
-closest to their limits are the noise figure at ff_hot (3.671 dB against 4.0 dB), the input IP3
-at ss_hot (-11.04 dBm against -12 dBm), S11 at ss_hot (-10.14 dB against -9 dB) and the power at
-ff (25.57 mW against 27 mW, and 26.24 mW as mean + 3 sigma over 32 samples).
+closest to their limits are the noise figure at ff_hot (3.692 dB against 4.0 dB), the input IP3
+at ss_hot (-10.8 dBm against -12 dBm), S11 at ss_hot (-10.04 dB against -9 dB) and the power at
+ff (25.32 mW against 27 mW, and 26.09 mW as mean + 3 sigma over 32 samples).
 doc/notes/extraction.md gives what extraction cost each row and why: mostly capacitance at the
 input and at out1 (S11 up to 2.4 dB worse, the upper -3 dB corner about 12% lower), and for the
 power, the kit's models, which shift the threshold of a 5 um finger further at the fast
@@ -300,6 +300,11 @@ the corrected error of the detector block at tt, ss_cold, ff_cold and both cross
 transistor and capacitor corners (project corners ff_1v8_high_rc and ss_1v8_low_rc) at the
 tester's 1.8 V and 27 C over eight samples, while detector_untrimmed prints the error with
 the typical constant. doc/tester.md gives the guard band with and without the correction.
+With the merged netlists the whole amplifier's trimmed detector error reaches 0.406 dB at
+ff_1v8_high_rc and 0.408 dB at ss_1v8 (mean + 3 sigma over 32 samples), above that 0.40 dB
+term, so the trimmed limit is short of its bound by about 0.008 dB there, while the per-finger
+netlist gives 0.386 dB at ff_1v8_high_rc over 32 samples; this is open (pending row
+guard-band-trimmed, doc/notes/guard-band.md).
 
 signoff labels every figure of signoff/lna.toml "schematic" in its tables, although the
 drawn cells are simulated from their extractions (pending row netlist-label, a tool
@@ -354,56 +359,65 @@ after the tone before each reading.
 
 ## CI run time
 
-A whole `bash .ci/run` of revision c55a250 in a clean clone with an empty HOME took 6361 s
-(106 minutes) of wall time on 8 cores and ended SIGNOFF PASS for lna_core and SIGNOFF PASS for
-lna, with exit code 0: the pytest suite (594 tests, 89 s), lna_core as before, the lna spec
-check (40 items) in 5946 s and its five planted faults in 259 s. The limit of 45 minutes is not
-met on this machine, and neither is the former 30 minutes, mostly because of the machine: the
-same benches ran three to four times slower per run than in the earlier records (detector, 41
-runs, 77.4 min summed before and 299.2 min now; twotone, 47 runs, 64.2 and 207.4 min), while a
-short transient of the twotone deck of revision ae00ce2 and of c55a250, run side by side on
-this machine, took 19.4 and 16.5 s for the same 3008 time points. A typical run at -j 2 and
-lowest priority ran beside the last 75 minutes of it.
+A whole `bash .ci/run` of revision 6fe2f8f in a clean clone with an empty HOME took 2321 s
+(38.7 minutes) of wall time on 8 cores and ended SIGNOFF PASS for lna_core and SIGNOFF PASS
+for lna, with exit code 0: the pytest suite (611 tests, 148 s), lna_core (DRC, LVS, pex, its
+four block rows and three planted faults, about 50 s), the lna spec check (40 items) in 1936 s
+and its five planted faults in 72 s. The CI run of revision c55a250 took 6361 s on this
+machine, and on the CI machine the same revision was cut at 7200 s during the lna spec check.
+The change between them is the netlist of the drawn cells: Magic extracts every finger as a
+device of its own, 273 BSIM4 instances in the drawn core of the whole amplifier, and lna.toml
+now simulates the same extraction with the parallel fingers of each device written as one
+instance (31 in all), with the same figures at any bias and the same mismatch sigma
+(doc/notes/merged-fingers.md). The transients run about three times faster with the same time
+points and Newton iterations; no bench, window, step or row was changed.
 
 The benches of the lna spec check, from the times at which each run folder's files were
 written (doc/bench_times.py on the run's spec folder). The runs share the 8 cores, so the
-summed run time is CPU time rather than wall time.
+summed run time is CPU time rather than wall time, and the spec check's wall time is close to
+the sum over 8.
 
 | Bench | Runs | Summed run time (min) | Longest run (s) |
 |---|---|---|---|
-| detector | 41 | 299.2 | 521 |
-| twotone | 47 | 207.4 | 377 |
-| twotone_bc | 19 | 92.9 | 353 |
-| function | 7 | 78.7 | 720 |
-| model | 7 | 34.0 | 336 |
-| stability | 7 | 24.7 | 263 |
-| detector_c | 4 | 13.7 | 238 |
-| detector_trim | 40 | 12.5 | 27 |
-| ac | 47 | 5.7 | 12 |
-| power | 64 | 5.2 | 7 |
-| power_c | 32 | 4.7 | 11 |
-| twotone_ac | 1 | 4.7 | 283 |
-| noise | 40 | 2.4 | 6 |
-| flow | 1 | 1.7 | 101 |
-| startup | 7 | 1.5 | 15 |
-| noise_c | 19 | 1.0 | 5 |
+| detector | 41 | 90.1 | 156 |
+| twotone | 47 | 75.1 | 112 |
+| function | 7 | 22.6 | 219 |
+| twotone_bc | 19 | 21.4 | 99 |
+| detector_trim | 40 | 12.0 | 24 |
+| model | 7 | 8.3 | 87 |
+| stability | 7 | 7.7 | 82 |
+| ac | 47 | 3.7 | 5 |
+| detector_c | 4 | 3.4 | 62 |
+| power | 64 | 2.9 | 3 |
+| noise | 40 | 2.1 | 4 |
+| power_c | 32 | 1.8 | 4 |
+| flow | 1 | 1.6 | 97 |
+| twotone_ac | 1 | 1.2 | 73 |
+| noise_c | 19 | 0.8 | 3 |
+| startup | 7 | 0.5 | 5 |
 | modesw_block | 5 | 0.1 | 1 |
-| logic | 1 | 0.0 | 1 |
+| logic | 1 | 0.0 | 0 |
 
-Output C adds twotone_bc (19 runs), twotone_ac, detector_c (4 runs), power_c (32 runs), noise_c
-(19 runs) and modesw_block, 117 of the 790 minutes summed here, and makes function (seven
-modes), stability (seven modes) and model longer. Scaled by the ratio of the locked detector
-and twotone benches between the two machines (about 3.5), the whole run corresponds to about
-34 minutes on the machine of the earlier records, against 29 to 31 minutes before output C, so
-the 30 minutes are not met there either. What was cut to hold it: the function bench's step
-went from 5 to 10 ps (doc/notes/bench-time.md) and the model's two-tone records from 70 to
-60 ns (doc/notes/model-fit.md); no row was eased. The two project corners of the detector trim
-also run the locked rows without a corner list (function, model, stability, startup,
-iip3_stretch), about 8% of the summed time, which a separate configuration for the trim rows
-would save.
+The 30 minutes are not met on this machine. The benches that the rows of the locked limits
+need (detector, twotone, function, model, stability, ac, power, noise, startup, flow and
+logic, at the five locked corners and at the two project corners that every row without a
+corner list also runs; several project rows read their figures from the same runs) sum 214.6
+of the 255.3 minutes, which is 27 minutes of spec check on 8 cores, and with the build,
+pytest and lna_core about 31 minutes in all. The benches of project rows alone (twotone_bc
+21.4, detector_trim 12.0, detector_c 3.4, power_c 1.8, twotone_ac 1.2, noise_c 0.8,
+modesw_block 0.1 minutes) sum 40.7 minutes, about 5 minutes of wall time. This machine runs
+the same deck three to four times slower than the machine of the earlier records (the first transient
+of the detector run at tt took 124.5 s here with the per-finger netlist, against the 38 s
+recorded in doc/notes/bench-time.md), so the run would take roughly 12 minutes there. What was
+cut before to hold the time: the function bench's step went from 5 to 10 ps
+(doc/notes/bench-time.md) and the model's two-tone records from 70 to 60 ns
+(doc/notes/model-fit.md). What would save more without easing a row: a configuration of its
+own for the two project corners of the detector trim, whose rows are the only ones that need
+them, would save the function, stability, startup, model, ac and two-tone runs there, 13.6
+summed minutes in this run or under 2 minutes of wall time.
 
-The faults of lna reran one row each, timed from their run folders: crossed_detector_select one
-detector run (254 s), follower_coupling_cap_decimal one model bench run (200 s),
-output_shunt_gate_on_vss one ac run with its layout rebuilt (14 s), drain_shunt_gate_on_vss
-five modesw_block runs with its layout rebuilt (6 s) and crossed_select_lines the logic bench
-(3 s).
+The faults of lna reran one row each, timed from their folders in the same CI run (patch,
+build and run): crossed_detector_select one detector run (67 s), follower_coupling_cap_decimal
+one model bench run (54 s), output_shunt_gate_on_vss one ac run with its layout rebuilt,
+extracted and merged (11 s), drain_shunt_gate_on_vss five modesw_block runs with the same
+rebuild (7 s) and crossed_select_lines the logic bench (3 s); signoff gave 72 s for the five.

@@ -138,3 +138,43 @@ minutes of wall time beside other runs.
 
 The offset fell from 0.67 to 0.51 dB and the drop from 2.44 to 2.36 dB. The largest trimmed
 error of the runs is 0.372 dB, at ff_1v8_high_rc and ss_1v8.
+
+## With merged fingers: the trimmed detector term is not met
+
+After the drawn cells were simulated with their parallel fingers merged
+(doc/notes/merged-fingers.md), `make guard-band SWEEP_JOBS=4` on revision 6fe2f8f failed in
+doc/guard_band.py: the trimmed detector error of the whole amplifier, mean + 3 sigma over the
+16 samples, was 0.4062 dB at ff_1v8_high_rc and 0.4051 dB at ss_1v8, above the 0.4 dB of row
+detector_trim that the trimmed guard band takes as its detector term. The detector runs were
+then made with 32 samples (`signoff sim build/guard_band/guard_band.toml detector --corner
+ff_1v8_high_rc,ss_1v8_low_rc,ss_1v8 --samples 32`, whose first 16 samples are the same draws),
+and the per-finger netlist of revision 1ab6a57 was run at ff_1v8_high_rc in a separate work
+tree with the same command and 16, then 32 samples:
+
+| Netlist, samples | Corner | Mean (dB) | Sigma (dB) | Mean + 3 sigma (dB) |
+|---|---|---|---|---|
+| per finger, 16 (the runs of doc/tester.md) | ff_1v8_high_rc | 0.3348 | 0.0124 | 0.3720 |
+| per finger, 32 | ff_1v8_high_rc | 0.3400 | 0.0155 | 0.3863 |
+| merged, 16 | ff_1v8_high_rc | 0.3372 | 0.0230 | 0.4062 |
+| merged, 16 | ss_1v8 | 0.3369 | 0.0228 | 0.4051 |
+| merged, 32 | ff_1v8_high_rc | 0.3376 | 0.0227 | 0.4058 |
+| merged, 32 | ss_1v8 | 0.3373 | 0.0236 | 0.4081 |
+
+The means agree; the sigma differs. Both netlists give a device the same mismatch
+distribution (doc/notes/merged-fingers.md, 30 seeds of a 72-finger nfet and a 22-finger pfet
+against one merged instance each), but a seed draws other numbers for every device, the
+detector's schematic devices included, so the two columns are two sets of draws.
+Over 32 samples each at ff_1v8_high_rc the sigmas are 0.0155 and 0.0227 dB, a variance ratio
+of 2.1 on 31 and 31 degrees of freedom, which two sets of draws of one distribution exceed about
+once in 50 times; it was not traced further. With the per-finger netlist the term holds over
+32 samples at ff_1v8_high_rc (0.386 dB); ss_1v8 was not run with it over 32 samples.
+
+The trimmed pass limit in doc/tester.md and lna/guard_band.json stays that of the per-finger
+runs (17.28 dB), and doc/guard_band.py writes nothing while the check fails, so `make
+guard-band` fails until the trimmed term is met on the netlists that lna.toml simulates. The
+term is short by about 0.008 dB there. It stays open in signoff/pending
+(guard-band-trimmed). Nothing was changed to meet it: neither the row's 0.4 dB nor the check
+in doc/guard_band.py. The ways open are a
+detector term that covers the population (a larger row limit, which makes the tester limit
+stricter by as much) or a trim whose residual is smaller at the two crossings, where the whole
+amplifier reads 0.32 dB above the true gain without mismatch.

@@ -74,3 +74,26 @@ tests/test_merge_fingers.py holds a six-finger nfet and a two-finger pfet in the
 Magic's extraction, checks the grouping, the kept widths and areas and the failures on
 garbled lines, and simulates both netlists at one bias on the kit's typical models, where
 the DC and AC currents agree to 1e-9.
+
+## Mismatch of a merged device
+
+To check the mismatch argument on the kit's models, one deck per seed (seeds 1 to 30, the
+mismatch switch on, tt, by `ngspice -b`) held either 72 separate nfet_01v8 fingers of 5/0.25 um
+(the stage-1 nfet) or one instance of the same finger with m = mult = 72, at vgs = 0.9 V and
+vds = 1.0 V, and likewise 22 pfet_01v8 fingers of 10/0.15 um (the stage-2 pfet) against one
+instance with m = mult = 22. The relative sigma of the drain current over the 30 seeds:
+
+| Device | Fingers apart | Merged |
+|---|---|---|
+| nfet_01v8, 72 x 5/0.25 um | 0.384% | 0.409% |
+| pfet_01v8, 22 x 10/0.15 um | 0.819% | 0.814% |
+
+The two agree within the scatter of 30 seeds. Over the eight samples of the CI runs of c55a250
+(per finger) and 6fe2f8f (merged), the sigma of each sampled row at each corner is in the ratio
+0.78 to 2.13 (merged to per finger), geometric mean 1.15; power, NF and S11 lie within 0.81
+to 1.13, gain within 1.09 to 1.31, IIP3 within 0.78 to 1.63, and isolation is about twice as
+wide at every corner (0.13 to 0.16 dB against 0.07 to 0.09 dB). Every corner runs the same
+eight seeds, so the corners do not give independent evidence; these ratios are those of two
+sets of eight draws and were not traced further. doc/notes/guard-band.md gives the detector
+term of the tester over 16 and 32 samples with both netlists.
+
