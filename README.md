@@ -359,65 +359,72 @@ after the tone before each reading.
 
 ## CI run time
 
-A whole `bash .ci/run` of revision 6fe2f8f in a clean clone with an empty HOME took 2321 s
-(38.7 minutes) of wall time on 8 cores and ended SIGNOFF PASS for lna_core and SIGNOFF PASS
-for lna, with exit code 0: the pytest suite (611 tests, 148 s), lna_core (DRC, LVS, pex, its
-four block rows and three planted faults, about 50 s), the lna spec check (40 items) in 1936 s
-and its five planted faults in 72 s. The CI run of revision c55a250 took 6361 s on this
-machine, and on the CI machine the same revision was cut at 7200 s during the lna spec check.
-The change between them is the netlist of the drawn cells: Magic extracts every finger as a
-device of its own, 273 BSIM4 instances in the drawn core of the whole amplifier, and lna.toml
-now simulates the same extraction with the parallel fingers of each device written as one
-instance (31 in all), with the same figures at any bias and the same mismatch sigma
-(doc/notes/merged-fingers.md). The transients run about three times faster with the same time
-points and Newton iterations; no bench, window, step or row was changed.
+A whole `bash .ci/run` of revision feb91d3 in a clean clone with an empty HOME took 1465 s
+(24.4 minutes) of wall time on 8 cores and ended SIGNOFF PASS for lna_core and SIGNOFF PASS
+for lna, with exit code 0: the pytest suite (611 tests, 110 s), lna_core (DRC, LVS, pex, its
+four block rows and three planted faults), the lna spec check (40 items) in 1217 s and its five
+planted faults in 66 s. Its spec/values.csv is identical to that of the run of revision
+6fe2f8f that the results table comes from, which took 2321 s (38.7 minutes) on the same
+machine earlier the same day, with the spec check in 1936 s and the faults in 72 s; the same
+benches summed 255.3 minutes there and 159.8 minutes here (the detector bench 90.1 and 45.2),
+so the machine's speed moved by up to a factor of two between the two runs. After 6fe2f8f,
+revision feb91d3 changed only documents (the datasheet's template and the run description in
+doc/guard_band.py among them), the guard band's detector sample count (outside CI) and the
+pending list.
 
-The benches of the lna spec check, from the times at which each run folder's files were
-written (doc/bench_times.py on the run's spec folder). The runs share the 8 cores, so the
+The CI run of revision c55a250 took 6361 s on this machine, and on the CI machine the same
+revision was cut at 7200 s during the lna spec check. The change since is the netlist of the
+drawn cells: Magic extracts every finger as a device of its own, 273 BSIM4 instances in the
+drawn core of the whole amplifier, and lna.toml now simulates the same extraction with the
+parallel fingers of each device written as one instance (31 in all), with the same figures at
+any bias and the same mismatch sigma (doc/notes/merged-fingers.md). The transients run about
+three times faster with the same time points and Newton iterations; no bench, window, step or
+row was changed.
+
+The benches of the lna spec check of feb91d3, from the times at which each run folder's files
+were written (doc/bench_times.py on the run's spec folder). The runs share the 8 cores, so the
 summed run time is CPU time rather than wall time, and the spec check's wall time is close to
 the sum over 8.
 
 | Bench | Runs | Summed run time (min) | Longest run (s) |
 |---|---|---|---|
-| detector | 41 | 90.1 | 156 |
-| twotone | 47 | 75.1 | 112 |
-| function | 7 | 22.6 | 219 |
-| twotone_bc | 19 | 21.4 | 99 |
-| detector_trim | 40 | 12.0 | 24 |
-| model | 7 | 8.3 | 87 |
-| stability | 7 | 7.7 | 82 |
-| ac | 47 | 3.7 | 5 |
-| detector_c | 4 | 3.4 | 62 |
-| power | 64 | 2.9 | 3 |
-| noise | 40 | 2.1 | 4 |
+| detector | 41 | 45.2 | 86 |
+| twotone | 47 | 40.7 | 86 |
+| twotone_bc | 19 | 19.5 | 78 |
+| function | 7 | 14.6 | 181 |
+| detector_trim | 40 | 11.1 | 22 |
+| model | 7 | 7.3 | 75 |
+| stability | 7 | 6.1 | 61 |
+| detector_c | 4 | 3.1 | 55 |
+| ac | 47 | 2.6 | 4 |
+| power | 64 | 2.6 | 3 |
 | power_c | 32 | 1.8 | 4 |
-| flow | 1 | 1.6 | 97 |
-| twotone_ac | 1 | 1.2 | 73 |
+| noise | 40 | 1.5 | 3 |
+| flow | 1 | 1.5 | 90 |
+| twotone_ac | 1 | 0.9 | 56 |
 | noise_c | 19 | 0.8 | 3 |
-| startup | 7 | 0.5 | 5 |
+| startup | 7 | 0.4 | 5 |
 | modesw_block | 5 | 0.1 | 1 |
 | logic | 1 | 0.0 | 0 |
 
-The 30 minutes are not met on this machine. The benches that the rows of the locked limits
-need (detector, twotone, function, model, stability, ac, power, noise, startup, flow and
-logic, at the five locked corners and at the two project corners that every row without a
-corner list also runs; several project rows read their figures from the same runs) sum 214.6
-of the 255.3 minutes, which is 27 minutes of spec check on 8 cores, and with the build,
-pytest and lna_core about 31 minutes in all. The benches of project rows alone (twotone_bc
-21.4, detector_trim 12.0, detector_c 3.4, power_c 1.8, twotone_ac 1.2, noise_c 0.8,
-modesw_block 0.1 minutes) sum 40.7 minutes, about 5 minutes of wall time. This machine runs
-the same deck three to four times slower than the machine of the earlier records (the first transient
-of the detector run at tt took 124.5 s here with the per-finger netlist, against the 38 s
-recorded in doc/notes/bench-time.md), so the run would take roughly 12 minutes there. What was
+The benches that the rows of the locked limits need (detector, twotone, function, model,
+stability, ac, power, noise, startup, flow and logic, at the five locked corners and at the two
+project corners that every row without a corner list also runs; several project rows read
+their figures from the same runs) sum 122.5 of the 159.8 minutes, about 15 minutes of spec
+check on 8 cores. The benches of project rows alone (twotone_bc 19.5, detector_trim 11.1,
+detector_c 3.1, power_c 1.8, twotone_ac 0.9, noise_c 0.8, modesw_block 0.1 minutes) sum 37.3
+minutes, about 5 minutes of wall time. In the slower run of 6fe2f8f the same two shares were
+214.6 and 40.7 of 255.3 minutes, and the whole run took 38.7 minutes, above the 30. What was
 cut before to hold the time: the function bench's step went from 5 to 10 ps
 (doc/notes/bench-time.md) and the model's two-tone records from 70 to 60 ns
 (doc/notes/model-fit.md). What would save more without easing a row: a configuration of its
 own for the two project corners of the detector trim, whose rows are the only ones that need
-them, would save the function, stability, startup, model, ac and two-tone runs there, 13.6
-summed minutes in this run or under 2 minutes of wall time.
+them, would save the function, stability, startup, model, ac and two-tone runs there, 9.9
+summed minutes in the run of feb91d3 (13.6 in that of 6fe2f8f), about a minute of wall time.
 
-The faults of lna reran one row each, timed from their folders in the same CI run (patch,
-build and run): crossed_detector_select one detector run (67 s), follower_coupling_cap_decimal
-one model bench run (54 s), output_shunt_gate_on_vss one ac run with its layout rebuilt,
-extracted and merged (11 s), drain_shunt_gate_on_vss five modesw_block runs with the same
-rebuild (7 s) and crossed_select_lines the logic bench (3 s); signoff gave 72 s for the five.
+The faults of lna reran one row each, timed from their folders in the CI run of feb91d3
+(patch, build and run): crossed_detector_select one detector run (62 s),
+follower_coupling_cap_decimal one model bench run (52 s), output_shunt_gate_on_vss one ac run
+with its layout rebuilt, extracted and merged (11 s), drain_shunt_gate_on_vss five
+modesw_block runs with the same rebuild (7 s) and crossed_select_lines the logic bench (3 s);
+signoff gave 66 s for the five.
