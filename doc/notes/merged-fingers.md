@@ -75,6 +75,11 @@ Magic's extraction, checks the grouping, the kept widths and areas and the failu
 garbled lines, and simulates both netlists at one bias on the kit's typical models, where
 the DC and AC currents agree to 1e-9.
 
+Over the whole CI runs of c55a250 (per finger) and 6fe2f8f (merged), the 90 figures of the
+runs without mismatch agree within 0.17%: supply_kick at ff_hot, the ratio of two small
+transient peaks, moved from 0.00146882 to 0.00147126, model_iip3 at ss_hot by 0.009% and every
+other figure by less.
+
 ## Mismatch of a merged device
 
 To check the mismatch argument on the kit's models, one deck per seed (seeds 1 to 30, the
