@@ -301,7 +301,7 @@ max = 1.5
 unit = "dB"
 about = "predicted less true gain, higher of the two outputs"
 at = {temp = 27}
-samples = 32
+samples = $(GUARD_DETECTOR_SAMPLES)
 
 [[spec]]
 name = "guard_detector_nominal"
@@ -317,7 +317,7 @@ min = 14
 unit = "dB"
 about = "gain of out_a predicted from the detector step"
 at = {temp = 27}
-samples = 32
+samples = $(GUARD_DETECTOR_SAMPLES)
 
 [[spec]]
 name = "guard_predicted_b"
@@ -326,7 +326,7 @@ min = 14
 unit = "dB"
 about = "gain of out_b predicted from the detector step"
 at = {temp = 27}
-samples = 32
+samples = $(GUARD_DETECTOR_SAMPLES)
 
 [[spec]]
 name = "guard_detector_trimmed"
@@ -335,7 +335,7 @@ max = 1.5
 unit = "dB"
 about = "predicted less true gain with the law trimmed per part, higher of the two outputs"
 at = {temp = 27}
-samples = 32
+samples = $(GUARD_DETECTOR_SAMPLES)
 
 [[spec]]
 name = "guard_detector_trimmed_nominal"
@@ -351,7 +351,7 @@ min = 14
 unit = "dB"
 about = "gain of out_a predicted from the detector step with the law trimmed per part"
 at = {temp = 27}
-samples = 32
+samples = $(GUARD_DETECTOR_SAMPLES)
 
 [[spec]]
 name = "guard_predicted_trimmed_b"
@@ -360,7 +360,7 @@ min = 14
 unit = "dB"
 about = "gain of out_b predicted from the detector step with the law trimmed per part"
 at = {temp = 27}
-samples = 32
+samples = $(GUARD_DETECTOR_SAMPLES)
 endef
 export GUARD_CONFIG
 

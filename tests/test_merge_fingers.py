@@ -121,16 +121,18 @@ def run_cell(folder, netlist):
         f".lib {models} tt",
         ".include cell.spice",
         "vdd vdd 0 1.8",
-        "vin in 0 0.9",
+        "vin in 0 dc 0.9 ac 1",
         "vout out 0 0.7",
         "x1 in out vdd 0 six_fingers",
         ".control",
         "op",
-        "ac dec 2 1e8 1e9",
-        "setplot op1",
-        "print i(vout) i(vdd)",
-        "setplot ac1",
-        "print mag(i(vout)) ph(i(vout))",
+        "echo figure idc_out $&i(vout)",
+        "echo figure idc_vdd $&i(vdd)",
+        "ac lin 1 1e9 1e9",
+        "let iac_re = real(i(vout))",
+        "let iac_im = imag(i(vout))",
+        "echo figure iac_re $&iac_re",
+        "echo figure iac_im $&iac_im",
         ".endc",
         ".end",
     ]) + "\n")
@@ -138,12 +140,11 @@ def run_cell(folder, netlist):
                          env={**os.environ, "HOME": str(folder)})
     if run.returncode != 0:
         pytest.fail(f"ngspice failed:\n{run.stdout}\n{run.stderr}")
-    figures = re.findall(r"^\s*(?:\d+\s+)?[\w().#]+\s*=?\s*(-?\d\.\d+e[-+]\d+)", run.stdout, re.M)
-    figures += re.findall(r"^\d+\s+\S+\s+(-?\d\.\d+e[-+]\d+)\s+(-?\d\.\d+e[-+]\d+)", run.stdout, re.M)
-    values = [float(f) for item in figures for f in (item if isinstance(item, tuple) else (item,))]
-    if len(values) < 4:
-        pytest.fail(f"ngspice printed no figures:\n{run.stdout}")
-    return values
+    figures = {name: float(value) for name, value in
+               re.findall(r"^figure (\w+) (\S+)$", run.stdout, re.M)}
+    if set(figures) != {"idc_out", "idc_vdd", "iac_re", "iac_im"}:
+        pytest.fail(f"ngspice printed figures {sorted(figures)}:\n{run.stdout}")
+    return figures
 
 
 def test_merged_cell_simulates_as_its_fingers(tmp_path):
@@ -151,8 +152,8 @@ def test_merged_cell_simulates_as_its_fingers(tmp_path):
     merged, _, _ = merge_netlist(text)
     apart = run_cell(tmp_path / "fingers", text)
     together = run_cell(tmp_path / "merged", merged)
-    assert len(apart) == len(together)
     assert together == pytest.approx(apart, rel=1e-9, abs=1e-15)
+    assert abs(apart["idc_out"]) > 1e-4 and abs(apart["iac_im"]) > 0
 
 
 def test_drawn_cells_are_merged_in_the_build():
