@@ -370,7 +370,11 @@ benches summed 255.3 minutes there and 159.8 minutes here (the detector bench 90
 so the machine's speed moved by up to a factor of two between the two runs. After 6fe2f8f,
 revision feb91d3 changed only documents (the datasheet's template and the run description in
 doc/guard_band.py among them), the guard band's detector sample count (outside CI) and the
-pending list.
+pending list. The last run, of revision 7049300 (the finger merge in one pass with the same
+netlists, a test of the merge that drives an AC source, and the guard band's sample count
+taken from its variable), took 1638 s (27.3 minutes) with exit code 0 and SIGNOFF PASS for
+both, the spec check in 1381 s and the faults in 78 s, and its spec/values.csv is again
+identical.
 
 The CI run of revision c55a250 took 6361 s on this machine, and on the CI machine the same
 revision was cut at 7200 s during the lna spec check. The change since is the netlist of the
