@@ -530,3 +530,22 @@ specification and the revised plan (PR8 to PR13).
      - The datasheet gives the ports, the eight modes and the select codes; power_three states
        its budget; the function bench steps through dual, a, b, b+c, c, a+c and a+b+c.
      - Covered: the logic bench, power_three, and the rows function and function_c.
+
+Corrections to the documents
+----------------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 9 30 25
+
+   * - ID
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - DC1
+     - Tester example held three invalid settings; the datasheet omitted that the benches' vss
+       return is bare, and 1 nH there fails S11.
+     - moderate
+     - Committed record printed; ground return stated.
+     - Example: tests/test_tester.py; ground return: not covered, documents only.

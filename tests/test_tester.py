@@ -525,3 +525,24 @@ def test_command_prints_the_corrected_k(tmp_path):
     expected = K * math.exp(slope * 0.01)
     assert run.stdout.splitlines()[2].endswith(
         f"k {expected:.3f} from a tone-off level of {references['c']:.4f} V")
+
+
+def document_block(text, after):
+    """The lines of the first fenced block of doc/tester.md that follows the text after."""
+    start = text.index(after)
+    opening = text.index("```\n", start) + len("```\n")
+    return text[opening:text.index("```", opening)].splitlines()
+
+
+def test_document_prints_the_committed_record_and_its_verdict(tmp_path):
+    text = (ROOT / "doc" / "tester.md").read_text()
+    example = document_block(text, "The record of that run, tests/cases/tester_tt.csv")
+    committed = [line for line in (CASES / "tester_tt.csv").read_text().splitlines()
+                 if not line.startswith("#")]
+    assert example == committed
+
+    path = tmp_path / "example.csv"
+    path.write_text("\n".join(example) + "\n")
+    run = run_tester(path, "--calibration", write_calibration(tmp_path))
+    assert run.returncode == 0, run.stderr
+    assert run.stdout.splitlines() == document_block(text, "For the typical record")

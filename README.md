@@ -324,7 +324,7 @@ ends with SIGNOFF OPEN.
 | en_a, en_b, en_c | input | output enables, CMOS levels |
 | test_en | input | detector on |
 | det_sel1, det_sel0 | input | detector selection: 00 reads out_a, 01 out_b, 10 out_c, 11 none |
-| vdd, vss | supply | 1.62 to 1.98 V, -40 to 85 C; the benches feed vdd through 1 nH and 0.5 ohm of package, against which lna_decap (about 310 pF behind 1.2 ohm) is sized |
+| vdd, vss | supply | 1.62 to 1.98 V, -40 to 85 C; the benches feed vdd through 1 nH and 0.5 ohm of package, against which lna_decap (about 310 pF behind 1.2 ohm) is sized, and tie vss directly to the ground of the source, pad and loads with no package; the input stage's nfet source is on vss, so ground inductance degrades the input match (S11 fails its limit with 1 nH and 0.5 ohm there): keep the ground return short and check it before use |
 
 Every set of outputs may be enabled. The specification's rows hold modes A, B and A+B with
 output C present and off, and the project rows of path C hold modes C, A+C, B+C and A+B+C

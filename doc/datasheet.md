@@ -190,6 +190,13 @@ before use. The supply_kick row kicks vdd with 2 mA for 0.5 ns in every mode and
 ringing at out1 16 to 20 ns later against its first peak. It gives 0.001371 at tt and at
 most 0.001471 in the run above, and the row allows at most 0.01.
 
+Every testbench ties vss directly to the ground of the source, the pad, the mixer loads and
+the mode pin drivers, with no package in the ground return. The nfet source of the input
+stage is on vss, so inductance in the ground return degenerates the input stage and degrades
+the input match. With 1 nH in series with 0.5 ohm there, as on vdd, S11 fails its limit; this
+case was simulated outside the project's benches. The ground return must be kept short and
+checked before use.
+
 ### Output load and DC return
 
 Each output drives its pin through about 7.2 pF of MIM capacitance on chip, and an 18 kohm

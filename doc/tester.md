@@ -292,9 +292,9 @@ en_a,en_b,en_c,det_sel1,det_sel0,tone_dbm,tone_off_v,tone_on_v
 1,0,0,0,0,-30.0,0.5152,0.5437
 0,1,0,0,1,-30.0,0.5181,0.5456
 0,0,1,1,0,-30.0,0.5181,0.5455
-1,0,0,0,1,-30.0,0.5181,0.5181
-0,1,0,1,0,-30.0,0.5181,0.5181
-0,0,1,0,0,-30.0,0.5152,0.5152
+0,1,1,0,0,-30.0,0.5152,0.5152
+1,0,1,0,1,-30.0,0.5180,0.5180
+1,1,0,1,0,-30.0,0.5180,0.5180
 1,1,1,1,1,-30.0,0.0000,0.0000
 ```
 
@@ -315,9 +315,9 @@ The command prints one line per output and then PASS or FAIL. For the typical re
 reference levels equal to its own tone-off readings, it prints:
 
 ```
-out_a: pass, gain 19.27 dB from a 28.5 mV step (at least 20.5 mV), k 1.491 from a tone-off level of 0.5152 V
-out_b: pass, gain 19.07 dB from a 27.5 mV step (at least 20.5 mV), k 1.491 from a tone-off level of 0.5181 V
-out_c: pass, gain 19.06 dB from a 27.4 mV step (at least 20.5 mV), k 1.491 from a tone-off level of 0.5181 V
+out_a: pass, gain 19.27 dB from a 28.5 mV step (at least 19.5 mV), k 1.491 from a tone-off level of 0.5152 V
+out_b: pass, gain 19.08 dB from a 27.5 mV step (at least 19.5 mV), k 1.491 from a tone-off level of 0.5181 V
+out_c: pass, gain 19.06 dB from a 27.4 mV step (at least 19.5 mV), k 1.491 from a tone-off level of 0.5181 V
 PASS
 ```
 
