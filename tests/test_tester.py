@@ -403,6 +403,22 @@ def test_typical_run_record(tmp_path):
     assert float(unused["tone_off_v"]) < min(trim[1].values()) / 2
 
 
+DOCUMENT = ROOT / "doc" / "tester.md"
+
+
+def document_block(after):
+    """The lines of the first fenced block of doc/tester.md that follows the text after."""
+    text = DOCUMENT.read_text()
+    opening = text.index("```\n", text.index(after)) + len("```\n")
+    return text[opening:text.index("```", opening)].splitlines()
+
+
+def test_document_prints_the_committed_record():
+    committed = [line for line in (CASES / "tester_tt.csv").read_text().splitlines()
+                 if not line.startswith("#")]
+    assert document_block("The record of that run, tests/cases/tester_tt.csv") == committed
+
+
 def run_tester(path, *extra):
     return subprocess.run([sys.executable, "-m", "lna.tester", str(path), *map(str, extra)],
                           cwd=ROOT, capture_output=True, text=True, timeout=60)
@@ -415,6 +431,7 @@ def test_command(tmp_path):
     lines = run.stdout.splitlines()
     assert [line[:11] for line in lines[:3]] == ["out_a: pass", "out_b: pass", "out_c: pass"]
     assert lines[-1] == "PASS"
+    assert lines == document_block("For the typical record")
 
     rows = part(crossed("b", "c"))
     crossed_path = tmp_path / "crossed.json"
@@ -525,24 +542,3 @@ def test_command_prints_the_corrected_k(tmp_path):
     expected = K * math.exp(slope * 0.01)
     assert run.stdout.splitlines()[2].endswith(
         f"k {expected:.3f} from a tone-off level of {references['c']:.4f} V")
-
-
-def document_block(text, after):
-    """The lines of the first fenced block of doc/tester.md that follows the text after."""
-    start = text.index(after)
-    opening = text.index("```\n", start) + len("```\n")
-    return text[opening:text.index("```", opening)].splitlines()
-
-
-def test_document_prints_the_committed_record_and_its_verdict(tmp_path):
-    text = (ROOT / "doc" / "tester.md").read_text()
-    example = document_block(text, "The record of that run, tests/cases/tester_tt.csv")
-    committed = [line for line in (CASES / "tester_tt.csv").read_text().splitlines()
-                 if not line.startswith("#")]
-    assert example == committed
-
-    path = tmp_path / "example.csv"
-    path.write_text("\n".join(example) + "\n")
-    run = run_tester(path, "--calibration", write_calibration(tmp_path))
-    assert run.returncode == 0, run.stderr
-    assert run.stdout.splitlines() == document_block(text, "For the typical record")
